@@ -1,0 +1,55 @@
+# ricochet-shunt build and runs
+
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+PYTHON ?= python3
+CORNER ?= ss_cold
+CONFIG := signoff/ricochet.toml
+export TMPDIR ?= /tmp
+
+RTL := rtl/ricochet_seq.sv
+BUILD := build/rtl
+
+.PHONY: all build rtl typ wake ref test clean
+
+all: build
+
+build: rtl
+
+rtl: $(BUILD)/ricochet_seq.vvp $(BUILD)/ricochet_seq.sp
+
+# compile the d_cosim image
+$(BUILD)/ricochet_seq.vvp: $(RTL) rtl/ricochet_seq_cosim.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ -s ricochet_seq_cosim $^
+
+# synthesise to kit cells
+$(BUILD)/ricochet_seq.json: $(RTL) rtl/synth.ys
+	@mkdir -p $(BUILD)
+	cp $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(BUILD)/cells.lib
+	yosys -q -l $(BUILD)/synth.log rtl/synth.ys
+
+# expand the gate netlist to the kit's transistor netlists
+$(BUILD)/ricochet_seq.sp: $(BUILD)/ricochet_seq.json ricochet/gatenet.py
+	$(PYTHON) -m ricochet.gatenet $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+typ: build
+	signoff sim $(CONFIG) whole --corner tt
+
+wake:
+	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+ref:
+	signoff sim $(CONFIG) tc --corner tt
+	signoff sim $(CONFIG) dacstep --corner tt
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+whole macro, +20 mV, 256 cycles
+.include $ROOT/levels/int2.sp
+.include $ROOT/levels/modulator.sp
+.include $ROOT/levels/ricochet.sp
+.include $ROOT/benches/seq_cosim.sp
+
+* supply
+vdd vdd 0 {vdd}
+
+* shunt at +20 mV and 0.1 V common mode, through the Kelvin sense lines
+vsp sp_src 0 0.11
+vsn sn_src 0 0.09
+rsp sp_src vsp 100
+rsn sn_src vsn 100
+
+* 20.48 MHz clock with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 23.414n 48.828n)
+rclk clk_src clk 50
+
+* enable after 0.5 us
+ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+ren en_src en 1k
+
+* mid trim code, TRIMC = 8 and TRIMF = 4
+vhigh high 0 {vdd}
+rc3 high tc3 1k
+rc2 0 tc2 1k
+rc1 0 tc1 1k
+rc0 0 tc0 1k
+rf2 high tf2 1k
+rf1 0 tf1 1k
+rf0 0 tf0 1k
+
+xdut vdd 0 vsp vsn clk en tc3 tc2 tc1 tc0 tf2 tf1 tf0 dout dstb ready ricochet
+
+* host inputs
+cdout dout 0 2p
+cdstb dstb 0 2p
+cready ready 0 2p
+
+.control
+set num_threads=1
+save v(vdd) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
++ v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
+tran 1n 63.5u
+
+* capacitor values of one cdac side, from the simulator
+let c_in = @c.xdut.xmod.xcdac.xcinp.c1[capacitance]
+let c_c = @c.xdut.xmod.xcdac.xccp.c1[capacitance]
+let c_f = @c.xdut.xmod.xcdac.xcfp.c1[capacitance]
+echo "c_in_f = $&c_in"
+echo "c_c_f = $&c_c"
+echo "c_f_f = $&c_f"
+
+* supply current over the 256 converting cycles
+let vhalf = 0.5 * v(vdd)[0]
+meas tran t_ready when v(ready)=$&vhalf rise=1
+let t_end = t_ready + 256 * 195.3125e-9
+meas tran i_mean avg i(vdd) from=$&t_ready to=$&t_end
+let i_active_ua = -i_mean * 1e6
+let t_ready_us = t_ready * 1e6
+echo "t_ready_us = $&t_ready_us"
+echo "i_active_ua = $&i_active_ua"
+
+* sampled waveforms for the bitstream and reference
+linearize v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
+set wr_singlescale
+set wr_vecnames
+wrdata whole.txt v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
+.endc
+.end

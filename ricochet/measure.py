@@ -1,0 +1,76 @@
+"""Reference and settling measurements"""
+
+import numpy as np
+
+
+def _array(name, values):
+    data = np.asarray(values, dtype=float)
+    if data.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return data
+
+
+def vref(vbeh, vbel, vctp, vctn, c_in, c_c, c_f):
+    """Full scale of the cdac: 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN."""
+    if c_in <= 0 or c_c < 0 or c_f < 0:
+        raise ValueError("capacitor values must be positive")
+    high = _array("vbeh", vbeh)
+    low = _array("vbel", vbel)
+    coarse = _array("vctp", vctp)
+    fine = _array("vctn", vctn)
+    result = 2.0 * (high - low) - (c_c * coarse + c_f * fine) / c_in
+    return float(result) if result.ndim == 0 else result
+
+
+def tc_line(temps, values, t_ref=25.0):
+    """Slope of a least-squares line over temperature, over its value at t_ref, in %/C."""
+    t = _array("temps", temps)
+    v = _array("values", values)
+    if t.shape != v.shape:
+        raise ValueError("temps and values differ in length")
+    if t.size < 3:
+        raise ValueError("a line fit needs at least three points")
+    if np.ptp(t) <= 0:
+        raise ValueError("temperatures must span a range")
+    slope, offset = np.polyfit(t, v, 1)
+    at_ref = slope * t_ref + offset
+    if at_ref == 0:
+        raise ValueError("the fitted value at the reference temperature is zero")
+    return 100.0 * slope / at_ref
+
+
+def tc_gap(tcs, low, high):
+    """Largest step between neighbouring sorted TC values (%/C) over [low, high], in ppm/C.
+
+    The range ends count as neighbours, so a code set that stops short of
+    either end shows the missing span as a gap."""
+    values = np.sort(_array("tcs", tcs))
+    if low >= high:
+        raise ValueError("the range is empty")
+    inside = values[(values >= low) & (values <= high)]
+    points = np.concatenate(([low], inside, [high]))
+    return float(np.max(np.diff(points)) * 1e4)
+
+
+def settling_time(t, y, final, tol_abs, t0=0.0):
+    """Time after t0 at which y last enters final +- tol_abs and stays there."""
+    time = _array("t", t)
+    wave = _array("y", y)
+    if time.shape != wave.shape:
+        raise ValueError("t and y differ in length")
+    if tol_abs <= 0:
+        raise ValueError("the tolerance must be positive")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not decrease")
+    after = time >= t0
+    if not np.any(after):
+        raise ValueError("no sample after t0")
+    outside = after & (np.abs(wave - final) > tol_abs)
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == time.size - 1:
+        raise ValueError("the waveform has not settled by its end")
+    return float(time[last + 1] - t0)

@@ -1,0 +1,81 @@
+"""Phase margin from loop-gain files"""
+
+import os
+import sys
+
+import numpy as np
+
+
+def read_loop_gain(path):
+    """Read an ngspice wrdata file of a complex vector: frequency, real, imaginary."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: expected frequency, real and imaginary")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of the return ratio T."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must rise")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise ValueError("the loop gain is below one at the lowest frequency")
+    if gain[0].real <= 0:
+        raise ValueError("the loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise ValueError("the loop gain never falls to one")
+    k = below[0]
+
+    # interpolate the crossing on log magnitude and log frequency
+    m0, m1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
+    share = m0 / (m0 - m1)
+    phase = np.unwrap(np.angle(gain))
+    crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return float(180.0 + np.degrees(crossing))
+
+
+def main(argv):
+    if not argv:
+        print("usage: python3 -m ricochet.stability NAME=FILE[,FILE...] ...", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    for item in argv:
+        name, _, files = item.partition("=")
+        if not name or not files:
+            print(f"stability: cannot read '{item}'", file=sys.stderr)
+            return 2
+        margins = []
+        for file in files.split(","):
+            path = os.path.join(folder, file)
+            try:
+                freq, gain = read_loop_gain(path)
+                margin = phase_margin(freq, gain)
+            except (OSError, ValueError) as error:
+                print(f"stability: {error}", file=sys.stderr)
+                return 1
+            print(f"{file}: phase margin {margin:.1f} deg")
+            margins.append(margin)
+        print(f"{name} = {min(margins):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

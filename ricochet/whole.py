@@ -1,0 +1,112 @@
+"""Bitstream mean and reference of the whole-macro run"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from ricochet import measure
+
+SLOT = 48.828125e-9
+COLUMNS = ["v(dout)", "v(dstb)", "v(ready)", "v(vsp)", "v(vsn)",
+           "v(xdut.vbeh)", "v(xdut.vbel)", "v(xdut.vctp)", "v(xdut.vctn)"]
+
+
+def read_table(path):
+    """Read a wrdata file with one time column and named vector columns."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise ValueError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no data")
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise ValueError(f"{path}: missing columns {missing}")
+    data = np.array(rows)
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which wave crosses threshold upwards, interpolated."""
+    above = wave > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def analyse(table, vdd, caps, cycles=256):
+    """Bitstream mean, V_S and V_REF over the first cycles after READY rises.
+
+    DOUT is read in the middle of slot s1, while DSTB is high, and the
+    reference nodes late in slot s3, after the DAC step has settled."""
+    time = table["time"]
+    half = vdd / 2
+    ready = rising_edges(time, table["v(ready)"], half)
+    if ready.size == 0:
+        raise ValueError("READY never rises")
+    strobes = rising_edges(time, table["v(dstb)"], half)
+    strobes = strobes[strobes > ready[0]]
+    if strobes.size < cycles:
+        raise ValueError(f"only {strobes.size} DSTB pulses after READY, {cycles} needed")
+    strobes = strobes[:cycles]
+    if strobes[-1] + 3 * SLOT > time[-1]:
+        raise ValueError("the run ends before the last cycle does")
+
+    def sample(name, times):
+        return np.interp(times, time, table[name])
+
+    bits = sample("v(dout)", strobes + 0.5 * SLOT) > half
+    late = strobes + 2.8 * SLOT
+    vref = measure.vref(sample("v(xdut.vbeh)", late), sample("v(xdut.vbel)", late),
+                        sample("v(xdut.vctp)", late), sample("v(xdut.vctn)", late),
+                        caps["c_in"], caps["c_c"], caps["c_f"])
+    window = (time >= strobes[0] - SLOT) & (time <= strobes[-1] + 3 * SLOT)
+    vs = np.mean(table["v(vsp)"][window] - table["v(vsn)"][window])
+    v_ref = float(np.mean(vref))
+    mean = float(np.mean(np.where(bits, 1.0, -1.0)))
+    return {"bit_mean": mean, "v_s_mv": vs * 1e3, "v_ref_mv": v_ref * 1e3,
+            "mean_error": mean - vs / v_ref}
+
+
+def read_caps(log_path):
+    """Capacitor values that the deck printed into its log."""
+    caps = {}
+    with open(log_path) as handle:
+        for line in handle:
+            found = re.match(r"\s*(c_in|c_c|c_f)_f\s*=\s*(\S+)", line)
+            if found:
+                caps[found.group(1)] = float(found.group(2))
+    missing = {"c_in", "c_c", "c_f"} - set(caps)
+    if missing:
+        raise ValueError(f"{log_path}: capacitor values missing: {sorted(missing)}")
+    return caps
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    data = argv[0] if argv else "whole.txt"
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        caps = read_caps(os.path.join(folder, "run.log"))
+        result = analyse(read_table(os.path.join(folder, data)), vdd, caps)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"whole: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

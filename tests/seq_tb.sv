@@ -1,0 +1,64 @@
+// sequencer testbench
+`timescale 1ns/1ps
+
+module seq_tb;
+    logic clk = 0, arst_n = 1, cmp = 0;
+    logic pd_n, rst_n, ch, dac, dout, phi1, phi2, strobe, dstb, ready;
+    int errors = 0;
+    int edges = 0;
+    int ready_edge = -1;
+    int pd_edge = -1;
+    int cycles = 0;
+    logic last_ch = 0;
+    int ch_toggles[$];
+
+    logic [9:0] outs;
+
+    ricochet_seq dut (.*);
+    assign outs = {pd_n, rst_n, ch, dac, dout, phi1, phi2, strobe, dstb, ready};
+
+    always #24.414 clk = ~clk;
+
+    // drive the comparator from a pseudo-random stream
+    int seed = 7;
+    always @(negedge clk) cmp <= $urandom(seed) & 1;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            errors++;
+            if (errors < 10) $display("FAIL at %0t: %s", $time, what);
+        end
+    endtask
+
+    always @(posedge clk) begin
+        #1;
+        edges++;
+        if (arst_n) begin
+            check(((^outs) !== 1'bx), "unknown output");
+            check((phi1 + phi2 + strobe) <= 1, "phases overlap");
+            check(ready == rst_n, "ready differs from the released reset");
+            check(dac == (dout ^ ch) || !ready, "dac is not dout xor ch");
+            if (pd_n && pd_edge < 0) pd_edge = edges;
+            if (ready && ready_edge < 0) ready_edge = edges;
+            if (ready && ch != last_ch) ch_toggles.push_back(edges);
+            last_ch = ch;
+        end
+    end
+
+    initial begin
+        #2 arst_n = 0;
+        #8;
+        check(((^outs) !== 1'bx), "unknown output in reset");
+        check(!pd_n && !rst_n && !ready && !phi1 && !phi2 && !strobe, "reset state");
+        #200 arst_n = 1;
+        #(48.828 * 4 * 400);
+        $display("pd released at clock %0d, ready at clock %0d", pd_edge, ready_edge);
+        check(pd_edge > 0 && pd_edge <= 6, "pd release late");
+        check(ready_edge - pd_edge == 56 * 4 - 1 || ready_edge - pd_edge == 56 * 4, "wake count is not 56 cycles");
+        check(ch_toggles.size() >= 2, "chopper does not toggle");
+        if (ch_toggles.size() >= 2) check(ch_toggles[1] - ch_toggles[0] == 128 * 4, "chop period is not 128 cycles");
+        if (ch_toggles.size() >= 1) check(ch_toggles[0] - ready_edge == 128 * 4, "first chop edge is not 128 cycles after ready");
+        $display("%0d errors", errors);
+        $finish;
+    end
+endmodule

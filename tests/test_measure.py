@@ -1,0 +1,76 @@
+"""Reference and settling measurements"""
+
+import numpy as np
+import pytest
+
+from ricochet import measure
+
+
+def test_vref_known_answer():
+    value = measure.vref(0.40, 0.35, 0.20, 0.10, 2e-12, 200e-15, 50e-15)
+    assert value == pytest.approx(0.0775, abs=1e-9)
+
+
+def test_vref_sign_of_ptat_term():
+    assert measure.vref(0.35, 0.40, 0.0, 0.0, 2e-12, 200e-15, 50e-15) == pytest.approx(-0.1)
+
+
+def test_vref_rejects_garbage():
+    with pytest.raises(ValueError):
+        measure.vref(float("nan"), 0.35, 0.2, 0.1, 2e-12, 200e-15, 50e-15)
+    with pytest.raises(ValueError):
+        measure.vref(0.4, 0.35, 0.2, 0.1, 0.0, 200e-15, 50e-15)
+
+
+def test_tc_line_known_slope_and_sign():
+    temps = np.linspace(-40, 125, 12)
+    rising = 0.1 * (1 + 0.004 * (temps - 25))
+    assert measure.tc_line(temps, rising) == pytest.approx(0.4, rel=1e-9)
+    assert measure.tc_line(temps, 0.1 * (1 - 0.004 * (temps - 25))) == pytest.approx(-0.4, rel=1e-9)
+
+
+def test_tc_line_divides_by_value_at_reference():
+    temps = np.linspace(-40, 125, 12)
+    values = 0.1 + 0.0004 * (temps - 75)
+    assert measure.tc_line(temps, values) == pytest.approx(100 * 0.0004 / 0.08, rel=1e-9)
+
+
+def test_tc_line_rejects_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        measure.tc_line([25, 26], [0.1, 0.1])
+    with pytest.raises(ValueError):
+        measure.tc_line([1, 2, 3], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        measure.tc_line([], [])
+
+
+def test_tc_gap_either_order():
+    codes = [0.36, 0.365, 0.375, 0.42]
+    assert measure.tc_gap(codes, 0.36, 0.42) == pytest.approx(450.0)
+    assert measure.tc_gap(codes[::-1], 0.36, 0.42) == pytest.approx(450.0)
+
+
+def test_tc_gap_counts_missing_end():
+    assert measure.tc_gap([0.36, 0.37, 0.38], 0.36, 0.42) == pytest.approx(400.0)
+    with pytest.raises(ValueError):
+        measure.tc_gap([], 0.36, 0.42)
+
+
+def test_settling_time_of_exponential():
+    t = np.linspace(0, 10e-6, 20001)
+    tau = 1e-6
+    y = np.where(t < 1e-6, 0.0, 1 - np.exp(-(t - 1e-6) / tau))
+    settled = measure.settling_time(t, y, 1.0, 1e-3, t0=1e-6)
+    assert settled == pytest.approx(tau * np.log(1e3), rel=2e-3)
+
+
+def test_settling_time_from_above():
+    t = np.linspace(0, 10e-6, 20001)
+    y = 1 + np.exp(-t / 1e-6)
+    assert measure.settling_time(t, y, 1.0, 1e-2) == pytest.approx(1e-6 * np.log(100), rel=2e-3)
+
+
+def test_settling_time_unsettled_fails():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, t * 1e6, 0.0, 1e-3)

@@ -1,0 +1,110 @@
+# Block ports
+
+Every leaf block is one subcircuit in cells/NAME.sp. The levels above them
+(int2, modulator, ricochet) are in levels/ and are included by the testbenches.
+Logic levels are VSS and VDD (1.62 to 1.98 V). A control pin named X has its
+complement XB where a block needs both, so no block inverts its own controls
+unless noted.
+
+## bias
+
+`.subckt bias VDD VSS PD IBREF IBOTA1 IBOTA2`
+
+| Pin | Function |
+|---|---|
+| PD | 1 powers the block down: no output current, start-up idle |
+| IBREF, IBOTA1, IBOTA2 | NMOS mirror drains, each sinking 10 uA at tt from a diode-connected PMOS in the receiving block; compliance down to 0.3 V |
+
+## refcore
+
+`.subckt refcore VDD VSS PD IBREF TC3 TC2 TC1 TC0 TF2 TF1 TF0 VBEH VBEL VCTP VCTN`
+
+| Pin | Function |
+|---|---|
+| IBREF | 10 uA bias sink from bias (refcore holds the PMOS diode) |
+| TC3..TC0 | coarse lambda code (TRIMC), static, VDD logic, decoded inside |
+| TF2..TF0 | fine lambda code (TRIMF), static |
+| VBEH, VBEL | follower outputs, V_EB1 - V_GS and V_EB8 - V_GS, 0.2 to 0.5 V |
+| VCTP | coarse tap of the divider from VBEH (16:1 select) |
+| VCTN | fine tap of the divider from VBEH (8:1 select) |
+
+## cdac
+
+`.subckt cdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN SP SN VCM RST RSTB CH CHB DAC DACB`
+
+Per side: C_IN 2 pF, C_PTAT 4 pF, C_C 200 fF on VCTP, C_F 50 fF on VCTN,
+all cap_mim_m3_1, identical on both sides.
+
+| State | SP side bottom plates | SN side bottom plates |
+|---|---|---|
+| RST = 1 (neutral) | C_IN on VSN, C_PTAT on VBEL, C_C and C_F on VSS; SP tied to VCM | the same; SN tied to VCM |
+| CH = 0 | C_IN on VSP | C_IN on VSN |
+| CH = 1 | C_IN on VSN | C_IN on VSP |
+| DAC = 1 | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN | C_PTAT on VBEH, C_C and C_F on VSS |
+| DAC = 0 | C_PTAT on VBEH, C_C and C_F on VSS | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN |
+
+So the differential charge on SP - SN is C_IN (V_S - V_REF) for CH = 0 and
+DAC = 1, with V_REF = 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN.
+
+## ota1
+
+`.subckt ota1 VDD VSS PD IBOTA1 INP INN OUTP OUTN CH CHB VCMI`
+
+| Pin | Function |
+|---|---|
+| INP, INN | gates of the PMOS input pair (the cdac summing nodes) |
+| OUTP, OUTN | current outputs into C_INT (in the modulator level); with CH = 0, INP > INN drives OUTP up |
+| CH, CHB | output chopper state; with CH = 1 the sign from input to output is inverted internally |
+| VCMI | input common-mode level that the summing nodes are reset to, driven by ota1 |
+
+The output common mode is set by ota1's own CMFB.
+
+## ota2
+
+`.subckt ota2 VDD VSS PD IBOTA2 INP INN OUTP OUTN`
+
+Current-mirror OTA, fully differential, with its CMFB. int2 (levels/int2.sp)
+places it with its switches and capacitors:
+
+`.subckt int2 VDD VSS PD IBOTA2 X1P X1N X2P X2N PHI1 PHI1B PHI2 PHI2B D DB RST RSTB`
+
+int2 samples X1P - X1N on PHI1 and adds it to X2P - X2N on PHI2
+(non-inverting), and on PHI2 subtracts a rail DAC term when D = 1
+(adds it when D = 0). RST = 1 clears the integrating capacitors.
+
+## comparator
+
+`.subckt comparator VDD VSS INP INN STROBE OUT`
+
+StrongARM latch and SR latch. OUT becomes 1 when INP > INN at the rising
+edge of STROBE and holds until the next rising edge.
+
+## drivers
+
+`.subckt drivers VDD VSS EN CLK VDDL CLKG ARSTN
++ LPDB LRSTB LCH LDAC LBIT LPHI1 LPHI2 LSTB LDSTB LREADY
++ PD PDB RST RSTB CH CHB DAC DACB D DB PHI1 PHI1B PHI2 PHI2B STROBE
++ DOUT DSTB READY`
+
+| Pin | Function |
+|---|---|
+| EN, CLK | macro inputs, buffered in the always-on domain |
+| VDDL | gated logic supply from the hvt PMOS header, on while EN = 1 |
+| CLKG | gated clock to the logic, stopped while EN = 0 |
+| ARSTN | asynchronous reset of every logic flop; low while EN = 0, released by an always-on two-stage synchroniser two CLK periods after EN rises, when VDDL is up |
+| LPDB ... LREADY | logic outputs (VDDL domain): active-low pd and rst, ch, dac, the registered bit, phi1 and phi2 slots, strobe, dstb, ready |
+| PD ... STROBE | buffered controls to the analog blocks, each with its complement |
+| DOUT, DSTB, READY | macro outputs |
+
+While ARSTN = 0 every logic input is clamped: PD = RST = 1, all other
+outputs 0. The clamps take no current from a logic output that floats.
+PHI1 and PHI2 are kept apart by at least 2 ns at ff_hot.
+
+## ricochet_seq
+
+`.subckt ricochet_seq VDDL VSS CLKG ARSTN CMP
++ LPDB LRSTB LCH LDAC LBIT LPHI1 LPHI2 LSTB LDSTB LREADY`
+
+In the whole testbench this is the Icarus model of rtl/ricochet_seq.sv
+through d_cosim; in the power-down testbench it is the Yosys gate netlist of
+sky130_fd_sc_hd cells at transistor level.
