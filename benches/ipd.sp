@@ -38,6 +38,10 @@ cready ready 0 2p
 
 .control
 set num_threads=1
+
+* XSPICE bridges cut trtol to 1 by default, which triples the run time
+option xtrtol=7
+option klu
 save v(vdd) v(en) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd)
 tran 2n 32u
 

@@ -40,6 +40,10 @@ cready ready 0 2p
 
 .control
 set num_threads=1
+
+* XSPICE bridges cut trtol to 1 by default, which triples the run time
+option xtrtol=7
+option klu
 save v(vdd) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
 + v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
 tran 1n 63.5u

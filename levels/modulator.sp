@@ -7,9 +7,10 @@
 xcdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN sp sn vcm RST RSTB CH CHB DAC DACB cdac
 xota1 VDD VSS PD IBOTA1 sp sn x1p x1n CH CHB vcm ota1
 
-* integrating capacitors C_INT, one per side to VSS
-xcintp x1p VSS sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27
-xcintn x1n VSS sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27
+* C_INT, 30 pF across the outputs for Gm / C_INT near 2 pi 1.6 MHz
+* Two antiparallel halves give both outputs the same bottom-plate load.
+xcinta x1p x1n sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcintb x1n x1p sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 
 * C_INT reset, shorts x1 while RST is high
 xmrstn x1p RST x1n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

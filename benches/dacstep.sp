@@ -1,0 +1,82 @@
+reference recovery after a DAC step into the cdac
+
+* supply
+vdd vdd 0 {vdd}
+
+* bias and reference core, mid trim code (TRIMC = 8, TRIMF = 0)
+vpd pd 0 0
+xbias vdd 0 pd ibref vdd vdd bias
+rc3 vdd tc3 1k
+rc2 0 tc2 1k
+rc1 0 tc1 1k
+rc0 0 tc0 1k
+rf2 0 tf2 1k
+rf1 0 tf1 1k
+rf0 0 tf0 1k
+xref vdd 0 pd ibref tc3 tc2 tc1 tc0 tf2 tf1 tf0 vbeh vbel vctp vctn refcore
+
+* shunt inputs at 0.1 V common mode through the sense lines
+vsp sp_src 0 0.1
+vsn sn_src 0 0.1
+rsp sp_src vsp 100
+rsn sn_src vsn 100
+
+* ota1 input side: its common-mode output and estimated gate load
+vcm vcm_src 0 0.45
+rcm vcm_src vcm 1k
+cgp sp 0 1p
+cgn sn 0 1p
+
+* controls through kit buffers, as the drivers block drives them
+* RST falls at 1 us, DAC rises at 2 us and falls at 3 us, CH stays 0
+vrst rst_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vrstb rstb_src 0 pwl(0 0 1u 0 1.002u {vdd})
+vdac dac_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
+vdacb dacb_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 3u 0 3.002u {vdd})
+rrst rst_src rst_a 1k
+rrstb rstb_src rstb_a 1k
+rdac dac_src dac_a 1k
+rdacb dacb_src dacb_a 1k
+rch 0 ch_a 1k
+rchb vdd chb_a 1k
+xbrst rst_a 0 0 vdd vdd rst sky130_fd_sc_hd__buf_4
+xbrstb rstb_a 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_4
+xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_4
+xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_4
+xbch ch_a 0 0 vdd vdd ch sky130_fd_sc_hd__buf_4
+xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_4
+
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+
+* tight tolerances, since the figure is tens of microvolts on 0.3 V
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
+
+.control
+set num_threads=1
+save v(vdd) v(dac) v(vbeh) v(vbel) v(vctp) v(vctn)
+tran 0.1n 4u 1.5u
+let half = v(vdd)[0] / 2
+
+* find both DAC edges
+meas tran t_rise when v(dac)=$&half rise=1
+meas tran t_fall when v(dac)=$&half fall=1
+let rise40 = t_rise + 40n
+let fall40 = t_fall + 40n
+
+* sample each node 40 ns after each edge and just before the next
+let worst = 0
+foreach node vbeh vbel vctp vctn
+  meas tran a_$node find v($node) at=$&rise40
+  meas tran b_$node find v($node) at=2.95u
+  meas tran c_$node find v($node) at=$&fall40
+  meas tran d_$node find v($node) at=3.95u
+  let err_r = abs(a_$node - b_$node)
+  let err_f = abs(c_$node - d_$node)
+  let worst = max(worst, max(err_r, err_f))
+  echo "$node: rise $&err_r V, fall $&err_f V"
+end
+let err_uv = worst * 1e6
+echo "err_40ns_uv = $&err_uv"
+.endc
+
+.end

@@ -1,0 +1,56 @@
+ota1 common-mode loop gain
+
+vsup vdd 0 {vdd}
+vpd pd 0 0
+vch ch 0 0
+vchb chb 0 {vdd}
+
+xbias vdd 0 pd ibref ibota1 ibota2 bias
+xdut vdd 0 pd ibota1 inp inn outp outn ch chb vcmi ota1
+
+* other bias outputs into diode loads
+xloadref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadota2 ibota2 ibota2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* summing nodes, 6.25 pF a side, held at VCMI through 1 TOhm
+cinp inp 0 6.25p
+cinn inn 0 6.25p
+rinp inp vcmi 1e12
+rinn inn vcmi 1e12
+
+* C_INT, 30 pF across the outputs, as two antiparallel MIM caps
+xcintp outp outn sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcintn outn outp sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+
+* int2 sampling caps, on during phi1
+xsamplep outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xsamplen outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* common-mode test current
+iinjp 0 outp dc 0 ac 1
+iinjn 0 outn dc 0 ac 1
+
+* loop break at the CMFB diode, shorted in AC only when enabled
+cbreak xdut.vcmp nbreak 1e-30
+vbreak nbreak vdd 0
+
+.control
+set num_threads=1
+save outp outn
+
+* closed-loop common-mode impedance
+ac dec 20 10 1g
+let zclosed = (v(outp) + v(outn)) / 2
+
+* open-loop impedance with the CMFB diode node held in AC
+alter cbreak 1
+ac dec 20 10 1g
+let zopen = (v(outp) + v(outn)) / 2
+
+* return ratio from Blackman's impedance relation
+let t = zopen / ac1.zclosed - 1
+wrdata ota1_cm.txt t
+let t_dc_db = db(t[0])
+print t_dc_db
+.endc
+.end

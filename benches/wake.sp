@@ -1,0 +1,83 @@
+reference wake-up from power-down into the neutral cdac
+
+* supply
+vdd vdd 0 {vdd}
+
+* power-down falls at 1 us through a kit buffer
+vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpd pd_src pd_a 1k
+xbpd pd_a 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+
+* bias and reference core, mid trim code
+xbias vdd 0 pd ibref vdd vdd bias
+rc3 vdd tc3 1k
+rc2 0 tc2 1k
+rc1 0 tc1 1k
+rc0 0 tc0 1k
+rf2 0 tf2 1k
+rf1 0 tf1 1k
+rf0 0 tf0 1k
+xref vdd 0 pd ibref tc3 tc2 tc1 tc0 tf2 tf1 tf0 vbeh vbel vctp vctn refcore
+
+* shunt inputs and ota1 input side
+vsp sp_src 0 0.1
+vsn sn_src 0 0.1
+rsp sp_src vsp 100
+rsn sn_src vsn 100
+vcm vcm_src 0 0.45
+rcm vcm_src vcm 1k
+* estimated ota1 gate load
+cgp sp 0 1p
+cgn sn 0 1p
+
+* neutral state: RST held, CH and DAC low, all through kit buffers
+vrst rst_src 0 pwl(0 {vdd} 1u {vdd})
+vlow low_src 0 0
+vhigh high_src 0 {vdd}
+rrst rst_src rst_a 1k
+rrstb low_src rstb_a 1k
+rch low_src ch_a 1k
+rchb high_src chb_a 1k
+rdac low_src dac_a 1k
+rdacb high_src dacb_a 1k
+xbrst rst_a 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+xbrstb rstb_a 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
+xbch ch_a 0 0 vdd vdd ch sky130_fd_sc_hd__buf_2
+xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_2
+xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_2
+xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_2
+
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+
+* 0.1 % of 100 mV is 100 uV, so the tolerances are tightened
+.options reltol=1e-5 vntol=1e-8 method=gear
+
+.control
+set num_threads=1
+save v(vdd) v(pd) v(vbeh) v(vbel) v(vctp) v(vctn)
+tran 2n 21u 0.5u
+let half = v(vdd)[0] / 2
+
+* cdac capacitors of one side, as drawn in the cdac cell
+let c_in = 2e-12
+let c_c = 200e-15
+let c_f = 50e-15
+let vref = 2 * (v(vbeh) - v(vbel)) - (c_c * v(vctp) + c_f * v(vctn)) / c_in
+
+* final value from the last microsecond
+foreach node vbeh vbel vctp vctn
+  meas tran f_$node avg v($node) from=20u to=21u
+end
+let final = 2 * (f_vbeh - f_vbel) - (c_c * f_vctp + c_f * f_vctn) / c_in
+
+* last time outside the 0.1 % band, after the power-down release
+meas tran t_release when v(pd)=$&half fall=1
+let outside = abs(vref - final) gt 1e-3 * abs(final)
+let t_settled = vecmax(outside * time)
+let t_wake_us = (t_settled - t_release) * 1e6
+let final_mv = final * 1e3
+echo "vref_final_mv = $&final_mv"
+echo "t_wake_us = $&t_wake_us"
+.endc
+
+.end
