@@ -17,8 +17,8 @@ rsn sn_src vsn 100
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 23.414n 48.828n)
 rclk clk_src clk 50
 
-* EN low for 20 us, then the macro wakes up
-ven en_src 0 pwl(0 0 20u 0 20.002u {vdd})
+* EN low for 8 us, then the macro wakes up
+ven en_src 0 pwl(0 0 8u 0 8.002u {vdd})
 ren en_src en 1k
 
 * mid trim code
@@ -43,10 +43,10 @@ set num_threads=1
 option xtrtol=7
 option klu
 save v(vdd) v(en) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd)
-tran 2n 32u
+tran 2n 19.6u 0 10n
 
-* power-down current once the gated rail has decayed
-meas tran i_pd avg i(vdd) from=15u to=20u
+* power-down current, CLK running and the logic rail cut
+meas tran i_pd avg i(vdd) from=4u to=8u
 let i_pd_ua = -i_pd * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 

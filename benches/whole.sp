@@ -46,7 +46,8 @@ option xtrtol=7
 option klu
 save v(vdd) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
 + v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
-tran 1n 63.5u
+* Cap the step at 10 ns, not at the 1 ns output step that sets the sampling grid.
+tran 1n 63.5u 0 10n
 
 * capacitor values of one cdac side, from the simulator
 let c_in = @c.xdut.xmod.xcdac.xcinp.c1[capacitance]
