@@ -50,10 +50,14 @@ xm3h D3H EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=672 l=0.5 ad=194.88 as=194.8
 * several uA at 125 C even with its gate on the collapsed emitter.
 xmch D3H PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * M2 wide for a low saturation voltage at the bottom of the window
-xm2h VBEH XH VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* and short for a small load on X
+xm2h VBEH XH VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmxh XH PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1.5 pF on X sets the loop's dominant pole: about 55 degrees with 8 pF at ff and 125 C
-xcxh VSS XH sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* snubber on X, about 20 kohm and 0.5 pF
+* It damps the loop's reaction to the spike that the C_PTAT charge leaves
+* on the output before the charge reaches the reservoir.
+xrsh XH SXH VSS sky130_fd_pr__res_high_po_0p35 l=20
+xcsh VSS SXH sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * low follower cell
 * M1 matches the high cell's, so V_GS cancels in VBEH - VBEL
@@ -61,9 +65,11 @@ xm1l XL EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=448 l=0.5 ad=129.92 as=129.92
 * no divider on this side, so M3 is a quarter of M1
 xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58
 xmcl D3L PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2l VBEL XL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2l VBEL XL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcxl VSS XL sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* snubber on X
+xrsl XL SXL VSS sky130_fd_pr__res_high_po_0p35 l=20
+xcsl VSS SXL sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * lambda divider, 15 kohm from VBEH
 * Fine steps are 198 ohm. Coarse steps are two fine steps at the low end
@@ -197,5 +203,14 @@ xmnf30a VCTN TF2B F2_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmpf30a VCTN TF2 F2_0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnf30b VCTN TF2 F2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpf30b VCTN TF2B F2_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output reservoirs, 40 pF each
+* The C_PTAT charge settles on them at about 3 mV in place of the 40 mV
+* step without them. The 0.9 kohm in series puts a zero near the loop's
+* crossover, because the bare capacitor leaves the loop ringing.
+xrrh VBEH RBH VSS sky130_fd_pr__res_high_po_5p73 l=14.6
+xcrh VSS RBH sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xrrl VBEL RBL VSS sky130_fd_pr__res_high_po_5p73 l=14.6
+xcrl VSS RBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 .ends refcore
