@@ -5,26 +5,14 @@ import sys
 
 import numpy as np
 
+from ricochet import wrdata
+
 
 def read_loop_gain(path):
     """Read an ngspice wrdata file of a complex vector: frequency, real, imaginary."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise ValueError(f"{path}:{number}: expected frequency, real and imaginary")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a value is not finite")
+    data = wrdata.read(path)
+    if data.shape[1] != 3:
+        raise ValueError(f"{path}: expected frequency, real and imaginary")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

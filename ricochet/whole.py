@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from ricochet import measure
+from ricochet import measure, wrdata
 
 SLOT = 48.828125e-9
 COLUMNS = ["v(dout)", "v(dstb)", "v(ready)", "v(vsp)", "v(vsn)",
@@ -15,25 +15,10 @@ COLUMNS = ["v(dout)", "v(dstb)", "v(ready)", "v(vsp)", "v(vsn)",
 
 def read_table(path):
     """Read a wrdata file with one time column and named vector columns."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ValueError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no data")
+    header, data = wrdata.read(path, names=True)
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise ValueError(f"{path}: missing columns {missing}")
-    data = np.array(rows)
     return {name: data[:, header.index(name)] for name in header}
 
 
@@ -49,7 +34,9 @@ def analyse(table, vdd, caps, cycles=256):
     """Bitstream mean, V_S and V_REF over the first cycles after READY rises.
 
     DOUT is read in the middle of slot s1, while DSTB is high, and the
-    reference nodes late in slot s3, after the DAC step has settled."""
+    reference nodes in the middle of slot s3, long after the DAC step of s0.
+    Sampling later runs into the next DAC step at ss_cold, where DSTB comes
+    some 10 ns behind the clock."""
     time = table["time"]
     half = vdd / 2
     ready = rising_edges(time, table["v(ready)"], half)
@@ -67,7 +54,7 @@ def analyse(table, vdd, caps, cycles=256):
         return np.interp(times, time, table[name])
 
     bits = sample("v(dout)", strobes + 0.5 * SLOT) > half
-    late = strobes + 2.8 * SLOT
+    late = strobes + 2.5 * SLOT
     vref = measure.vref(sample("v(xdut.vbeh)", late), sample("v(xdut.vbel)", late),
                         sample("v(xdut.vctp)", late), sample("v(xdut.vctn)", late),
                         caps["c_in"], caps["c_c"], caps["c_f"])

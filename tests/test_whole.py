@@ -66,3 +66,21 @@ def test_garbled_and_missing_files_fail(tmp_path):
     log.write_text("c_in_f = 2e-12\n")
     with pytest.raises(ValueError):
         whole.read_caps(log)
+
+
+def test_reference_sampled_clear_of_the_dac_step():
+    bits = np.array([1, 1, 1, 0] * 64, dtype=bool)
+    table = synthetic(bits)
+    slot = whole.SLOT
+    time = table["time"]
+
+    # delay DSTB by 10 ns as the drivers do at ss_cold
+    shift = int(round(10e-9 / (slot / 20)))
+    table["v(dstb)"] = np.concatenate((np.zeros(shift), table["v(dstb)"][:-shift]))
+
+    # disturb the reference for 15 ns after every cycle start
+    position = (time % (4 * slot))
+    kicked = position < 15e-9
+    table["v(xdut.vbeh)"] = np.where(kicked, 0.30, table["v(xdut.vbeh)"])
+    result = whole.analyse(table, 1.8, CAPS)
+    assert result["v_ref_mv"] == pytest.approx(VREF * 1e3, rel=1e-6)
