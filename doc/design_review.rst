@@ -70,7 +70,9 @@ and its locked limits.
        reached 20 uV only after 62 ns.
      - blocks dac_step
      - One divider of 16 kOhm or less, and dac_step takes the worst of the
-       four sampled nodes.
+       four sampled nodes. The row is still missed by the follower loops
+       themselves (about 0.4 mV at 40 ns after three recorded attempts), and
+       it stands in signoff/pending.
      - dacstep (dac_step) at -40 and 125 C
    * - 8
      - With the output chopper only at the NMOS folding nodes, the PMOS
@@ -103,9 +105,9 @@ and its locked limits.
      - V_REF averaged over the whole run includes the DAC droops and reads
        1 to 3 % low.
      - costs margin
-     - The whole bench samples the reference nodes late in slot s3 of each
-       cycle.
-     - whole (main_typical), ricochet/whole.py
+     - The whole bench samples the reference nodes in the middle of slot s3
+       of each cycle, clear of the DAC step of s0 and of the next cycle's.
+     - whole (main_typical), ricochet/whole.py and tests/test_whole.py
    * - 13
      - The gated sequencer had no reset when its supply returned. After a
        long power-down, the flops power up at random, and a wake count that
