@@ -31,35 +31,40 @@ divider from VBEH.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was
-made by `signoff sim signoff/ricochet.toml BENCH` at the corners named, on
-the cells as committed. The worst value over the corners, temperatures or
-mismatch samples that the row asks for is given. Rows that are not met, and
-parts that are not built yet, are listed in signoff/pending.
+Every figure below comes from the schematic, because no block is drawn
+yet. They were printed by `signoff run signoff/ricochet.toml`, run by
+`.ci/run` on a clean clone of this design (the cells as committed; only the
+pending list has changed since). Each result is the worst over the corners,
+temperatures or mismatch samples that its row asks for. Rows that are not
+met, and parts that are not built yet, stand in signoff/pending.
 
 | Row | Limit | Result | Bench and corners |
 |---|---|---|---|
-| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | MAIN_TT | whole, tt |
-| main_corners | +-0.03 | MAIN_CORNERS | whole, all four corners |
-| active_current | 650 uA | ACTIVE_TT | whole, tt (transistors only; the sequencer runs in Icarus and draws nothing) |
-| pd_current, 125 C | 5 uA | 0.64 uA at tt | ipd, tt |
-| wake_sequence (READY after EN, gate netlist at transistor level) | 11.0 to 11.3 us | 11.12 us at tt | ipd, tt |
+| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | -0.0046 | whole, tt |
+| main_corners | +-0.03 | -0.0046 at tt, -0.0033 at ss_hot, -0.0034 at ff_hot; no value at ss_cold (the run stopped, see signoff/pending) | whole, every corner |
+| active_current | 650 uA | 439 uA | whole, tt (transistors only; the sequencer runs in Icarus and draws nothing) |
+| pd_current, 125 C | 5 uA | 0.68 uA at tt, 0.11 uA at ss, 210.5 uA at ff (not met) | ipd, every corner |
+| wake_sequence: READY after EN, logic at transistor level | 11.0 to 11.3 us | 11.12 us at tt and ss, 10.92 us at ff (not met) | ipd, every corner at 125 C |
 | wake | 10 us (stretch 5 us) | 1.00 us | wake, every corner at -40 and 125 C |
-| dac_step | 20 uV | 422.8 uV, not met | dacstep, every corner at -40 and 125 C |
+| dac_step | 20 uV | 422.8 uV (not met) | dacstep, every corner at -40 and 125 C |
 | tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.349 %/C, 0.436 %/C, 7.93 ppm/C | tc, tt |
 | tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.358 %/C, 0.429 %/C | tc, tt, 8 samples |
 | follower_loop | 45 deg | 76.5 deg | fvf_stab, every corner |
 | ota1_cmfb | 45 deg | 60.1 deg | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | bias_start, every corner |
-| burst_drift_cm, burst_drift_dm (50 ms, 125 C) | 40 mV, 2 mV | 32.3 mV, 0.52 mV | leak, every corner |
+| burst_drift_cm, burst_drift_dm over 50 ms at 125 C | 40 mV, 2 mV | 32.3 mV, 0.56 mV | leak, every corner |
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 21.3 nV/rtHz, an estimate from .noise | noise, every corner |
 | ota_offset, ota_offset_chopped | reported | -4008 to 564 uV, -42.5 to 36.5 uV | offset, tt, 8 samples |
 | dynamic_range, model_match | 74 dB, +-0.01 | not built yet | model |
 | logic_bench, logic_reset, flow rows | | not built yet | logic, flow |
 
-The pd_current and wake_sequence figures at ss and ff, and the whole deck at
-every corner, are run by `make test`. CPU_TABLE
+V_REF measured in the whole runs is 100.0 mV at tt and 138.8 mV at ff_hot
+(125 C). The whole deck took 29 to 32 minutes of one thread a corner (user
+time of `signoff sim signoff/ricochet.toml whole` at tt, ss_cold, ss_hot and
+ff_hot, schematic), against a budget of 10 minutes, and the power-down deck
+23 minutes at tt. The whole `signoff run` took 43 minutes of wall time on
+8 cores.
 
 ## Ports
 
