@@ -26,8 +26,10 @@ deck at ff_hot saving ARSTN, CLKG, VDDL and the sequencer's first flops.
 The whole deck at ss_cold stopped 30 us into the run with "time reversal in
 Icarus Shim VPI". The d_cosim sequencer cannot step back when ngspice
 rejects a time point after the logic has advanced. The same corner ran to
-the end (mean error -0.0038) with the earlier refcore, before its X-node
-snubbers went in, so the failure depends on where the rejected steps fall.
+the end with the earlier refcore, before its X-node
+snubbers went in (mean error -0.0038 when its waveforms were read again
+with the present sampling point), so the failure depends on where the
+rejected steps fall.
 The deck sets xtrtol=7 for run time (whole_runtime.md), which allows more
 rejected steps than the XSPICE default of 1. A smaller xtrtol or a
 breakpoint at every CLK edge are the first things to try.
