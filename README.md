@@ -116,7 +116,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make` | compiles the sequencer for d_cosim and synthesises its gate netlist of sky130_fd_sc_hd cells |
 | `make typ` | runs the whole macro at tt: EN rises, the settle count, then 256 cycles at +20 mV; prints the bitstream mean against V_S/V_REF |
 | `make wake CORNER=ss_cold` | time from power-down release to a settled reference |
-| `make ref` | TC over the 128 lambda codes, and the recovery after a DAC step |
+| `make ref` | TC range and largest step over the 128 lambda codes (the table of every code is written to tc_codes.txt in the run folder), and the recovery after a DAC step |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what the tests use, runs `make test` and prints
