@@ -39,7 +39,7 @@ cready ready 0 2p
 .control
 set num_threads=1
 
-* XSPICE bridges cut trtol to 1 by default, which triples the run time
+* XSPICE bridges cut trtol to 1 by default, which more than doubles the run time
 option xtrtol=7
 option klu
 save v(vdd) v(en) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd)

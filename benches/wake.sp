@@ -58,10 +58,10 @@ save v(vdd) v(pd) v(vbeh) v(vbel) v(vctp) v(vctn)
 tran 2n 21u 0.5u
 let half = v(vdd)[0] / 2
 
-* cdac capacitors of one side, as drawn in the cdac cell
-let c_in = 2e-12
-let c_c = 200e-15
-let c_f = 50e-15
+* cdac capacitors of one side, from the simulator at this corner
+let c_in = @c.xcdac.xcinp.c1[capacitance]
+let c_c = @c.xcdac.xccp.c1[capacitance]
+let c_f = @c.xcdac.xcfp.c1[capacitance]
 let vref = 2 * (v(vbeh) - v(vbel)) - (c_c * v(vctp) + c_f * v(vctn)) / c_in
 
 * final value from the last microsecond

@@ -41,7 +41,7 @@ cready ready 0 2p
 .control
 set num_threads=1
 
-* XSPICE bridges cut trtol to 1 by default, which triples the run time
+* XSPICE bridges cut trtol to 1 by default, which more than doubles the run time
 option xtrtol=7
 option klu
 save v(vdd) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
