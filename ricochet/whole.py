@@ -30,6 +30,11 @@ def rising_edges(time, wave, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def falling_edges(time, wave, threshold):
+    """Times at which wave crosses threshold downwards, interpolated."""
+    return rising_edges(time, -np.asarray(wave), -threshold)
+
+
 def analyse(table, vdd, caps, cycles=256):
     """Bitstream mean, V_S and V_REF over the first cycles after READY rises.
 
@@ -47,8 +52,16 @@ def analyse(table, vdd, caps, cycles=256):
     if strobes.size < cycles:
         raise ValueError(f"only {strobes.size} DSTB pulses after READY, {cycles} needed")
     strobes = strobes[:cycles]
-    if strobes[-1] + 3 * SLOT > time[-1]:
+    end = strobes[-1] + 3 * SLOT
+    if end > time[-1]:
         raise ValueError("the run ends before the last cycle does")
+
+    # a burst cut short by EN must not be mixed with the next one
+    drops = falling_edges(time, table["v(ready)"], half)
+    drops = drops[drops > ready[0]]
+    if drops.size and drops[0] < end:
+        raise ValueError(f"READY falls at {drops[0] * 1e6:.3f} us, inside the {cycles}-cycle window "
+                         f"from {ready[0] * 1e6:.3f} to {end * 1e6:.3f} us")
 
     def sample(name, times):
         return np.interp(times, time, table[name])
@@ -58,7 +71,7 @@ def analyse(table, vdd, caps, cycles=256):
     vref = measure.vref(sample("v(xdut.vbeh)", late), sample("v(xdut.vbel)", late),
                         sample("v(xdut.vctp)", late), sample("v(xdut.vctn)", late),
                         caps["c_in"], caps["c_c"], caps["c_f"])
-    window = (time >= strobes[0] - SLOT) & (time <= strobes[-1] + 3 * SLOT)
+    window = (time >= strobes[0] - SLOT) & (time <= end)
     vs = np.mean(table["v(vsp)"][window] - table["v(vsn)"][window])
     v_ref = float(np.mean(vref))
     mean = float(np.mean(np.where(bits, 1.0, -1.0)))

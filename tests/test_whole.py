@@ -84,3 +84,25 @@ def test_reference_sampled_clear_of_the_dac_step():
     table["v(xdut.vbeh)"] = np.where(kicked, 0.30, table["v(xdut.vbeh)"])
     result = whole.analyse(table, 1.8, CAPS)
     assert result["v_ref_mv"] == pytest.approx(VREF * 1e3, rel=1e-6)
+
+
+def burst_cut_short(bits, low_from, low_to):
+    """READY and DSTB low from cycle low_from to low_to, as when EN falls and rises again."""
+    table = synthetic(bits)
+    cycle = (table["time"] // (4 * whole.SLOT)).astype(int) - 5
+    gap = (cycle >= low_from) & (cycle < low_to)
+    table["v(ready)"] = np.where(gap, 0.0, table["v(ready)"])
+    table["v(dstb)"] = np.where(gap, 0.0, table["v(dstb)"])
+    return table
+
+
+def test_ready_falling_inside_the_window_fails():
+    bits = np.array([1, 1, 1, 0] * 80, dtype=bool)
+    with pytest.raises(ValueError, match="READY falls"):
+        whole.analyse(burst_cut_short(bits, 69, 79), 1.8, CAPS)
+
+
+def test_ready_falling_after_the_window_passes():
+    bits = np.array([1, 1, 1, 0] * 70, dtype=bool)
+    result = whole.analyse(burst_cut_short(bits, 262, 270), 1.8, CAPS)
+    assert result["bit_mean"] == pytest.approx(0.5)
