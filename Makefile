@@ -6,6 +6,7 @@ PYTHON ?= python3
 CORNER ?= ss_cold
 CONFIG := signoff/ricochet.toml
 export TMPDIR ?= /tmp
+SHELL := /bin/bash
 
 RTL := rtl/ricochet_seq.sv
 BUILD := build/rtl
@@ -48,7 +49,8 @@ test: build
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    TIMEFORMAT="cpu time of signoff run $$config: %U s user, %S s system, %R s wall"; \
+	    time signoff run $$config || exit 1; \
 	done
 
 clean:
