@@ -3,17 +3,18 @@ reference recovery after a DAC step into the cdac
 * supply
 vdd vdd 0 {vdd}
 
-* bias and reference core, mid trim code (TRIMC = 8, TRIMF = 0)
+* bias and reference core, mid trim code (TRIMC = 8, TRIMF = 4)
 vpd pd 0 0
 xbias vdd 0 pd ibref vdd vdd bias
 rc3 vdd tc3 1k
 rc2 0 tc2 1k
 rc1 0 tc1 1k
 rc0 0 tc0 1k
-rf2 0 tf2 1k
+rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref tc3 tc2 tc1 tc0 tf2 tf1 tf0 vbeh vbel vctp vctn refcore
+xref vdd 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt inputs at 0.1 V common mode through the sense lines
 vsp sp_src 0 0.1
@@ -28,11 +29,13 @@ cgp sp 0 1p
 cgn sn 0 1p
 
 * controls through kit buffers, as the drivers block drives them
-* RST falls at 1 us, DAC rises at 2 us and falls at 3 us, CH stays 0
+* RST falls at 1 us. DAC rises near 2 us and falls at 3 us, CH stays 0.
+* Each edge is break-before-make: the falling one of dac and dacb leads,
+* and the rising one follows 3 ns later, the largest gap allowed.
 vrst rst_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrstb rstb_src 0 pwl(0 0 1u 0 1.002u {vdd})
-vdac dac_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
-vdacb dacb_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 3u 0 3.002u {vdd})
+vrstb rstb_src 0 pwl(0 0 1.003u 0 1.005u {vdd})
+vdac dac_src 0 pwl(0 0 2.003u 0 2.005u {vdd} 3u {vdd} 3.002u 0)
+vdacb dacb_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 3.003u 0 3.005u {vdd})
 rrst rst_src rst_a 1k
 rrstb rstb_src rstb_a 1k
 rdac dac_src dac_a 1k
@@ -53,12 +56,12 @@ xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1
-save v(vdd) v(dac) v(vbeh) v(vbel) v(vctp) v(vctn)
+save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn)
 tran 0.1n 4u 1.5u
 let half = v(vdd)[0] / 2
 
-* find both DAC edges
-meas tran t_rise when v(dac)=$&half rise=1
+* time both steps from their first edge
+meas tran t_rise when v(dacb)=$&half fall=1
 meas tran t_fall when v(dac)=$&half fall=1
 let rise40 = t_rise + 40n
 let fall40 = t_fall + 40n

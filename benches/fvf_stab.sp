@@ -1,4 +1,7 @@
-follower loop gain with and without the cdac load
+follower loop gain at the gate of M2, converting and in reset
+* refcore_open is not a library cell, so its schematic is read here. The
+* loop is therefore always the schematic's, even once refcore is drawn.
+.include $ROOT/cells/refcore.sp
 
 * supply
 vdd vdd 0 {vdd}
@@ -10,74 +13,70 @@ rc3 vdd tc3 1k
 rc2 0 tc2 1k
 rc1 0 tc1 1k
 rc0 0 tc0 1k
-rf2 0 tf2 1k
+rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref tc3 tc2 tc1 tc0 tf2 tf1 tf0 vbeh vbel vctp vctn refcore
+xref vdd 0 pd ibref vbeh vbel xh gh xl gl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 refcore_open
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
-* cdac load with DAC = 1, so each follower carries one C_PTAT
+* Middlebrook probe at each gate of M2
+* The voltage source breaks the loop between X and the gate, and the
+* current source injects at the gate. Both carry no DC.
+vih gh xh dc 0 ac 0
+iih 0 gh dc 0 ac 0
+vil gl xl dc 0 ac 0
+iil 0 gl dc 0 ac 0
+
+* cdac load with static controls
 * The summing nodes get 1 Gohm to VCM only to define the operating point.
 vsp vsp 0 0.1
 vsn vsn 0 0.1
 vcm vcm 0 0.45
 rdcp sp vcm 1g
 rdcn sn vcm 1g
+* estimated ota1 gate load
 cgp sp 0 1p
 cgn sn 0 1p
-vlow low 0 0
-vhigh high 0 {vdd}
-xcdac vdd 0 vsp vsn dbeh dbel dctp dctn sp sn vcm low high low high high low cdac
-
-* load links, open for the unloaded runs and closed for the loaded ones
-rlh dbeh vbeh 1e12
-rll dbel vbel 1e12
-rlp dctp vctp 1e12
-rln dctn vctn 1e12
-rdh dbeh 0 1e6
-rdl dbel 0 1e6
-rdp dctp 0 1e6
-rdn dctn 0 1e6
-
-* loop breakers: 1 F on the gate of M2 kills the loop for AC only
-ckh xref.xh 0 1e-18
-ckl xref.xl 0 1e-18
-
-* test currents
-ih 0 vbeh dc 0 ac 0
-il 0 vbel dc 0 ac 0
+vrst rst_src 0 0
+vrstb rstb_src 0 {vdd}
+vdac dac_src 0 {vdd}
+vdacb dacb_src 0 0
+rrst rst_src rst 1k
+rrstb rstb_src rstb 1k
+rdac dac_src dac 1k
+rdacb dacb_src dacb 1k
+rch 0 ch 1k
+rchb vdd chb 1k
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1
 set wr_singlescale
-save v(vbeh) v(vbel)
 
-* The return ratio comes from the output impedance with the loop closed
-* (Z) and with M2's gate held (Z0): T = Z0 / Z - 1.
+* Converting puts one C_PTAT on each follower (DAC = 1). Reset puts both
+* on VBEL. T = (Tv Ti - 1) / (Tv + Ti + 2) from the two injections.
 let pass = 0
 while pass < 2
+  set state = conv
   if pass = 1
-    alter rlh = 1m
-    alter rll = 1m
-    alter rlp = 1m
-    alter rln = 1m
-    alter rdh = 1e12
-    alter rdl = 1e12
-    alter rdp = 1e12
-    alter rdn = 1e12
-    set suffix = _load
-  else
-    set suffix = ""
+    set state = reset
+    op
+    let high = v(vdd)
+    alter vrst dc = $&high
+    alter vrstb dc = 0
   end
   foreach side h l
-    alter i$side ac = 1
-    ac dec 20 1k 10g
-    set closed = $curplot
-    alter ck$side = 1
-    ac dec 20 1k 10g
-    let t = v(vbe$side) / {$closed}.v(vbe$side) - 1
-    wrdata fvf_{$side}{$suffix}.txt t
-    alter ck$side = 1e-18
-    alter i$side ac = 0
+    alter vi$side acmag = 1
+    ac dec 40 1k 10g
+    let tv = -v(x$side) / v(g$side)
+    set voltage = $curplot
+    alter vi$side acmag = 0
+    alter ii$side acmag = 1
+    ac dec 40 1k 10g
+    let ti = i(vi$side) / (1 - i(vi$side))
+    let t = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+    wrdata fvf_{$side}_{$state}.txt t
+    alter ii$side acmag = 0
   end
   let pass = pass + 1
 end

@@ -13,32 +13,26 @@ CODES = 128
 TEMP_START = -40.0
 TEMP_STEP = 15.0
 TEMP_POINTS = 12
-MID_CODE = 64
+MID_CODE = 68
 TC_LOW = 0.36
 TC_HIGH = 0.42
-
-# cap_mim_m3_1 area capacitance and edge growth of the kit, nominal
-MIM_FF_PER_UM2 = 2.0
-MIM_GROWTH_UM = 0.15
+TAPS = " ".join(f"tap{index}" for index in range(1, 16))
+CAPS = ("c_in", "c_c", "c_f")
 
 
-def cdac_caps(path):
-    """C_IN, C_C and C_F of one side, in fF, from the cdac subcircuit."""
-    plates = {"BINP": "c_in", "BCTP": "c_c", "BFTP": "c_f"}
+def read_caps(log):
+    """C_IN, C_C and C_F of one cdac side in farads, as printed by the deck."""
     caps = {}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) < 4 or "cap_mim_m3_1" not in line or fields[1] not in plates:
-                continue
-            size = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line))
-            if set(size) != {"w", "l"}:
-                raise ValueError(f"{path}: {fields[0]} has no w and l")
-            width, length = float(size["w"]), float(size["l"])
-            caps[plates[fields[1]]] = MIM_FF_PER_UM2 * (width + MIM_GROWTH_UM) * (length + MIM_GROWTH_UM)
-    missing = set(plates.values()) - set(caps)
+    for line in log.splitlines():
+        found = re.match(r"\s*(c_in|c_c|c_f)_f\s*=\s*(\S+)\s*$", line)
+        if found:
+            caps[found.group(1)] = float(found.group(2))
+    missing = set(CAPS) - set(caps)
     if missing:
-        raise ValueError(f"{path}: no capacitor for {', '.join(sorted(missing))}")
+        raise ValueError(f"the deck printed no value for {', '.join(sorted(missing))}")
+    for name in CAPS:
+        if not caps[name] > 0:
+            raise ValueError(f"{name} is {caps[name]}, not a capacitance")
     return caps["c_in"], caps["c_c"], caps["c_f"]
 
 
@@ -61,10 +55,12 @@ def write_deck(folder, header, netlist, vdd):
         f".include {netlist}",
     ]
 
-    # add the bias schematic when the netlist holds refcore alone
+    # add the schematics that the netlist does not hold
     with open(netlist) as handle:
-        if not re.search(r"(?im)^\s*\.subckt\s+bias\s", handle.read()):
-            lines.append(f".include {os.path.abspath(os.path.join('cells', 'bias.sp'))}")
+        text = handle.read()
+    for cell in ("bias", "refsel", "cdac"):
+        if not re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text):
+            lines.append(f".include {os.path.abspath(os.path.join('cells', cell + '.sp'))}")
     lines += [
         "vdd vdd 0 {vdd}",
         "vpd pd 0 0",
@@ -76,17 +72,32 @@ def write_deck(folder, header, netlist, vdd):
     lines += [
         "* bias outputs that feed the OTAs sink from the supply here",
         "xbias vdd 0 pd ibref vdd vdd bias",
-        "xdut vdd 0 pd ibref tc3 tc2 tc1 tc0 tf2 tf1 tf0 vbeh vbel vctp vctn refcore",
+        f"xdut vdd 0 pd ibref vbeh vbel {TAPS} refcore",
+        f"xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 {TAPS} vctp vctn refsel",
+        "* cdac held in its neutral state, for its capacitor values",
+        "vsig vsig 0 0.1",
+        "vcm vcm 0 0.45",
+        "vhigh high 0 {vdd}",
+        "xcdac vdd 0 vsig vsig vbeh vbel vctp vctn sp sn vcm high 0 0 high 0 high cdac",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "save v(vbeh) v(vbel) v(vctp) v(vctn)",
+        "op",
+        "let c_in_f = @c.xcdac.xcinp.c1[capacitance]",
+        "let c_c_f = @c.xcdac.xccp.c1[capacitance]",
+        "let c_f_f = @c.xcdac.xcfp.c1[capacitance]",
+        "print c_in_f c_c_f c_f_f",
+        "destroy all",
     ]
     for code in range(CODES):
         for source, level in code_levels(code, vdd).items():
             lines.append(f"alter {source} dc = {level}")
         lines.append(f"dc temp {TEMP_START} {temp_stop} {TEMP_STEP}")
         lines.append(f"wrdata code{code}.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
+        lines.append("destroy all")
+        lines.append("dc temp 25 25 1")
+        lines.append(f"wrdata code{code}_25.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
         lines.append("destroy all")
         if code == MID_CODE:
             lines.append("dc temp 27 27 1")
@@ -115,9 +126,6 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"tc: environment not set: {error}", file=sys.stderr)
         return 2
-    c_in, c_c, c_f = cdac_caps(os.path.join("cells", "cdac.sp"))
-    print(f"tc: C_IN {c_in:.1f} fF, C_C {c_c:.1f} fF, C_F {c_f:.2f} fF")
-
     # run every code in one ngspice session
     deck = write_deck(folder, header, netlist, vdd)
     print(f"tc: simulating {CODES} codes at {TEMP_POINTS} temperatures")
@@ -127,6 +135,8 @@ def main():
     if result.returncode != 0 or re.search(r"(?i)\berror\b", result.stdout + result.stderr):
         print("tc: ngspice failed, see tc.log", file=sys.stderr)
         return 1
+    c_in, c_c, c_f = read_caps(result.stdout)
+    print(f"tc: from the simulator C_IN {1e15 * c_in:.1f} fF, C_C {1e15 * c_c:.1f} fF, C_F {1e15 * c_f:.2f} fF")
 
     # fit the TC of every code
     tcs = []
@@ -138,9 +148,13 @@ def main():
         if not np.allclose(temps, expected):
             raise ValueError(f"code {code}: temperatures {temps} are not the sweep")
         levels = vref(data[:, 1], data[:, 2], data[:, 3], data[:, 4], c_in, c_c, c_f)
-        tc = tc_line(temps, levels, t_ref=25.0)
+        point = read_sweep(os.path.join(folder, f"code{code}_25.txt"), 1)
+        if point[0, 0] != 25.0:
+            raise ValueError(f"code {code}: the 25 C point is at {point[0, 0]} C")
+        at_25 = vref(point[0, 1], point[0, 2], point[0, 3], point[0, 4], c_in, c_c, c_f)
+        tc = tc_line(temps, levels, at_25)
         tcs.append(tc)
-        table.append(f"{code:4d} {code // 8:3d} {code % 8:3d} {tc:.5f} {1e3 * np.interp(25.0, temps, levels):.3f}")
+        table.append(f"{code:4d} {code // 8:3d} {code % 8:3d} {tc:.5f} {1e3 * at_25:.3f}")
     with open(os.path.join(folder, "tc_codes.txt"), "w") as handle:
         handle.write("code coarse fine tc_pct vref25_mv\n" + "\n".join(table) + "\n")
     print("tc: per-code table in tc_codes.txt")

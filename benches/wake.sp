@@ -8,16 +8,17 @@ vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pd_src pd_a 1k
 xbpd pd_a 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
-* bias and reference core, mid trim code
+* bias and reference core, mid trim code (TRIMC = 8, TRIMF = 4)
 xbias vdd 0 pd ibref vdd vdd bias
 rc3 vdd tc3 1k
 rc2 0 tc2 1k
 rc1 0 tc1 1k
 rc0 0 tc0 1k
-rf2 0 tf2 1k
+rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref tc3 tc2 tc1 tc0 tf2 tf1 tf0 vbeh vbel vctp vctn refcore
+xref vdd 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt inputs and ota1 input side
 vsp sp_src 0 0.1
@@ -62,13 +63,14 @@ let half = v(vdd)[0] / 2
 let c_in = @c.xcdac.xcinp.c1[capacitance]
 let c_c = @c.xcdac.xccp.c1[capacitance]
 let c_f = @c.xcdac.xcfp.c1[capacitance]
-let vref = 2 * (v(vbeh) - v(vbel)) - (c_c * v(vctp) + c_f * v(vctn)) / c_in
+* V_REF as in ricochet.measure.vref
+let vref = 2 * (v(vbeh) - v(vbel)) + (c_c * v(vctp) + c_f * v(vctn)) / c_in
 
 * final value from the last microsecond
 foreach node vbeh vbel vctp vctn
   meas tran f_$node avg v($node) from=20u to=21u
 end
-let final = 2 * (f_vbeh - f_vbel) - (c_c * f_vctp + c_f * f_vctn) / c_in
+let final = 2 * (f_vbeh - f_vbel) + (c_c * f_vctp + c_f * f_vctn) / c_in
 
 * last time outside the 0.1 % band, after the power-down release
 meas tran t_release when v(pd)=$&half fall=1

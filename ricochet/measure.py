@@ -13,19 +13,23 @@ def _array(name, values):
 
 
 def vref(vbeh, vbel, vctp, vctn, c_in, c_c, c_f):
-    """Full scale of the cdac: 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN."""
+    """Full scale of the cdac: 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN.
+
+    The CTAT caps take their taps while C_PTAT sits on VBEH, so the CTAT
+    term adds to the PTAT term at every trim code. The code enters only
+    through VCTP (tap 15 - TRIMC) and VCTN (tap 7 - TRIMF)."""
     if c_in <= 0 or c_c < 0 or c_f < 0:
         raise ValueError("capacitor values must be positive")
     high = _array("vbeh", vbeh)
     low = _array("vbel", vbel)
     coarse = _array("vctp", vctp)
     fine = _array("vctn", vctn)
-    result = 2.0 * (high - low) - (c_c * coarse + c_f * fine) / c_in
+    result = 2.0 * (high - low) + (c_c * coarse + c_f * fine) / c_in
     return float(result) if result.ndim == 0 else result
 
 
-def tc_line(temps, values, t_ref=25.0):
-    """Slope of a least-squares line over temperature, over its value at t_ref, in %/C."""
+def tc_line(temps, values, reference):
+    """Slope of a least-squares line over temperature, over a simulated reference value, in %/C."""
     t = _array("temps", temps)
     v = _array("values", values)
     if t.shape != v.shape:
@@ -34,11 +38,10 @@ def tc_line(temps, values, t_ref=25.0):
         raise ValueError("a line fit needs at least three points")
     if np.ptp(t) <= 0:
         raise ValueError("temperatures must span a range")
-    slope, offset = np.polyfit(t, v, 1)
-    at_ref = slope * t_ref + offset
-    if at_ref == 0:
-        raise ValueError("the fitted value at the reference temperature is zero")
-    return 100.0 * slope / at_ref
+    if not np.isfinite(reference) or reference == 0:
+        raise ValueError("the reference value must be finite and not zero")
+    slope, _ = np.polyfit(t, v, 1)
+    return float(100.0 * slope / reference)
 
 
 def tc_gap(tcs, low, high):

@@ -16,10 +16,14 @@ def read_loop_gain(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees at the first unity crossing of the return ratio T."""
+def loop_figures(freq, loop_gain):
+    """Phase margin in degrees and crossover frequency in Hz at the first unity crossing of T."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
+    if freq.size < 2 or freq.shape != gain.shape:
+        raise ValueError("frequency and loop gain must be two equal series")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise ValueError("the loop gain holds a value that is not finite")
     if np.any(np.diff(freq) <= 0):
         raise ValueError("frequency must rise")
     magnitude = np.abs(gain)
@@ -37,7 +41,13 @@ def phase_margin(freq, loop_gain):
     share = m0 / (m0 - m1)
     phase = np.unwrap(np.angle(gain))
     crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return float(180.0 + np.degrees(crossing))
+    log_freq = np.log10(freq[k - 1]) + share * (np.log10(freq[k]) - np.log10(freq[k - 1]))
+    return float(180.0 + np.degrees(crossing)), float(10.0 ** log_freq)
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of the return ratio T."""
+    return loop_figures(freq, loop_gain)[0]
 
 
 def main(argv):
@@ -51,17 +61,20 @@ def main(argv):
             print(f"stability: cannot read '{item}'", file=sys.stderr)
             return 2
         margins = []
+        crossovers = []
         for file in files.split(","):
             path = os.path.join(folder, file)
             try:
                 freq, gain = read_loop_gain(path)
-                margin = phase_margin(freq, gain)
+                margin, crossover = loop_figures(freq, gain)
             except (OSError, ValueError) as error:
                 print(f"stability: {error}", file=sys.stderr)
                 return 1
-            print(f"{file}: phase margin {margin:.1f} deg")
+            print(f"{file}: phase margin {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
             margins.append(margin)
+            crossovers.append(crossover)
         print(f"{name} = {min(margins):.2f}")
+        print(f"{name}_crossover_mhz = {min(crossovers) / 1e6:.3f}")
     return 0
 
 

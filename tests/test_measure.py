@@ -7,12 +7,16 @@ from ricochet import measure
 
 
 def test_vref_known_answer():
-    value = measure.vref(0.40, 0.35, 0.20, 0.10, 2e-12, 200e-15, 50e-15)
-    assert value == pytest.approx(0.0775, abs=1e-9)
+    print("checking V_REF of one operating point")
+    value = measure.vref(0.40, 0.35, 0.10, 0.04, 2e-12, 400e-15, 50e-15)
+    assert value == pytest.approx(0.1 + 0.02 + 0.001, abs=1e-9)
 
 
-def test_vref_sign_of_ptat_term():
-    assert measure.vref(0.35, 0.40, 0.0, 0.0, 2e-12, 200e-15, 50e-15) == pytest.approx(-0.1)
+def test_vref_sign_of_each_term():
+    print("checking that the PTAT and CTAT terms add")
+    assert measure.vref(0.35, 0.40, 0.0, 0.0, 2e-12, 400e-15, 50e-15) == pytest.approx(-0.1)
+    assert measure.vref(0.40, 0.40, 0.1, 0.0, 2e-12, 400e-15, 50e-15) == pytest.approx(0.02)
+    assert measure.vref(0.40, 0.40, 0.0, 0.1, 2e-12, 400e-15, 50e-15) == pytest.approx(0.0025)
 
 
 def test_vref_rejects_garbage():
@@ -23,25 +27,33 @@ def test_vref_rejects_garbage():
 
 
 def test_tc_line_known_slope_and_sign():
+    print("checking the TC of a rising and a falling line")
     temps = np.linspace(-40, 125, 12)
     rising = 0.1 * (1 + 0.004 * (temps - 25))
-    assert measure.tc_line(temps, rising) == pytest.approx(0.4, rel=1e-9)
-    assert measure.tc_line(temps, 0.1 * (1 - 0.004 * (temps - 25))) == pytest.approx(-0.4, rel=1e-9)
+    assert measure.tc_line(temps, rising, 0.1) == pytest.approx(0.4, rel=1e-9)
+    assert measure.tc_line(temps, 0.1 * (1 - 0.004 * (temps - 25)), 0.1) == pytest.approx(-0.4, rel=1e-9)
 
 
-def test_tc_line_divides_by_value_at_reference():
+def test_tc_line_divides_by_the_given_value():
+    print("checking that the slope is divided by the simulated value, not the line's")
     temps = np.linspace(-40, 125, 12)
-    values = 0.1 + 0.0004 * (temps - 75)
-    assert measure.tc_line(temps, values) == pytest.approx(100 * 0.0004 / 0.08, rel=1e-9)
+    values = 0.1 + 0.0004 * (temps - 25)
+    assert measure.tc_line(temps, values, 0.08) == pytest.approx(100 * 0.0004 / 0.08, rel=1e-9)
+    assert measure.tc_line(temps, values, 0.2) == pytest.approx(100 * 0.0004 / 0.2, rel=1e-9)
 
 
 def test_tc_line_rejects_short_or_garbled_input():
+    print("checking that short or garbled input fails")
     with pytest.raises(ValueError):
-        measure.tc_line([25, 26], [0.1, 0.1])
+        measure.tc_line([25, 26], [0.1, 0.1], 0.1)
     with pytest.raises(ValueError):
-        measure.tc_line([1, 2, 3], [0.1, 0.2])
+        measure.tc_line([1, 2, 3], [0.1, 0.2], 0.1)
     with pytest.raises(ValueError):
-        measure.tc_line([], [])
+        measure.tc_line([], [], 0.1)
+    with pytest.raises(ValueError):
+        measure.tc_line([1, 2, 3], [0.1, 0.2, 0.3], 0.0)
+    with pytest.raises(ValueError):
+        measure.tc_line([1, 2, 3], [0.1, 0.2, 0.3], float("nan"))
 
 
 def test_tc_gap_either_order():

@@ -43,6 +43,25 @@ def test_no_crossing_is_refused():
         stability.phase_margin(freq, two_pole(freq, 100, 1e6, 1e7))
 
 
+def test_crossover_of_single_pole():
+    print("checking the crossover of a single-pole loop")
+    freq = np.logspace(1, 10, 901)
+    margin, crossover = stability.loop_figures(freq, two_pole(freq, 1000, 1e3, 1e12))
+    assert crossover == pytest.approx(1e6, rel=0.01)
+    assert margin == pytest.approx(90.0, abs=0.5)
+
+
+def test_garbled_series_is_refused():
+    print("checking that a series with a gap or a short length fails")
+    freq = np.logspace(1, 9, 801)
+    gain = two_pole(freq, 100, 1e3, 1e6)
+    gain[400] = np.nan
+    with pytest.raises(ValueError):
+        stability.loop_figures(freq, gain)
+    with pytest.raises(ValueError):
+        stability.loop_figures(freq[:1], gain[:1])
+
+
 def write(path, freq, gain):
     with open(path, "w") as handle:
         for f, g in zip(freq, gain):
@@ -55,11 +74,14 @@ def test_cli_prints_worst_in_either_order(tmp_path, monkeypatch, capsys):
     write(tmp_path / "b.txt", freq, two_pole(freq, 1000, 1e3, 1e7))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     worst = analytic_margin(1000, 1e3, 1e6)
+    slower = stability.loop_figures(freq, two_pole(freq, 1000, 1e3, 1e6))[1]
     for order in ("a.txt,b.txt", "b.txt,a.txt"):
         assert stability.main([f"pm={order}"]) == 0
-        line = capsys.readouterr().out.strip().splitlines()[-1]
-        assert line.startswith("pm = ")
-        assert float(line.split("=")[1]) == pytest.approx(worst, abs=0.5)
+        lines = capsys.readouterr().out.strip().splitlines()
+        assert lines[-2].startswith("pm = ")
+        assert float(lines[-2].split("=")[1]) == pytest.approx(worst, abs=0.5)
+        assert lines[-1].startswith("pm_crossover_mhz = ")
+        assert float(lines[-1].split("=")[1]) == pytest.approx(slower / 1e6, rel=1e-3)
 
 
 def test_cli_fails_on_missing_or_garbled(tmp_path, monkeypatch):

@@ -2,38 +2,30 @@
 
 import pytest
 
-from benches.tc import cdac_caps, code_levels
+from benches.tc import code_levels, read_caps
 
 
-def test_cdac_caps_read_from_cell():
-    print("reading the cdac capacitors")
-    c_in, c_c, c_f = cdac_caps("cells/cdac.sp")
-    assert c_in == pytest.approx(2000, rel=0.01)
-    assert c_c == pytest.approx(200, rel=0.01)
-    assert c_f == pytest.approx(50, rel=0.01)
+def test_read_caps_from_deck_output():
+    print("reading the cdac capacitors printed by the deck")
+    log = "c_in_f = 2.0002e-12\nc_c_f = 4.0010e-13\nc_f_f = 5.0004e-14\n"
+    c_in, c_c, c_f = read_caps(log)
+    assert c_in == pytest.approx(2.0002e-12)
+    assert c_c == pytest.approx(4.001e-13)
+    assert c_f == pytest.approx(5.0004e-14)
 
 
-def test_cdac_caps_missing_capacitor(tmp_path):
-    print("checking that a cell without C_F fails")
-    cell = tmp_path / "cdac.sp"
-    cell.write_text(
-        "xcinp BINP SP sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
-        "xccp BCTP SP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n"
-    )
+def test_read_caps_missing_value():
+    print("checking that a log without C_F fails")
     with pytest.raises(ValueError):
-        cdac_caps(str(cell))
+        read_caps("c_in_f = 2e-12\nc_c_f = 4e-13\n")
 
 
-def test_cdac_caps_garbled_size(tmp_path):
-    print("checking that a capacitor without a length fails")
-    cell = tmp_path / "cdac.sp"
-    cell.write_text(
-        "xcinp BINP SP sky130_fd_pr__cap_mim_m3_1 w=31.47\n"
-        "xccp BCTP SP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n"
-        "xcfp BFTP SP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85\n"
-    )
+def test_read_caps_garbled_value():
+    print("checking that a garbled or zero capacitance fails")
     with pytest.raises(ValueError):
-        cdac_caps(str(cell))
+        read_caps("c_in_f = 2e-12\nc_c_f = x\nc_f_f = 5e-14\n")
+    with pytest.raises(ValueError):
+        read_caps("c_in_f = 0\nc_c_f = 4e-13\nc_f_f = 5e-14\n")
 
 
 def test_code_levels_split_coarse_and_fine():
