@@ -11,11 +11,13 @@ SHELL := /bin/bash
 RTL := rtl/ricochet_seq.sv
 BUILD := build/rtl
 
-.PHONY: all build rtl typ wake ref test clean
+GDS := build/gds/refcore.gds
+
+.PHONY: all build rtl typ wake ref core test clean
 
 all: build
 
-build: rtl
+build: rtl $(GDS)
 
 rtl: $(BUILD)/ricochet_seq.vvp $(BUILD)/ricochet_seq.sp
 
@@ -34,6 +36,10 @@ $(BUILD)/ricochet_seq.json: $(RTL) rtl/synth.ys
 $(BUILD)/ricochet_seq.sp: $(BUILD)/ricochet_seq.json ricochet/gatenet.py
 	$(PYTHON) -m ricochet.gatenet $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
 
+# draw the reference core
+$(GDS): layout/refcore.py
+	$(PYTHON) layout/refcore.py $@
+
 typ: build
 	signoff sim $(CONFIG) whole --corner tt
 
@@ -43,6 +49,11 @@ wake:
 ref:
 	signoff sim $(CONFIG) tc --corner tt
 	signoff sim $(CONFIG) dacstep --corner tt
+
+core: $(GDS)
+	$(PYTHON) layout/picture.py $(GDS) doc/refcore_layout.png
+	signoff run signoff/refcore.toml
+	signoff sim $(CONFIG) wake dacstep tc
 
 test: build
 	$(PYTHON) -m pytest -q tests

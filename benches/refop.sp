@@ -1,5 +1,10 @@
 reference follower window with the bias and the cdac load
 
+* blocks that are no cells of the drawn core's own configuration
+.include $ROOT/cells/bias.sp
+.include $ROOT/cells/refsel.sp
+.include $ROOT/cells/cdac.sp
+
 * supply, with refcore's own current sensed
 vdd vdd 0 {vdd}
 vsense vdd vddref 0

@@ -24,7 +24,5 @@ cwire_dac dac VSS 50f
 cwire_dacb dacb VSS 50f
 cwire_ch ch VSS 50f
 cwire_chb chb VSS 50f
-cwire_vbeh vbeh VSS 30f
-cwire_vbel vbel VSS 30f
 
 .ends ricochet
