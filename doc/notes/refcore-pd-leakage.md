@@ -1,5 +1,13 @@
-# refcore: power-down leakage through the wide M3
+# refcore: power-down leakage
 
-In the first cut the bias and refcore together drew 4.3 uA in power-down at ff, 1.98 V and 125 C, against a refcore share of about 1 uA. The high cell's M3 (672 um of nfet_01v8_lvt) leaked 3.6 uA from VDD with its gate on the collapsed emitter, and the current returned through M1 into the pull-down on X.
+In power-down the bias sink stops, the PMOS diode of refcore is pulled to VDD, X is pulled to VSS and each M3 drain is cut from VDD by a pfet_01v8_hvt header. The headers matter because the wide lvt M3 devices leak several uA at 125 C with their gates on the collapsed emitters.
 
-Each M3 drain now goes to VDD through a pfet_01v8_hvt header (20/0.35 and 4/0.35) that PD turns off. The operating-point current of bias and refcore in power-down is now 0.44 uA at ff and 125 C and 0.07 uA at tt and 125 C. These are DC figures, and the ipd testbench remains the reference.
+A 4 us transient of bias, refcore and refsel with PD held high, at ff, 1.98 V and 125 C with res and cap low, averaged over its last microsecond, gives the figures below (schematic, ngspice with the kit's ff corner files). The ipd testbench, which runs the whole macro, remains the reference.
+
+| Block | Supply current in power-down (uA) |
+|---|---|
+| bias | 0.149 |
+| refcore | 0.149 |
+| refsel | 0.293 |
+
+The refsel share is the leakage of its seven trim inverters, which stay on VDD because the trim pins are static. Together the three blocks take 0.59 uA of the 2.5 uA that the analog blocks may draw.

@@ -1,11 +1,24 @@
-# refcore: VBEL below 0.2 V when hot
+# refcore: follower window
 
-VBEL falls below the 0.2 V floor of the follower window at 125 C: 0.189 V at tt and about 0.17 V at ss (1.62 V). VBEH reaches 0.40 V at tt and 0.42 V at ff when cold, so the span fits the window but sits about 30 mV too low.
+VBEH and VBEL must stay between 0.2 and 0.5 V. At the bottom M2 needs its saturation voltage (worst at slow and hot, lowest at fs 125 C), and at the top M1 needs V_GS2 - V_out above its own (worst at fast and cold). The first cut sat about 30 mV too low, with VBEL at 0.172 V at ss 125 C and 0.156 V at fs 125 C.
 
-## Cause
+The rebuilt stage raises V_EB and lowers V_GS. The emitters carry 28 uA in pnp_05v5_W0p68L0p68 units, which gives the 8x device about 0.62 V at 125 C, and M1 runs at about 0.07 uA/um (140/0.25 at 10 uA), so V_GS stays near 0.38 V at ss 125 C. A shorter M1 (L = 0.15) was tried and rejected, because drain-induced barrier lowering made M3, whose drain sits near VDD, carry several times its share at ff -40 C (an operating point gave 276 uA through M2 of the high cell against 37 uA with L = 0.25).
 
-The nfet_01v8_lvt follower needs about 0.45 V of V_GS at 14 uA even in weak inversion, and pnp_05v5_W3p40L3p40 gives only 0.56 V of V_EB at 125 C with 8 uA. Each doubling of the M1 width lowers V_GS by only about 28 mV, and M1 is already 448 um wide.
+## Results
 
-## Fix to try
+The figures come from the refop testbench (benches/refop.sp), a 6 us transient of bias, refcore, refsel and the cdac in its converting state, which prints the lower and the higher of VBEH and VBEL over its last microsecond. The rows ref_window_low (at least 0.2 V) and ref_window_high (at most 0.5 V) hold them. The lock corners were run with `signoff sim signoff/ricochet.toml refop --corner tt,ss_cold,ss_hot,ff_hot -j 2` and the crossings with `signoff sim crossings/crossings.toml refop --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot -j 2`, both at -40 and 125 C. All are schematic figures.
 
-M2 is sized wide (16/1), so at ss and 125 C it still stays saturated, with 0.165 V on its drain against a saturation voltage of 0.146 V. To restore the 30 mV margin, either run the emitters at a higher current density (16 uA raises V_EB by about 18 mV), or lower the follower current once the noise budget is rechecked with the measured gm of M1 (0.37 mS at tt).
+| Corner | low_v at 125 C (V) | high_v at -40 C (V) |
+|---|---|---|
+| tt | 0.259 | 0.424 |
+| ss_cold, ss_hot | 0.240 | 0.403 |
+| ff_hot, ff_cold | 0.277 | 0.445 |
+| ff_hot_lowv | 0.277 | 0.444 |
+| ss_cold_lowrc | 0.226 | 0.397 |
+| ff_hot_highrc | 0.291 | 0.450 |
+| sf_cold, sf_hot | 0.298 | 0.461 |
+| fs_cold, fs_hot | 0.219 | 0.384 |
+
+The lowest output is 0.219 V at fs 125 C and the highest 0.461 V at sf -40 C, so the window holds at every corner and crossing with about 20 mV and 40 mV to spare.
+
+refcore draws 146.1 uA at tt 27 C (refop, `--corner tt --at temp=27`), against a budget of 150 uA. It draws 103.6 uA at ss -40 C and 213.5 uA at ff 125 C, because the bias current follows the beta multiplier.
