@@ -56,13 +56,14 @@ xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 * high follower cell
 * M1 and M3 sit in a deep n-well p-well with the body on the output.
 * M1 runs in moderate inversion at 0.07 uA/um. M1 and M3 together hang
-* about 0.5 pF on the emitter.
+* about 0.4 pF on the emitter.
 xm1h XH EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
 * M3 carries the divider current and the pull-up after a DAC edge
 xm3h D3H EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=260 l=0.25 ad=75.4 as=75.4 pd=520.6 ps=520.6
 * Power-down cuts M3 from the supply, because the wide lvt device leaks
 * several uA at 125 C even with its gate on the collapsed emitter.
 xmch D3H PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* M2 at 20/0.5 stays saturated above 0.2 V at 60 uA and loads X lightly
 xm2h VBEH GH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxh XH PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Miller capacitor, about 0.1 pF

@@ -2,7 +2,7 @@
 
 The follower stage was rebuilt without output reservoirs. Each cell is a flipped voltage follower with a Miller capacitor from X to the output, and the emitters run at 28 uA in pnp_05v5_W0p68L0p68 units, so M1 (140/0.25, nfet_01v8_lvt) runs in moderate inversion and M1 and M3 hang about 0.5 pF on each emitter. The 1x emitter has 2 pF of MIM to VSS, a pole of 3.5 ns or less with the emitter's 1/gm. No capacitor on VBEH or VBEL forms a doublet.
 
-The C_PTAT charge now lands directly on the outputs. VBEH is pulled down and VBEL up on every DAC edge, by 20 to 58 mV depending on the corner, and the loops restore them.
+The C_PTAT charge now lands directly on the outputs. VBEH is pulled down and VBEL up on every DAC edge, by 20 to 63 mV depending on the corner, and the loops restore them.
 
 ## Results
 
@@ -19,7 +19,7 @@ The first cut gave 313.9 uV at tt 125 C with 40 pF reservoirs. dac_step is still
 
 ## Cause
 
-The remaining error is a slew tail of the follower loop, not its small-signal speed. fvf_stab gives 57.6 to 61.6 degrees of margin at 22 to 59 MHz over the lock corners, which alone would settle a 50 mV spike to a few uV in 40 ns. While VBEH is pulled down, V_GS of M1 rises by the full spike, and the extra M1 current discharges X by 40 to 85 mV, well beyond what the Miller capacitor couples. M2 then stays nearly off after VBEH has recovered. X is recharged only by the error that VBEH then shows, so VBEH overshoots by 4 mV (ss -40 C) to 15 mV (ss 125 C) around 15 ns and settles with a time constant of about 6 ns. VBEL rings the same way at a smaller amplitude. At the slow corners the bias current is lowest (refcore draws 103 uA at ss -40 C), so the recovery is slowest.
+The remaining error is a slew tail of the follower loop, not its small-signal speed. In fvf_stab the worst loop of each lock corner keeps 57.6 to 61.6 degrees, with crossovers between 22 and 77 MHz, and a linear loop of that kind would settle a 50 mV spike to a few uV in 40 ns. While VBEH is pulled down, V_GS of M1 rises by the full spike, and the extra M1 current discharges X by 40 to 85 mV, well beyond what the Miller capacitor couples. M2 then stays nearly off after VBEH has recovered. X is recharged only by the error that VBEH then shows, so VBEH overshoots by 4 mV (ss -40 C) to 15 mV (ss 125 C) around 15 ns and settles with a time constant of about 6 ns. VBEL rings the same way at a smaller amplitude. At the slow corners the bias current is lowest (refcore draws 103 uA at ss -40 C), so the recovery is slowest.
 
 ## Attempts
 
