@@ -12,6 +12,16 @@ def _array(name, values):
     return data
 
 
+def trim_taps(code):
+    """Divider taps (0 is VSS) that VCTP and VCTN take for a 7-bit lambda code, coarse in the top four bits."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise ValueError(f"the trim code {code!r} is not an integer")
+    if not 0 <= code < 128:
+        raise ValueError(f"the trim code {code} is outside 0 to 127")
+    coarse, fine = divmod(int(code), 8)
+    return 15 - coarse, 7 - fine
+
+
 def vref(vbeh, vbel, vctp, vctn, c_in, c_c, c_f):
     """Full scale of the cdac: 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN.
 

@@ -26,6 +26,22 @@ def test_vref_rejects_garbage():
         measure.vref(0.4, 0.35, 0.2, 0.1, 0.0, 200e-15, 50e-15)
 
 
+def test_trim_taps_of_known_codes():
+    print("checking the taps of the end codes and the mid code")
+    assert measure.trim_taps(0) == (15, 7)
+    assert measure.trim_taps(127) == (0, 0)
+    assert measure.trim_taps(8 * 8 + 4) == (7, 3)
+    assert measure.trim_taps(8 * 3 + 6) == (12, 1)
+    assert measure.trim_taps(8 * 6 + 3) == (9, 4)
+
+
+def test_trim_taps_rejects_bad_codes():
+    print("checking that codes outside 0 to 127 fail")
+    for code in (-1, 128, 3.0, "5", None, True):
+        with pytest.raises(ValueError):
+            measure.trim_taps(code)
+
+
 def test_tc_line_known_slope_and_sign():
     print("checking the TC of a rising and a falling line")
     temps = np.linspace(-40, 125, 12)
