@@ -82,7 +82,7 @@ xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * Miller capacitor, about 0.3 pF
 xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* lambda divider, about 15.7 kohm from VBEH
+* lambda divider, about 15.4 kohm from VBEH
 * Fifteen equal steps of 1/55 of VBEH, so the taps stay below 0.12 V
 * and the selects can be NMOS alone.
 xrd1 T1 VSS VSS sky130_fd_pr__res_high_po_5p73 l=4.55

@@ -12,7 +12,7 @@ With 28 uA in pnp_05v5_W0p68L0p68 units, dVBE is super-PTAT, because the 1x devi
 
 ## Taps and selects
 
-The divider is one res_high_po_5p73 string of about 15.7 kohm from VBEH, with fifteen equal taps of 1/55 of VBEH (about 7.2 mV at 25 C) and the rest above them. The highest tap stays below 0.12 V at -40 C, so refsel passes the taps with NMOS alone.
+The divider is one res_high_po_5p73 string of about 15.4 kohm (nominal) from VBEH, with fifteen equal taps of 1/55 of VBEH (about 7.2 mV at 25 C) and the rest above them. The highest tap stays below 0.12 V at -40 C, so refsel passes the taps with NMOS alone.
 
 | Code | Tap | Weight on V_REF |
 |---|---|---|
