@@ -34,3 +34,7 @@ From `signoff sim signoff/ricochet.toml tc --corner tt` (schematic, 128 codes at
 The mid code (TRIMC = 8, TRIMF = 4) has a TC of 0.390 %/C and V_REF of 152.7 mV at 25 C (153.9 mV at 27 C). V_REF is higher than the 100 mV of the first cut, because dVBE of the W0p68 pair is 1.27 times its ideal value and the CTAT term now adds to it. It spans 139.9 to 167.5 mV at 25 C over the codes.
 
 The high end has the least margin under mismatch (0.4219 %/C in sample 2), because it is set by the pnp pair and the followers alone, with no code above it.
+
+## Emitter current
+
+The emitters run at 28 uA, above the 10 to 20 uA first aimed at, because the top of the range is the TC of dVBE itself. The same tc run with 20 uA emitters (and otherwise the same cells) gave tc_max_pct 0.4311 %/C at tt and 0.4166 to 0.4435 %/C over the eight samples, so tc_high_mismatch was missed in one sample. 28 uA raises the top by about 0.004 %/C and lifts VBEL by about 8 mV when hot. The cost is 16 uA, and refcore stays at 146.1 uA at tt.
