@@ -37,4 +37,4 @@ The high end has the least margin under mismatch (0.4219 %/C in sample 2), becau
 
 ## Emitter current
 
-The emitters run at 28 uA, above the 10 to 20 uA first aimed at, because the top of the range is the TC of dVBE itself. The same tc run with 20 uA emitters (and otherwise the same cells) gave tc_max_pct 0.4311 %/C at tt and 0.4166 to 0.4435 %/C over the eight samples, so tc_high_mismatch was missed in one sample. 28 uA raises the top by about 0.004 %/C and lifts VBEL by about 8 mV when hot. The cost is 16 uA, and refcore stays at 146.1 uA at tt.
+The emitters run at 28 uA, above the 10 to 20 uA first aimed at, because the top of the range is the TC of dVBE itself. The same tc run with 20 uA emitters (and otherwise the same cells) gave tc_max_pct 0.4311 %/C at tt and 0.4166 to 0.4435 %/C over the eight samples, so tc_high_mismatch was missed in one sample. 28 uA raises the top by about 0.004 %/C (0.4355 %/C) and, by hand (kT/q ln 1.4), lifts VBEL by about 11 mV at 125 C. The cost is 16 uA, and refcore stays at 146.1 uA at tt.
