@@ -15,11 +15,21 @@ Every figure below is dacstep.err_40ns_uv on the schematic, from `signoff sim si
 | ff_hot (ff, 1.98 V, res and cap low) | 0.5 | 6.5 |
 | ff_hot_highrc (ff, 1.98 V, res and cap high) | 29.6 | 65.7 |
 
+The other crossings were run the same way (`signoff sim crossings/crossings.toml dacstep --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,sf_hot,fs_hot -j 2`, each at -40 and 125 C):
+
+| Crossing | -40 C | 125 C |
+|---|---|---|
+| ff, 1.98 V, res and cap low | 0.5 | 6.5 |
+| ff, 1.62 V, res and cap low | 0.8 | 11.8 |
+| ss, 1.62 V, res and cap low | 4.3 | 13.4 |
+| sf, 1.62 V | 12.6 | 79.2 |
+| fs, 1.62 V | 25.1 | 129.9 |
+
 The first cut gave 313.9 uV at tt 125 C with 40 pF reservoirs. dac_step is still missed at tt 125 C and at the slow corners.
 
 ## Cause
 
-The remaining error is a slew tail of the follower loop, not its small-signal speed. In fvf_stab the worst loop of each lock corner keeps 57.6 to 61.6 degrees, with crossovers between 22 and 77 MHz, and a linear loop of that kind would settle a 50 mV spike to a few uV in 40 ns. While VBEH is pulled down, V_GS of M1 rises by the full spike, and the extra M1 current discharges X by 40 to 85 mV, well beyond what the Miller capacitor couples. M2 then stays nearly off after VBEH has recovered. X is recharged only by the error that VBEH then shows, so VBEH overshoots by 4 mV (ss -40 C) to 15 mV (ss 125 C) around 15 ns and settles with a time constant of about 6 ns. VBEL rings the same way at a smaller amplitude. At the slow corners the bias current is lowest (refcore draws 103 uA at ss -40 C), so the recovery is slowest.
+The remaining error is a slew tail of the follower loop, not its small-signal speed. In fvf_stab the worst loop of each lock corner keeps 57.6 to 61.6 degrees, with crossovers between 22 and 77 MHz, and a linear loop of that kind would settle a 50 mV spike to a few uV in 40 ns. While VBEH is pulled down, V_GS of M1 rises by the full spike, and the extra M1 current discharges X by 40 to 85 mV, well beyond what the Miller capacitor couples. M2 then stays nearly off after VBEH has recovered. X is recharged only by the error that VBEH then shows, so VBEH overshoots by 4 mV (ss -40 C) to 15 mV (ss 125 C) around 15 ns and settles with a time constant of about 6 ns. VBEL rings the same way at a smaller amplitude. The recovery is slowest where the bias current is lowest. The beta multiplier's current falls with res high, so refcore draws 103.6 uA at ss -40 C with res and cap high against 148.8 uA with them low (refop), and the same ss process gives 137.5 uV with res high but 4.3 uV with res low.
 
 ## Attempts
 
