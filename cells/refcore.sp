@@ -100,6 +100,15 @@ xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrdtop VBEH T15 VSS sky130_fd_pr__res_high_po_5p73 l=181.75
+* top of the string as eight units in series, as drawn, because each
+* unit's contact heads add resistance that one long unit would not show
+xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 
 .ends refcore_open

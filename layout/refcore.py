@@ -385,7 +385,7 @@ def build(path):
     # lambda divider, the top unit folded into eight segments
     chain = [("VSS", "T1", 4.55)] + [(taps[k], taps[k + 1], 4.55) for k in range(14)]
     top = ["T15"] + [f"RT{k}" for k in range(1, 8)] + ["VBEH"]
-    chain += [(top[k], top[k + 1], 181.75 / 8) for k in range(8)]
+    chain += [(top[k], top[k + 1], 22.72) for k in range(8)]
     x = divider(d, ch, x + 3.0, 1.0, chain)
 
     # pfets, source resistors and capacitors above the channel

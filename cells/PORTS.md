@@ -17,22 +17,34 @@ unless noted.
 
 ## refcore
 
-`.subckt refcore VDD VSS PD IBREF TC3 TC2 TC1 TC0 TF2 TF1 TF0 VBEH VBEL VCTP VCTN`
+`.subckt refcore VDD VSS PD IBREF VBEH VBEL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15`
 
 | Pin | Function |
 |---|---|
 | IBREF | 10 uA bias sink from bias (refcore holds the PMOS diode) |
-| TC3..TC0 | coarse lambda code (TRIMC), static, VDD logic, decoded inside |
-| TF2..TF0 | fine lambda code (TRIMF), static |
 | VBEH, VBEL | follower outputs, V_EB1 - V_GS and V_EB8 - V_GS, 0.2 to 0.5 V |
-| VCTP | coarse tap of the divider from VBEH (16:1 select) |
-| VCTN | fine tap of the divider from VBEH (8:1 select) |
+| T1..T15 | taps of the divider from VBEH, T15 highest, each 1/55 of VBEH above the one below |
+
+refcore is the drawn core (layout/refcore.py). Its schematic wraps
+refcore_open, in which the gates of the two M2 devices are pins of their
+own so that fvf_stab can break each follower loop there.
+
+## refsel
+
+`.subckt refsel VDD VSS TC3 TC2 TC1 TC0 TF2 TF1 TF0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VCTP VCTN`
+
+| Pin | Function |
+|---|---|
+| TC3..TC0 | coarse lambda code (TRIMC), static, VDD logic |
+| TF2..TF0 | fine lambda code (TRIMF), static |
+| VCTP | coarse tap, T(15 - TRIMC) |
+| VCTN | fine tap, T(7 - TRIMF) |
 
 ## cdac
 
 `.subckt cdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN SP SN VCM RST RSTB CH CHB DAC DACB`
 
-Per side: C_IN 2 pF, C_PTAT 4 pF, C_C 200 fF on VCTP, C_F 50 fF on VCTN,
+Per side: C_IN 2 pF, C_PTAT 4 pF, C_C 400 fF on VCTP, C_F 50 fF on VCTN,
 all cap_mim_m3_1, identical on both sides.
 
 | State | SP side bottom plates | SN side bottom plates |
@@ -40,11 +52,13 @@ all cap_mim_m3_1, identical on both sides.
 | RST = 1 (neutral) | C_IN on VSN, C_PTAT on VBEL, C_C and C_F on VSS; SP tied to VCM | the same; SN tied to VCM |
 | CH = 0 | C_IN on VSP | C_IN on VSN |
 | CH = 1 | C_IN on VSN | C_IN on VSP |
-| DAC = 1 | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN | C_PTAT on VBEH, C_C and C_F on VSS |
-| DAC = 0 | C_PTAT on VBEH, C_C and C_F on VSS | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN |
+| DAC = 1 | C_PTAT on VBEL, C_C and C_F on VSS | C_PTAT on VBEH, C_C on VCTP, C_F on VCTN |
+| DAC = 0 | C_PTAT on VBEH, C_C on VCTP, C_F on VCTN | C_PTAT on VBEL, C_C and C_F on VSS |
 
 So the differential charge on SP - SN is C_IN (V_S - V_REF) for CH = 0 and
-DAC = 1, with V_REF = 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN.
+DAC = 1, with V_REF = 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN. The
+CTAT term takes the PTAT term's sign at every code, because the W0p68
+pair's dVBE alone has a TC above the top of the trim range.
 
 ## ota1
 
