@@ -399,8 +399,8 @@ def build(path):
     x = resistors(d, ch, x + 2.0, y, [
         ("VDD", "SPD", 9.75), ("VDD", "SPE1", 3.482), ("VDD", "SPE8", 3.482),
         ("VDD", "SPFH", 9.75), ("VDD", "SPFL", 9.75)])
-    x = capacitor(d, ch, x + 2.0, y, 7.0, "VBEH", "XH")
-    x = capacitor(d, ch, x + 2.0, y, 12.0, "VBEL", "XL")
+    x = capacitor(d, ch, x + 2.0, y, 6.0, "VBEH", "XH")
+    x = capacitor(d, ch, x + 2.0, y, 11.4, "VBEL", "XL")
     x = capacitor(d, ch, x + 2.0, y, 31.0, "EH", "VSS")
 
     ch.finish({"VDD", "VSS", "PD", "IBREF", "VBEH", "VBEL"} | set(taps))
