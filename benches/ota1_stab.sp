@@ -6,7 +6,10 @@ vch ch 0 0
 vchb chb 0 {vdd}
 
 xbias vdd 0 pd ibref ibota1 ibota2 bias
-xdut vdd 0 pd ibota1 inp inn outp outn ch chb vcmi ota1
+xdut vddota1 0 pd ibota1 inp inn outp outn ch chb vcmi ota1
+
+* supply current probe
+vota1 vdd vddota1 0
 
 * other bias outputs into diode loads
 xloadref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -36,7 +39,35 @@ vbreak nbreak vdd 0
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vota1#branch
+
+* supply current and saturation margin of every bias and signal device
+op
+let i_ota1_ua = i(vota1) * 1e6
+print i_ota1_ua
+let sat_margin_mv = 1e3
+foreach dev xmpb.msky130_fd_pr__pfet_01v8 xmpbn.msky130_fd_pr__pfet_01v8
++ xmnbn.msky130_fd_pr__nfet_01v8 xmpbt.msky130_fd_pr__pfet_01v8 xmnbt.msky130_fd_pr__nfet_01v8
++ xmpcn.msky130_fd_pr__pfet_01v8 xmncn.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt
++ xmncp.msky130_fd_pr__nfet_01v8 xmnlm.msky130_fd_pr__nfet_01v8 xmplm.msky130_fd_pr__pfet_01v8
++ xmprep.msky130_fd_pr__pfet_01v8 xmnrep.msky130_fd_pr__nfet_01v8 xmtail.msky130_fd_pr__pfet_01v8
++ xmina.msky130_fd_pr__pfet_01v8 xminb.msky130_fd_pr__pfet_01v8
++ xmsinka.msky130_fd_pr__nfet_01v8 xmsinkb.msky130_fd_pr__nfet_01v8
++ xmcasna.msky130_fd_pr__nfet_01v8 xmcasnb.msky130_fd_pr__nfet_01v8
++ xmloada.msky130_fd_pr__pfet_01v8 xmloadb.msky130_fd_pr__pfet_01v8
++ xmcmla.msky130_fd_pr__pfet_01v8_lvt xmcmlb.msky130_fd_pr__pfet_01v8_lvt
++ xmcaspa.msky130_fd_pr__pfet_01v8_lvt xmcaspb.msky130_fd_pr__pfet_01v8_lvt
++ xmcmt1.msky130_fd_pr__nfet_01v8 xmcmt2.msky130_fd_pr__nfet_01v8
++ xmcm1.msky130_fd_pr__nfet_01v8_lvt xmcm2.msky130_fd_pr__nfet_01v8_lvt
++ xmcm3.msky130_fd_pr__nfet_01v8_lvt xmcm4.msky130_fd_pr__nfet_01v8_lvt
++ xmcmd.msky130_fd_pr__pfet_01v8_lvt
+  let margin = (abs(@m.xdut.{$dev}[vds]) - abs(@m.xdut.{$dev}[vdsat])) * 1e3
+  echo "$dev: vds - vdsat $&margin mV"
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
+end
+print sat_margin_mv
 
 * closed-loop common-mode impedance
 ac dec 20 10 1g
