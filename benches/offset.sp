@@ -33,7 +33,7 @@ set num_threads=1
 save i(voutp) i(voutn)
 
 * unchopped: the clock sources idle until 10 us, so CH = 0 in the operating point
-dc vdiff -20m 20m 0.1m
+dc vdiff -80m 80m 0.1m
 let idiff = (i(voutp) - i(voutn)) / 2
 meas dc vos when idiff=0
 meas dc i_plus find idiff at=1m
@@ -42,6 +42,13 @@ let gm = (i_plus - i_minus) / 2m
 let unchopped_uv = vos * 1e6
 print unchopped_uv
 set gm_value = $&gm
+
+* Gm, and its large-signal drop at 60 mV of differential input
+meas dc i_60p find idiff at=60m
+meas dc i_60m find idiff at=-60m
+let gm_ms = gm * 1e3
+let gm_drop_pct = (1 - (i_60p - i_60m) / 120m / gm) * 100
+print gm_ms gm_drop_pct
 
 * chopped: mean output current over two whole chop periods at zero input
 tran 10n 110u 0 50n

@@ -41,16 +41,15 @@ vbreak nbreak vdd 0
 set num_threads=1
 save outp outn vota1#branch
 
-* supply current and saturation margin of every bias and signal device
+* supply current, and vds - vdsat of every device that must stay saturated
+* Diode-connected devices are left out, being saturated by construction.
 op
 let i_ota1_ua = i(vota1) * 1e6
 print i_ota1_ua
 let sat_margin_mv = 1e3
-foreach dev xmpb.msky130_fd_pr__pfet_01v8 xmpbn.msky130_fd_pr__pfet_01v8
-+ xmnbn.msky130_fd_pr__nfet_01v8 xmpbt.msky130_fd_pr__pfet_01v8 xmnbt.msky130_fd_pr__nfet_01v8
-+ xmpcn.msky130_fd_pr__pfet_01v8 xmncn.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt
-+ xmncp.msky130_fd_pr__nfet_01v8 xmnlm.msky130_fd_pr__nfet_01v8 xmplm.msky130_fd_pr__pfet_01v8
-+ xmprep.msky130_fd_pr__pfet_01v8 xmnrep.msky130_fd_pr__nfet_01v8 xmtail.msky130_fd_pr__pfet_01v8
+foreach dev xmpbn.msky130_fd_pr__pfet_01v8 xmpbt.msky130_fd_pr__pfet_01v8
++ xmpcn.msky130_fd_pr__pfet_01v8 xmncp.msky130_fd_pr__nfet_01v8 xmnlm.msky130_fd_pr__nfet_01v8
++ xmnrep.msky130_fd_pr__nfet_01v8 xmtail.msky130_fd_pr__pfet_01v8
 + xmina.msky130_fd_pr__pfet_01v8 xminb.msky130_fd_pr__pfet_01v8
 + xmsinka.msky130_fd_pr__nfet_01v8 xmsinkb.msky130_fd_pr__nfet_01v8
 + xmcasna.msky130_fd_pr__nfet_01v8 xmcasnb.msky130_fd_pr__nfet_01v8
@@ -60,7 +59,6 @@ foreach dev xmpb.msky130_fd_pr__pfet_01v8 xmpbn.msky130_fd_pr__pfet_01v8
 + xmcmt1.msky130_fd_pr__nfet_01v8 xmcmt2.msky130_fd_pr__nfet_01v8
 + xmcm1.msky130_fd_pr__nfet_01v8_lvt xmcm2.msky130_fd_pr__nfet_01v8_lvt
 + xmcm3.msky130_fd_pr__nfet_01v8_lvt xmcm4.msky130_fd_pr__nfet_01v8_lvt
-+ xmcmd.msky130_fd_pr__pfet_01v8_lvt
   let margin = (abs(@m.xdut.{$dev}[vds]) - abs(@m.xdut.{$dev}[vdsat])) * 1e3
   echo "$dev: vds - vdsat $&margin mV"
   if margin < sat_margin_mv
