@@ -46,6 +46,10 @@ set num_threads=1
 ac lin 1 20k 20k
 let gain = abs(v(outp) - v(outn)) / abs(v(inp) - v(inn))
 
+* share of the 1 V drive that reaches the OTA input, C_IN / C_sum with ota1's own input capacitance
+let input_share = abs(v(inp) - v(inn))
+print input_share
+
 * output noise at 20 kHz
 noise v(outp,outn) vin lin 1 20k 20k
 setplot noise1
