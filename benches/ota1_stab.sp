@@ -39,7 +39,7 @@ vbreak nbreak vdd 0
 
 .control
 set num_threads=1
-save outp outn vota1#branch
+save outp outn vcmi vdd vota1#branch
 
 * supply current, and vds - vdsat of every device that must stay saturated
 * Diode-connected devices are left out, being saturated by construction.
@@ -81,5 +81,24 @@ let t = zopen / ac1.zclosed - 1
 wrdata ota1_cm.txt t
 let t_dc_db = db(t[0])
 print t_dc_db
+
+* wake from power-down with the summing nodes tied to VCMI through 2 kOhm, as in reset
+* The figure is the last time after release that VCMI or the output common mode is
+* 10 mV or more away from its mean over the last 2 us.
+alter cbreak 1e-30
+alter rinp 2k
+alter rinn 2k
+let vdd_value = op1.v(vdd)
+alter @vpd[pwl] = [ 0 $&vdd_value 1u $&vdd_value 1.002u 0 ]
+tran 5n 20u
+let out_cm = (v(outp) + v(outn)) / 2
+meas tran cm_final avg out_cm from=18u to=20u
+meas tran vcmi_final avg v(vcmi) from=18u to=20u
+let cm_error = abs(out_cm - cm_final)
+let vcmi_error = abs(v(vcmi) - vcmi_final)
+meas tran t_cm when cm_error=10m fall=last
+meas tran t_vcmi when vcmi_error=10m fall=last
+let t_wake_us = (max(t_cm, t_vcmi) - 1u) * 1e6
+print t_wake_us
 .endc
 .end
