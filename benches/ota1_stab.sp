@@ -89,6 +89,7 @@ alter cbreak 1e-30
 alter rinp 2k
 alter rinn 2k
 let vdd_value = op1.v(vdd)
+alter @vpd[dc] = $&vdd_value
 alter @vpd[pwl] = [ 0 $&vdd_value 1u $&vdd_value 1.002u 0 ]
 tran 5n 20u
 let out_cm = (v(outp) + v(outn)) / 2
