@@ -49,7 +49,8 @@ sample runs below are the figures of record, and the two totals agree.
 - The CMFB legs are lvt PMOS of 80 x 1 um on 25 kOhm. Their gate area is
   kept small because the CMFB diode node is a pole of the common-mode loop.
 
-ota1 still draws 250 uA at tt (ota1_stab.i_ota1_ua = 249.75, schematic).
+ota1 draws 249.75 uA at tt, against 259.3 uA for the first cut (ota1_stab.i_ota1_ua,
+schematic).
 
 ## Results
 
@@ -69,8 +70,9 @@ cut is commit 1a993d1 of cells/ota1.sp.
 | 8 | -1261.0 | 273.6 | -28.8 | 6.3 |
 | sample sigma | 1548 | 221 | 28.9 | 6.8 |
 
-Without mismatch the offset is below 2 nV at tt, ss_cold, ss_hot and ff_hot
-(`--samples 0`), because the cell is symmetrical.
+Without mismatch both offsets are zero within the solver's resolution (below
+0.01 uV) at tt, ss_cold, ss_hot and ff_hot (`--samples 0`), because the cell
+is symmetrical.
 
 ## What it costs
 
@@ -90,6 +92,6 @@ compensation caps of ota1 now add across the outputs.
 The input-referred noise of the OTA fell from 19.4 to 12.1 nV/rtHz at tt,
 but referred to V_S it is unchanged: 66 nV/rtHz at tt and 71 nV/rtHz at
 ss_hot, against 65 and 71 for the first cut (noise bench, vn_20k_nv over
-input_share, schematic). That is about the whole 70.6 nV/rtHz that 74 dB
-allows at V_S, so the dynamic range row depends on chopping moving the OTA's
-flicker noise out of band.
+input_share, schematic). That is twice the plan's 36 nV/rtHz for the OTA and
+about the whole 70.6 nV/rtHz that 74 dB allows at V_S, before and after this
+change, so ota1's noise puts the dynamic range row at risk.
