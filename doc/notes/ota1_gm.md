@@ -47,10 +47,11 @@ ota1_stab releases power-down with the summing nodes tied to VCMI through
 2 kOhm, as in reset, and reports the last time that VCMI or the output common
 mode is 10 mV or more from its final value. In reset VCMI drives about 22 pF
 (the summing nodes and the pair's gates), so its replica runs at 9 uA, and
-the tail is clamped to VDD in power-down. Without that clamp the tail sat
-near VSS and its rise on release pulled the summing nodes above VDD through
-the pair's gate capacitance, and the outputs took 11 to 14 us to settle.
-The sequencer holds reset for 10.9 us after release.
+the tail is clamped to VDD in power-down. A floating tail can sit near VSS
+in power-down, and its rise on release then pulls the summing nodes above
+VDD through the pair's gate capacitance. The sequencer holds reset for
+10.9 us after release, and ota1 settles within 6.9 us at the lock's corners
+and 7.3 us at the crossed corners (doc/crossings.md).
 
 ## Noise
 
