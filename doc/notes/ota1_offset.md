@@ -88,10 +88,11 @@ The first integrator's gain, Gm times input_share over C_INT, falls to 0.63
 of the first cut's unless C_INT follows. Keeping it needs C_INT of about
 19 pF in place of 30 pF, less about 1.1 pF that the larger common-mode
 compensation caps of ota1 now add across the outputs.
-With C_INT left at 30 pF the whole deck still reads a mean error of
--0.0046 at tt with +20 mV in, as the first cut did, and ota1's lower current
-brings the active current to 430.2 uA (whole, tt, schematic,
-`signoff sim signoff/ricochet.toml whole --corner tt`).
+With C_INT left at 30 pF the whole deck with +20 mV in reads the same mean
+error as the first cut: -0.0046 at tt, -0.0033 at ss_hot and -0.0034 at
+ff_hot. ota1's lower current brings the active current at tt to 430.2 uA
+(whole, schematic, `signoff sim signoff/ricochet.toml whole --corner tt`, and
+likewise for ss_hot and ff_hot).
 
 The input-referred noise of the OTA fell from 19.4 to 12.1 nV/rtHz at tt,
 but referred to V_S it is unchanged: 66 nV/rtHz at tt and 71 nV/rtHz at
