@@ -70,6 +70,10 @@ cut is commit 1a993d1 of cells/ota1.sp.
 | 8 | -1261.0 | 273.6 | -28.8 | 6.3 |
 | sample sigma | 1548 | 221 | 28.9 | 6.8 |
 
+At ss_hot the same 8 samples give a sample sigma of 224 uV, and the chopped
+residual spans -9.8 to 12.7 uV (offset, ss_hot, `--corner ss_hot --samples 8`,
+schematic).
+
 Without mismatch both offsets are zero within the solver's resolution (below
 0.01 uV) at tt, ss_cold, ss_hot and ff_hot (`--samples 0`), because the cell
 is symmetrical.
