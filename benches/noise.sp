@@ -17,14 +17,14 @@ vin drive 0 dc 0 ac 1
 ein drivep 0 drive 0 0.5
 einn driven 0 drive 0 -0.5
 
-* cdac caps per side: C_IN 2 pF, C_PTAT 4 pF, C_C 200 fF, C_F 50 fF
+* cdac caps per side: C_IN 2 pF, C_PTAT 4 pF, C_C 400 fF, C_F 50 fF
 xcinp drivep inp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcptatp 0 inp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xccp 0 inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp 0 inp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xcfp 0 inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcinn driven inn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcptatn 0 inn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xccn 0 inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn 0 inn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xcfn 0 inn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * gate bias through 1 TOhm: its noise at the gates is 0.16 nV/rtHz at 20 kHz
