@@ -116,13 +116,29 @@ from the same run instead.
 
 ## Reference benches
 
-| Crossing | wake.t_wake_us | dacstep.err_40ns_uv | fvf_stab.pm_deg |
-|---|---:|---:|---:|
-| ff_cold | | | |
-| ff_hot_lowv | | | |
-| ss_cold_lowrc | | | |
-| ff_hot_highrc | | | |
-| sf_cold | | | |
-| sf_hot | | | |
-| fs_cold | | | |
-| fs_hot | | | |
+These run on the drawn core: signoff/ricochet.toml gives refcore its layout,
+so each deck simulates the extracted netlist (capacitance only), with the
+bias, refsel and cdac as schematics. fvf_stab is the exception, because it
+breaks the follower loops inside refcore_open, which only the schematic has.
+The wake, dacstep and refop rows run at -40 and 125 C at each crossing, so
+the table gives the worse of the two for wake and both for dacstep.
+
+| Crossing | t_wake_us | err_40ns_uv at -40 C | err_40ns_uv at 125 C | pm_deg | low_v | high_v |
+|---|---:|---:|---:|---:|---:|---:|
+| ff_cold | 0.44 | 0.5 | 12.7 | 63.5 | 0.277 | 0.446 |
+| ff_hot_lowv | 0.60 | 1.8 | 12.0 | 57.1 | 0.277 | 0.445 |
+| ss_cold_lowrc | 0.67 | 6.4 | 21.7 | 56.6 | 0.225 | 0.396 |
+| ff_hot_highrc | 0.53 | 39.4 | 57.7 | 62.2 | 0.291 | 0.451 |
+| sf_cold | 0.65 | 22.2 | 108.2 | 59.8 | 0.299 | 0.462 |
+| sf_hot | 0.65 | 22.2 | 108.2 | 56.9 | 0.299 | 0.462 |
+| fs_cold | 0.64 | 32.1 | 172.4 | 56.7 | 0.218 | 0.383 |
+| fs_hot | 0.64 | 32.1 | 172.4 | 55.6 | 0.218 | 0.383 |
+
+wake (at most 10 us, stretch 5 us), follower_loop (at least 45 degrees) and
+the window rows (0.2 to 0.5 V) hold at every crossing. dac_step (at most
+20 uV) is missed at every crossing except ff_cold, ff_hot_lowv and the cold
+end of ss_cold_lowrc, as it is at the lock's slow and typical corners; the
+worst is 172.4 uV at fs and 125 C. It stands in signoff/pending.
+
+    signoff sim crossings/crossings.toml wake refop fvf_stab --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+    signoff sim crossings/crossings.toml dacstep --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
