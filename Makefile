@@ -16,12 +16,7 @@ all: build
 
 build: rtl
 
-rtl: $(BUILD)/ricochet_seq.vvp $(BUILD)/ricochet_seq.sp
-
-# compile the d_cosim image
-$(BUILD)/ricochet_seq.vvp: $(RTL) rtl/ricochet_seq_cosim.sv
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ -s ricochet_seq_cosim $^
+rtl: $(BUILD)/ricochet_seq.sp $(BUILD)/ricochet_seq_event.sp
 
 # synthesise to kit cells
 $(BUILD)/ricochet_seq.json: $(RTL) rtl/synth.ys
@@ -32,6 +27,10 @@ $(BUILD)/ricochet_seq.json: $(RTL) rtl/synth.ys
 # expand the gate netlist to the kit's transistor netlists
 $(BUILD)/ricochet_seq.sp: $(BUILD)/ricochet_seq.json ricochet/gatenet.py
 	$(PYTHON) -m ricochet.gatenet $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# write the gate netlist as XSPICE event models with the kit's typical delays
+$(BUILD)/ricochet_seq_event.sp: $(BUILD)/ricochet_seq.json ricochet/eventnet.py
+	$(PYTHON) -m ricochet.eventnet $< $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
 
 typ: build
 	signoff sim $(CONFIG) whole --corner tt

@@ -2,7 +2,7 @@ whole macro, +20 mV, 256 cycles
 .include $ROOT/levels/int2.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/ricochet.sp
-.include $ROOT/benches/seq_cosim.sp
+.include $ROOT/build/rtl/ricochet_seq_event.sp
 
 * supply
 vdd vdd 0 {vdd}
@@ -41,11 +41,12 @@ cready ready 0 2p
 .control
 set num_threads=1
 
-* XSPICE bridges cut trtol to 1 by default, which more than doubles the run time
+* XSPICE event models cut trtol to 1 by default, which more than doubles the run time
 option xtrtol=7
 option klu
 save v(vdd) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
 + v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
++ v(xdut.dac) v(xdut.dacb) v(xdut.ch) v(xdut.chb)
 * Cap the step at 10 ns, not at the 1 ns output step that sets the sampling grid.
 tran 1n 63.5u 0 10n
 
@@ -66,6 +67,23 @@ let i_active_ua = -i_mean * 1e6
 let t_ready_us = t_ready * 1e6
 echo "t_ready_us = $&t_ready_us"
 echo "i_active_ua = $&i_active_ua"
+
+* break-before-make gaps at 20 % of VDD, where the cdac switches are off
+* A DACB fall always pairs with the next DAC rise, and a DAC fall with the
+* next DACB rise, so the first of each after READY belong together.
+let vlow = 0.2 * v(vdd)[0]
+meas tran t_dacb_off when v(xdut.dacb)=$&vlow fall=1 from=$&t_ready
+meas tran t_dac_on when v(xdut.dac)=$&vlow rise=1 from=$&t_ready
+meas tran t_dac_off when v(xdut.dac)=$&vlow fall=1 from=$&t_ready
+meas tran t_dacb_on when v(xdut.dacb)=$&vlow rise=1 from=$&t_ready
+meas tran t_chb_off when v(xdut.chb)=$&vlow fall=1 from=$&t_ready
+meas tran t_ch_on when v(xdut.ch)=$&vlow rise=1 from=$&t_ready
+let gap_dac_rise_ns = (t_dac_on - t_dacb_off) * 1e9
+let gap_dac_fall_ns = (t_dacb_on - t_dac_off) * 1e9
+let gap_ch_rise_ns = (t_ch_on - t_chb_off) * 1e9
+echo "gap_dac_rise_ns = $&gap_dac_rise_ns"
+echo "gap_dac_fall_ns = $&gap_dac_fall_ns"
+echo "gap_ch_rise_ns = $&gap_ch_rise_ns"
 
 * sampled waveforms for the bitstream and reference
 linearize v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
