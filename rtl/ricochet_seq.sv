@@ -60,6 +60,8 @@ module ricochet_seq #(
     end
 
     // count the settle time, then chop every 2**CHOP_BITS cycles
+    // READY waits one cycle after rst falls, because the bit registered on
+    // that edge was decided while the integrators were still in reset.
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             wake <= 6'd0;
@@ -73,10 +75,10 @@ module ricochet_seq #(
             if (running) begin
                 chop <= chop + 1'b1;
                 ch <= ch_next;
+                ready <= 1'b1;
             end else begin
                 wake <= wake + 6'd1;
                 running <= start;
-                ready <= start;
             end
             if (running || start) begin
                 dout <= cmp;
