@@ -42,7 +42,8 @@ set num_threads=1
 * XSPICE bridges cut trtol to 1 by default, which more than doubles the run time
 option xtrtol=7
 option klu
-save v(vdd) v(en) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd)
+save v(vdd) v(en) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd) v(xdut.rst)
++ v(xdut.clkg) v(xdut.lpdb) v(xdut.lrstb) v(xdut.lready) v(xdut.cmp) v(xdut.strobe)
 tran 2n 19.6u 0 10n
 
 * power-down current, CLK running and the logic rail cut

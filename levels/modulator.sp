@@ -18,6 +18,6 @@ xmrstp x1p RSTB x1n VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 
 * second integrator and quantiser
 xint2 VDD VSS PD IBOTA2 x1p x1n x2p x2n PHI1 PHI1B PHI2 PHI2B D DB RST RSTB int2
-xcmp VDD VSS x2p x2n STROBE CMP comparator
+xcmp VDD VSS PD x2p x2n STROBE CMP comparator
 
 .ends modulator

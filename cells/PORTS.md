@@ -74,10 +74,12 @@ int2 samples X1P - X1N on PHI1 and adds it to X2P - X2N on PHI2
 
 ## comparator
 
-`.subckt comparator VDD VSS INP INN STROBE OUT`
+`.subckt comparator VDD VSS PD INP INN STROBE OUT`
 
 StrongARM latch and SR latch. OUT becomes 1 when INP > INN at the rising
-edge of STROBE and holds until the next rising edge.
+edge of STROBE and holds until the next rising edge. PD = 1 holds the SR
+latch with OUT = 0, because the symmetric latch would otherwise rest at its
+metastable point in power-down.
 
 ## drivers
 
@@ -91,20 +93,32 @@ edge of STROBE and holds until the next rising edge.
 | EN, CLK | macro inputs, buffered in the always-on domain |
 | VDDL | gated logic supply from the hvt PMOS header, on while EN = 1 |
 | CLKG | gated clock to the logic, stopped while EN = 0 |
-| ARSTN | asynchronous reset of every logic flop; low while EN = 0, released by an always-on two-stage synchroniser two CLK periods after EN rises, when VDDL is up |
+| ARSTN | asynchronous reset of every logic flop; low while EN = 0, released by an always-on two-stage synchroniser on the first falling edge of CLKG, half a period after the first rising edge |
 | LPDB ... LREADY | logic outputs (VDDL domain): active-low pd and rst, ch, dac, the registered bit, phi1 and phi2 slots, strobe, dstb, ready |
 | PD ... STROBE | buffered controls to the analog blocks, each with its complement |
 | DOUT, DSTB, READY | macro outputs |
 
-While ARSTN = 0 every logic input is clamped: PD = RST = 1, all other
-outputs 0. The clamps take no current from a logic output that floats.
-PHI1 and PHI2 are kept apart by at least 2 ns at ff_hot.
+PD, RST and READY are driven from VDD. While ARSTN = 0 they are clamped
+(PD = RST = 1, READY = 0), and the clamps take no current from a logic
+output that floats. Every other output is driven from VDDL and is held at
+VSS while EN = 0. CH and CHB, and DAC and DACB, are break-before-make: the
+falling output crosses 20 % of VDD before the rising one does. PHI1 and PHI2
+are kept apart by at least 2 ns at ff_hot.
+
+To drive a cdac alone from this block (as in the DAC step testbench), tie
+EN to VDD, run CLK for at least two periods so that ARSTN rises, tie LPDB
+and LRSTB to VDD, drive LDAC and LCH, and tie the other logic inputs to VSS.
+The break-before-make pair is also a subcircuit of its own:
+
+`.subckt drivers_bbm VDD VSS IN OUT OUTB`
 
 ## ricochet_seq
 
 `.subckt ricochet_seq VDDL VSS CLKG ARSTN CMP
 + LPDB LRSTB LCH LDAC LBIT LPHI1 LPHI2 LSTB LDSTB LREADY`
 
-In the whole testbench this is the Icarus model of rtl/ricochet_seq.sv
-through d_cosim; in the power-down testbench it is the Yosys gate netlist of
-sky130_fd_sc_hd cells at transistor level.
+Both netlists are written from the Yosys gate netlist of sky130_fd_sc_hd
+cells. In the whole testbench every cell is an XSPICE event model (d_lut or
+d_dff) with the kit's typical delays, behind bridges that read the inputs at
+VDD/2 and drive the outputs through 1 kohm. In the power-down testbench every
+cell is at transistor level.
