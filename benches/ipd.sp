@@ -39,9 +39,11 @@ cready ready 0 2p
 .control
 set num_threads=1
 
-* XSPICE bridges cut trtol to 1 by default, which more than doubles the run time
-option xtrtol=7
 option klu
+* With the default trtol of 7 the truncation-error control lets the kit
+* flops of the sequencer ring after the falling edge of CLKG at ff_hot, and
+* they then clock on both edges. trtol=1 costs about 5 % more time.
+option trtol=1
 save v(vdd) v(en) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd) v(xdut.rst)
 + v(xdut.clkg) v(xdut.lpdb) v(xdut.lrstb) v(xdut.lready) v(xdut.cmp) v(xdut.strobe)
 tran 2n 19.6u 0 10n

@@ -1,15 +1,38 @@
 # whole: run time of the whole-macro deck
 
-The first whole-macro run at tt did not finish within 30 minutes. Two causes
-were found from ngspice's own counters on a 14 us cut of the same deck.
+The whole deck simulates 63.5 us of the macro at transistor level, with the
+sequencer as XSPICE event models. Its cost is device evaluation, about
+0.05 s of one thread per transistor per simulated microsecond, at time
+points about 1 ns apart around the switching edges.
 
-The drivers held 653 of the macro's 1069 transistors, most of them in
-fingered kit buffers and delay chains (see drivers_delay_cells.md), so every
-Newton iteration cost about 5 ms of device evaluation. Slimming the drivers
-brought the macro to 667 transistors.
+| Corner | User time of `signoff sim signoff/ricochet.toml whole` | mean_error | i_active_ua |
+|---|---|---|---|
+| tt | 703.9 s (11.7 min) | -0.0046 | 438.4 |
+| ss_cold | 614.1 s (10.2 min) | -0.0116 | 319.2 |
+| ss_hot | 572.3 s (9.5 min) | -0.0111 | 453.3 |
+| ff_hot | 840.4 s (14.0 min) | -0.0034 | 630.4 |
 
-The XSPICE bridges of the d_cosim sequencer make ngspice cut trtol from 7
-to 1, which tightens the truncation-error control and roughly triples the
-number of time points. The whole and ipd decks set `option xtrtol=7`, the
-usual analog setting, and KLU. A 14 us cut then took 204 s against more
-than 7 minutes before.
+The times are the user time that `/usr/bin/time -v` reported around each
+run, with up to four such runs and other simulations sharing the 8 cores,
+so they are upper figures. The deck took 29 to 32 minutes a corner when the
+sequencer ran in Icarus through d_cosim and the drivers held about 190
+transistors in kit cells.
+
+Three changes brought it down. The drivers are hand-drawn except for the
+clock gate latch and the synchroniser flops (212 transistors, see
+drivers_delay_cells.md). The sequencer runs as d_lut and d_dff models in
+ngspice's own event simulator, with no co-simulation. The deck keeps
+`option xtrtol=7`, because any XSPICE model makes ngspice cut trtol from 7
+to 1, which roughly triples the number of time points.
+
+No tolerance was relaxed. On a cut of the deck (tt, wake count shortened to
+4 cycles, 8.5 us, run with ngspice directly), reltol=2e-3 took 8517 time
+points against 12097 but the same user time (75.5 s against 76.3 s),
+because each point needed more iterations. Bridge edges of 0.3 ns in place
+of 0.1 ns left the count of time points at 11988. Neither is used.
+
+The mean error of a 256-cycle window moves in steps of 2/256 = 0.0078 with
+the cycle on which the window starts. In the ss_hot run the window that
+starts on READY reads -0.0111, and windows starting one to seven cycles
+later read -0.0034 to +0.0044. The earlier READY, one cycle sooner, gave
+-0.0033 at ss_hot for the same reason.
