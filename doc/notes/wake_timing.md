@@ -75,3 +75,19 @@ The whole testbench is not affected in the same way. Its sequencer is made
 of event models, and its only transistor-level flops are the synchroniser
 (whose D input is constant once EN is high) and the clock gate latch (whose
 gate input is constant), so an extra clock changes nothing there.
+
+## Results
+
+Each row is one run of `signoff sim signoff/ricochet.toml ipd --corner
+CORNER` at 125 C, schematic, with the sequencer's gate netlist at
+transistor level and trtol=1.
+
+| Corner | READY after EN (wake_sequence, 11.0 to 11.3 us) | Power-down current (pd_current, 5 uA) | User time |
+|---|---|---|---|
+| tt | 11.262 us | 0.154 uA | 1499 s |
+| ss_cold | 11.263 us | 0.042 uA | 1306 s |
+| ss_hot | 11.263 us | 0.042 uA | 1281 s |
+| ff_hot | 11.262 us | 0.938 uA | 1560 s |
+
+ss_cold and ss_hot are the same conditions here, because the row runs every
+corner at 125 C.
