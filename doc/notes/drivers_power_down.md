@@ -32,6 +32,10 @@ gates and the comparator's StrongARM see static low inputs, and no gate on
 VDD draws crowbar current. Signals from VDD into the cut domain (CLKG,
 ARSTN and the comparator's output) are all low in power-down.
 
+In the power-down testbench at ff_hot (EN low, CLK running, schematic)
+RST and PD sat at 1.98 V and VDDL at 1.2 mV, while CLKG, ARSTN, the
+comparator output and READY stayed at 0 V.
+
 The clamps of PD, RST and READY are NAND gates with ARSTN. While ARSTN is
 low their NMOS stacks are cut, so a logic output that floats as VDDL falls
 draws no current.
@@ -57,8 +61,19 @@ NMOS switches are off below about 0.4 V.
 | ff_hot | 0.12 ns | 0.25 ns | 0.12 ns | 0.40 ns |
 
 These come from the same drivers-alone deck (schematic, 90 fF on DAC and
-DACB, 200 fF on CH and CHB). The whole testbench prints the DAC and CH gaps
-of its own run as gap_dac_rise_ns, gap_dac_fall_ns and gap_ch_rise_ns.
+DACB, 200 fF on CH and CHB). The whole testbench prints the gaps of the
+first DAC and CH edges after READY, at 20 % of VDD, with the cdac and ota1
+as loads:
+
+| Corner | gap_dac_rise_ns | gap_dac_fall_ns | gap_ch_rise_ns |
+|---|---|---|---|
+| tt | 0.18 | 0.16 | 0.19 |
+| ss_cold | 0.30 | 0.29 | 0.32 |
+| ss_hot | 0.24 | 0.24 | 0.24 |
+| ff_hot | 0.13 | 0.12 | 0.11 |
+
+Each row is one run of `signoff sim signoff/ricochet.toml whole --corner
+CORNER` (schematic).
 
 The phases keep their NOR pair with a feedback delay, now two inverters of
 2 um length in place of four of 1.5 um. The gap between PHI1 falling and
