@@ -32,7 +32,8 @@ gates and the comparator's StrongARM see static low inputs, and no gate on
 VDD draws crowbar current. Signals from VDD into the cut domain (CLKG,
 ARSTN and the comparator's output) are all low in power-down.
 
-In the power-down testbench at ff_hot (EN low, CLK running, schematic)
+In a run of the power-down testbench at ff_hot with EN held low for 2 us
+(CLK running, schematic), between 0.5 and 2 us
 RST and PD sat at 1.98 V and VDDL at 1.2 mV, while CLKG, ARSTN, the
 comparator output and READY stayed at 0 V.
 
