@@ -24,10 +24,12 @@ the largest arc of each gate. The macro's timing does not depend on them,
 because every sequencer output is a flop and the slots are 48.8 ns long.
 
 A d_lut takes one delay for both edges. With the Liberty's unequal rise and
-fall delays, an input glitch shorter than their difference (two flops of
-the slot counter changing 40 ps apart) left a NOR3 with its rising event
-still pending after the falling one had been dropped, so the wake count
-advanced on every clock and rst never fell. With one delay, the events of
+fall delays, an input glitch shorter than their difference (two flops on
+the same clock edge changing about 40 ps apart, because their clock-to-Q
+rise and fall delays differ) left a NOR3 with its rising event still
+pending after the falling one had been dropped. That NOR3 enables the wake
+count, which then advanced on every clock, and rst never fell in a cut of
+the whole deck. With one delay, the events of
 every output stay in time order and a glitch passes as a short pulse that
 no flop samples. tests/test_eventnet.py runs the event netlist in ngspice
 and checks pd, rst, READY and the first chop edge against the clock counts
