@@ -68,7 +68,9 @@ of its output should take 18.43 clock periods.
 
 On the whole power-down testbench at ff_hot, Gear with trtol=7 still left
 READY missing within the 19.6 us run, while trtol=1 restores the count (see
-the results below). A deck of the drivers and the sequencer alone at ff_hot
+the results below). The earlier drivers and sequencer, rerun at ff_hot with
+trtol=1 and nothing else changed, gave READY 11.118 us after EN, the same
+as at tt and ss, where trtol=7 had given 10.923 us. A deck of the drivers and the sequencer alone at ff_hot
 took 79.9 s with trtol=1 against 76.3 s with trtol=7 for 0.9 us.
 
 The whole testbench is not affected in the same way. Its sequencer is made
