@@ -77,7 +77,7 @@ vx1p X1P 0 0.85
 vx1n X1N 0 0.85
 
 * comparator load, precharged
-xcmp VDD VSS BP BN STROBE OUT comparator
+xcmp VDD VSS VSS BP BN STROBE OUT comparator
 
 * DC paths for the floating nodes
 * The summing nodes and the tied left plates hold charge only, and at 125 C
