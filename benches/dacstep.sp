@@ -28,26 +28,33 @@ rcm vcm_src vcm 1k
 cgp sp 0 1p
 cgn sn 0 1p
 
-* controls through kit buffers, as the drivers block drives them
-* RST falls at 1 us. DAC rises near 2 us and falls at 3 us, CH stays 0.
-* Each edge is break-before-make: the falling one of dac and dacb leads,
-* and the rising one follows 3 ns later, the largest gap allowed.
-vrst rst_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrstb rstb_src 0 pwl(0 0 1.003u 0 1.005u {vdd})
-vdac dac_src 0 pwl(0 0 2.003u 0 2.005u {vdd} 3u {vdd} 3.002u 0)
-vdacb dacb_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 3.003u 0 3.005u {vdd})
-rrst rst_src rst_a 1k
-rrstb rstb_src rstb_a 1k
-rdac dac_src dac_a 1k
-rdacb dacb_src dacb_a 1k
-rch 0 ch_a 1k
-rchb vdd chb_a 1k
-xbrst rst_a 0 0 vdd vdd rst sky130_fd_sc_hd__buf_4
-xbrstb rstb_a 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_4
-xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_4
-xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_4
-xbch ch_a 0 0 vdd vdd ch sky130_fd_sc_hd__buf_4
-xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_4
+* cdac controls from the drivers block, as in the macro
+* EN is high from the start and a few CLK periods let the synchroniser
+* release ARSTN, then CLK rests low. The logic-side inputs come from
+* sources at the logic rail's level: rst_n rises at 1 us, dac rises near
+* 2 us and falls at 3 us, ch stays 0.
+ven en_src 0 pwl(0 0 20n 0 22n {vdd})
+ren en_src en 1k
+vclk clk_src 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 149n 0 150n {vdd} 174n {vdd} 175n 0
++ 198n 0 199n {vdd} 223n {vdd} 224n 0 247n 0 248n {vdd} 272n {vdd} 273n 0)
+rclk clk_src clk 50
+vlpdb lpdb_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vlrstb lrstb_src 0 pwl(0 0 1u 0 1.002u {vdd})
+vldac ldac_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
+rlpdb lpdb_src lpdb 1k
+rlrstb lrstb_src lrstb 1k
+rldac ldac_src ldac 1k
+rlow 0 llow 1k
+xdrv vdd 0 en clk vddl clkg arstn
++ lpdb lrstb llow ldac llow llow llow llow llow llow
++ pd_drv pdb_drv rst rstb ch chb dac dacb d db phi1 phi1b phi2 phi2b strobe
++ dout dstb ready drivers
+
+* estimated wire loads of the macro's control nets
+cwire_dac dac 0 50f
+cwire_dacb dacb 0 50f
+cwire_ch ch 0 50f
+cwire_chb chb 0 50f
 
 xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
 
