@@ -46,3 +46,22 @@ None of them reaches 20 uV. Attempt 1 halves the cold figure but doubles the hot
 ## Where it stands
 
 The cell holds the rebuilt stage without the attempts. Its worst figure is 137.5 uV at ss -40 C against 4023 uV for the first cut without reservoirs and 313.9 uV with them. Closing the remaining factor of 7 needs a loop that does not integrate the spike on X (for example a clamp on X, or a follower whose pull-up does not draw its charge from X) or more follower current at the slow corners, which the 150 uA budget does not leave.
+
+## On the drawn core, through the drivers
+
+Once refcore was drawn, signoff/ricochet.toml simulates its extraction, and
+dacstep now drives the cdac through the drivers block, whose break-before-make
+pairs leave a gap of about 0.2 to 0.3 ns rather than the 3 ns of the source
+pair used above. The Miller capacitors were redrawn smaller by the coupling
+that the extraction adds (doc/notes/refcore-layout.md). Figures from
+`signoff sim signoff/ricochet.toml dacstep --corner tt,ss_cold,ff_hot`
+(extracted core, the other blocks as schematics):
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| tt | 4.7 | 33.4 |
+| ss_cold, ss_hot | 145.1 | 144.6 |
+| ff_hot | 0.8 | 6.4 |
+
+dac_step stays unmet, worst 145.1 uV at ss -40 C, and stands in
+signoff/pending with this figure.
