@@ -139,3 +139,180 @@ and its locked limits.
        floating nodes leak about 2 pA and drift about 0.3 mV per ms.
      - leak bench at every corner (burst_drift row), drift over a whole
        50 ms burst
+
+Review of the first cut
+-----------------------
+
+The first whole-circuit cut was read as netlists and waveforms and its
+benches were rerun in part. Findings 16 to 29 come from that reading, 30 to
+35 from a further reading of the revised plan, and 36 and 37 from whole runs
+at inputs that the benches do not drive. Figures in the last column name
+their bench and say whether they come from the schematic or the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 16
+     - The follower loop was too slow for the DAC step: 315 uV left at
+       40 ns at tt 125 C. A 0.5 pF X-node snubber set a 10 to 14 MHz
+       crossover, 1 to 2 pF of follower gate hung on a 3 to 4 kOhm emitter,
+       and a 40 pF reservoir behind 0.9 kOhm formed a 36 ns doublet.
+     - blocks dac_step
+     - Rebuilt stage: W0p68 emitters at 28 uA, M1 140/0.25 in moderate
+       inversion (about 0.4 pF on an emitter), a Miller capacitor from X to
+       the output, no reservoir. dac_step is still missed (slew of X during
+       the spike, doc/notes/refcore-dacstep.md) and stands in
+       signoff/pending after three recorded attempts.
+     - dacstep on the extracted core through the drivers: worst 145.1 uV at
+       ss -40 C; fvf_stab 55.9 to 59.9 degrees
+   * - 17
+     - VBEL fell below the 0.2 V floor when hot (0.156 V at fs 125 C).
+     - blocks the follower window
+     - The denser emitters lift V_EB. Rows of the project's own,
+       ref_window_low and ref_window_high, hold VBEH and VBEL in 0.2 to
+       0.5 V.
+     - refop at every corner on the extracted core (0.239 to 0.446 V) and
+       at every crossing (0.218 to 0.462 V, doc/crossings.md)
+   * - 18
+     - dacb was made from dac through one inverter, so both were high for
+       an inverter delay and shorted VBEH to VBEL through the cdac.
+     - costs margin
+     - dac/dacb and ch/chb come from NOR pairs that wait for the other
+       output to fall. dacstep now drives the cdac through the drivers
+       block.
+     - dacstep; gaps of 0.24 ns (dac) and 0.27 ns (ch) at ss_hot, 0.12 ns
+       at ff_hot, from a deck of the drivers alone (doc/notes/drivers_power_down.md)
+   * - 19
+     - The comparator's symmetric SR latch sat at its metastable point in
+       power-down, 205.8 uA at ff_hot.
+     - blocks pd_current
+     - PD pulls RESETB low, so the latch rests with its output low.
+     - ipd at every corner (pd_current)
+   * - 20
+     - With the latch cleared, the always-on drivers, header and gated
+       logic still drew 3.72 uA at ff_hot.
+     - blocks pd_current
+     - Only the EN buffer, clock gate, synchroniser and the pd, rst and
+       READY clamps and drivers stay on VDD, with hvt PMOS. The rest moves
+       to the gated rail and is held at VSS in power-down.
+     - ipd (pd_current, 0.94 uA at ff_hot on the schematic); the drivers
+       alone draw 22.5 nA there
+   * - 21
+     - ARSTN was released 30 to 35 ps after the CLKG edge that clocks the
+       sequencer, so the count started one clock later at some corners,
+       and READY came four clocks early at ff_hot.
+     - costs margin
+     - The synchroniser's second stage takes the falling edge of CLKG. The
+       early READY came from the transistor-level kit flops clocking on
+       the falling edge with ngspice's default trtol; ipd sets trtol=1
+       (doc/notes/wake_timing.md).
+     - ipd (wake_sequence, 11.262 to 11.263 us at every corner)
+   * - 22
+     - The first bit flagged valid was decided while the integrators were
+       in reset, worth up to 0.0078 of the mean.
+     - costs margin
+     - READY rises with the first bit decided after rst falls.
+     - tests/seq_tb.sv (pytest); whole
+   * - 23
+     - d_cosim printed "time reversal" at ss_cold when ngspice rejected a
+       step, which voids the run.
+     - blocks main_corners
+     - The whole deck runs the Yosys netlist as XSPICE event models
+       (ricochet/eventnet.py) with the kit's typical delays; they back up
+       with a rejected step.
+     - whole at every corner (main_corners)
+   * - 24
+     - ota1's unchopped offset reached -4.0 mV over eight samples, against
+       1 mV (3 sigma).
+     - blocks full scale
+     - Wide, separately drawn degeneration and sink resistors, a larger
+       pair (doc/notes/ota1_offset.md).
+     - offset, 8 samples at tt: sample sigma 221 uV (schematic)
+   * - 25
+     - The whole deck took 29 to 32 minutes of one thread a corner.
+     - blocks CI
+     - XSPICE logic and slimmer drivers. No tolerance was relaxed.
+     - whole at every corner: 9.5 to 14.0 minutes of one thread, recorded
+       in the README
+   * - 26
+     - tc divided by the fitted line's value at 25 C and took the
+       capacitors from a nominal formula.
+     - costs margin
+     - tc simulates 25 C and reads the capacitors from the simulator.
+     - tc and its mismatch rows
+   * - 27
+     - fvf_stab took T = Z0/Z - 1 with X held in AC, which is not the loop
+       with M2's gain removed, and it did not check the reset state.
+     - costs margin
+     - A Middlebrook probe at M2's gate, with the cdac load converting and
+       in reset.
+     - fvf_stab (follower_loop)
+   * - 28
+     - dac_step was worse with res and cap high than low.
+     - costs margin
+     - The follower is checked at ff_hot with res and cap high.
+     - crossings table (doc/crossings.md): 39.4 and 57.7 uV on the
+       extracted core, with a 3 ns source-pair gap
+   * - 29
+     - ota1's PMOS cascode-gate sink and CMFB tails were below saturation
+       at every corner.
+     - costs margin
+     - Every bias device saturated with margin (doc/notes/ota1_saturation.md).
+     - ota1_stab prints the smallest margin: at least 100 mV at the lock's
+       corners, 62 mV at the crossings
+   * - 30
+     - W0p68 emitters narrow the TC range, and every CTAT code of the first
+       cut raised the TC.
+     - blocks tc_low
+     - The CTAT term takes the PTAT term's sign at every code, with 400 fF
+       of coarse capacitance and fifteen equal taps.
+     - tc at tt on the extracted core: 0.3487 to 0.4343 %/C, gap 7.58 ppm/C;
+       8 samples: lowest 0.3599, highest 0.4255 %/C
+   * - 31
+     - A 30 MHz crossover leaves 29 to 90 uV of a 26 mV spike at 40 ns,
+       and the dacb edge comes after the dac edge.
+     - blocks dac_step
+     - dacstep times the 40 ns from the first edge. The aim of 40 MHz with
+       60 degrees at ss 125 C is missed (31.7 MHz, 55.9 degrees).
+     - dacstep; fvf_stab
+   * - 32
+     - The always-on drivers drew 3.72 uA at ff_hot against 1 uA.
+     - blocks pd_current
+     - As for finding 20.
+     - ipd at every corner
+   * - 33
+     - A 40 MHz crossover needs 40 to 54 uA a cell.
+     - costs margin
+     - refcore draws 146.5 uA at tt.
+     - refcore_current on the drawn core (signoff/refcore.toml)
+   * - 34
+     - 0.05 s of one thread per transistor and microsecond gives 22 minutes
+       a corner even without the trim selects and kit cells.
+     - blocks the CI aim
+     - The selects are NMOS only in refsel, the logic runs as event models.
+     - whole CPU times in the README
+   * - 35
+     - rst falls at the 227th gated clock edge and the first valid bit is
+       registered at the 231st, so READY comes 11.23 to 11.28 us after EN.
+     - cosmetic
+     - READY is stated as 11.23 to 11.29 us.
+     - ipd (wake_sequence)
+   * - 36
+     - At -35 mV, ss_cold and the highest-TC code the 256-cycle windows read
+       a steady 2 to 3 % gain shortfall.
+     - costs margin
+     - Not rerun on the repaired design yet; listed in signoff/pending.
+     - make fullscale, not built yet
+   * - 37
+     - ricochet/whole.py mixed two bursts when EN fell inside the window.
+     - costs honesty of the main rows
+     - The window must lie inside one READY-high interval, or the
+       measurement fails.
+     - tests/test_whole.py (READY falling inside and after the window)

@@ -121,7 +121,11 @@ so each deck simulates the extracted netlist (capacitance only), with the
 bias, refsel and cdac as schematics. fvf_stab is the exception, because it
 breaks the follower loops inside refcore_open, which only the schematic has.
 The wake, dacstep and refop rows run at -40 and 125 C at each crossing, so
-the table gives the worse of the two for wake and both for dacstep.
+the table gives the worse of the two for wake and both for dacstep. These
+dacstep runs drove dac and dacb from a source pair with a 3 ns
+break-before-make gap, before the bench drove the cdac through the drivers
+block, whose gap is about 0.2 ns; at tt 125 C the drivers give 33.4 uV where
+the source pair gave 93.4 uV.
 
 | Crossing | t_wake_us | err_40ns_uv at -40 C | err_40ns_uv at 125 C | pm_deg | low_v | high_v |
 |---|---:|---:|---:|---:|---:|---:|
