@@ -308,8 +308,11 @@ core.
      - At -35 mV, ss_cold and the highest-TC code the 256-cycle windows read
        a steady 2 to 3 % gain shortfall.
      - costs margin
-     - Not rerun on the repaired design yet; listed in signoff/pending.
-     - make fullscale, not built yet
+     - Rerun after findings 16, 18 and 22 were repaired: nine of ten windows
+       are still one step (2 %) short. The cause is not found
+       (doc/notes/gain_shortfall.md); listed in signoff/pending.
+     - whole deck at ss_cold with -35 mV and the highest-TC code, extracted
+       core; make fullscale, not built yet
    * - 37
      - ricochet/whole.py mixed two bursts when EN fell inside the window.
      - costs honesty of the main rows
