@@ -264,19 +264,26 @@ def guard_ring(d, x0, y0, x1, y1, implant):
     return ((m[0] + m[2]) / 2, ym)
 
 
-def nmos_group(d, ch, x, y, devices):
-    """Substrate nfets in a row inside one VSS guard ring."""
+def mos_group(d, ch, x, y, devices, polarity):
+    """A row of fets inside one guard ring: nfets on VSS in the substrate,
+    reaching the channel above, or pfets in an n-well on VDD, reaching it
+    below."""
+    implant, ring, supply = ("nsdm", "psdm", "VSS") if polarity == "n" else ("psdm", "nsdm", "VDD")
+    route = ch.up if polarity == "n" else ch.down
     start = x
     top = y
-    for net_d, net_g, net_s, w, l, wf in devices:
+    for net_d, net_g, net_s, w, l, wf, marks in devices:
         fingers = max(1, round(w / wf))
-        m = d.mos(x + 2.0, y + 2.0, w / fingers, l, fingers, "nsdm")
-        ch.up(net_g, m["G"])
-        ch.up(net_s, m["S"])
-        ch.up(net_d, m["D"])
+        m = d.mos(x + 2.0, y + 2.0, w / fingers, l, fingers, implant, marks=marks)
+        route(net_g, m["G"])
+        route(net_s, m["S"])
+        route(net_d, m["D"])
         top = max(top, m["y1"])
         x = m["x1"] + 1.0
-    ch.up("VSS", guard_ring(d, start, y, x + 1.0, top + 1.0, "psdm"))
+    route(supply, guard_ring(d, start, y, x + 1.0, top + 1.0, ring))
+    if polarity == "p":
+        d.box("nwell", start - 0.3, y - 0.3, x + 1.3, top + 1.3)
+        return x + 1.3
     return x + 1.0
 
 
@@ -313,23 +320,6 @@ def divider(d, ch, x, y, chain):
         d.wire("met1", cx - 2.0, r["B"][1], cx, r["B"][1], 0.4)
         ch.up("VSS", (cx - 2.0, r["B"][1]))
     return x + (len(chain) + 2) * pitch + 1.0
-
-
-def pmos_group(d, ch, x, y, devices):
-    """pfets in one n-well over a VDD tap strip."""
-    start = x
-    top = y
-    for net_d, net_g, net_s, w, l, wf, hvt in devices:
-        fingers = max(1, round(w / wf))
-        m = d.mos(x + 2.0, y + 2.0, w / fingers, l, fingers, "psdm", marks=("hvtp",) if hvt else ())
-        ch.down(net_g, m["G"])
-        ch.down(net_s, m["S"])
-        ch.down(net_d, m["D"])
-        top = max(top, m["y1"])
-        x = m["x1"] + 1.0
-    ch.down("VDD", guard_ring(d, start, y, x + 1.0, top + 1.0, "nsdm"))
-    d.box("nwell", start - 0.3, y - 0.3, x + 1.3, top + 1.3)
-    return x + 1.3
 
 
 def resistors(d, ch, x, y, units):
@@ -377,10 +367,10 @@ def build(path):
     # follower cells side by side, then their substrate devices
     x = follower(d, ch, 16.0, 0.0, "h", 140, 260)
     x = follower(d, ch, x + 6.3, 0.0, "l", 140, 250)
-    x = nmos_group(d, ch, x + 5.0, 0.0, [
-        ("VBEH", "XH", "VSS", 20, 0.5, 5), ("XH", "PD", "VSS", 0.42, 0.15, 0.42),
-        ("VBEL", "XL", "VSS", 20, 0.5, 5), ("XL", "PD", "VSS", 0.42, 0.15, 0.42),
-        ("PDB", "PD", "VSS", 0.42, 0.15, 0.42)])
+    x = mos_group(d, ch, x + 5.0, 0.0, [
+        ("VBEH", "XH", "VSS", 20, 0.5, 5, ()), ("XH", "PD", "VSS", 0.42, 0.15, 0.42, ()),
+        ("VBEL", "XL", "VSS", 20, 0.5, 5, ()), ("XL", "PD", "VSS", 0.42, 0.15, 0.42, ()),
+        ("PDB", "PD", "VSS", 0.42, 0.15, 0.42, ())], "n")
 
     # lambda divider, the top unit folded into eight segments
     chain = [("VSS", "T1", 4.55)] + [(taps[k], taps[k + 1], 4.55) for k in range(14)]
@@ -390,12 +380,13 @@ def build(path):
 
     # pfets, source resistors and capacitors above the channel
     y = ch.top + 3.0
-    x = pmos_group(d, ch, 0.0, y, [
-        ("IBREF", "IBREF", "SPD", 40, 1, 10, False), ("IBREF", "PDB", "VDD", 0.84, 0.15, 0.84, False),
-        ("EH", "IBREF", "SPE1", 112, 1, 8, False), ("EL", "IBREF", "SPE8", 112, 1, 8, False),
-        ("XH", "IBREF", "SPFH", 40, 1, 10, False), ("XL", "IBREF", "SPFL", 40, 1, 10, False),
-        ("PDB", "PD", "VDD", 0.84, 0.15, 0.84, False),
-        ("D3H", "PD", "VDD", 20, 0.35, 5, True), ("D3L", "PD", "VDD", 20, 0.35, 5, True)])
+    hvt = ("hvtp",)
+    x = mos_group(d, ch, 0.0, y, [
+        ("IBREF", "IBREF", "SPD", 40, 1, 10, ()), ("IBREF", "PDB", "VDD", 0.84, 0.15, 0.84, ()),
+        ("EH", "IBREF", "SPE1", 112, 1, 8, ()), ("EL", "IBREF", "SPE8", 112, 1, 8, ()),
+        ("XH", "IBREF", "SPFH", 40, 1, 10, ()), ("XL", "IBREF", "SPFL", 40, 1, 10, ()),
+        ("PDB", "PD", "VDD", 0.84, 0.15, 0.84, ()),
+        ("D3H", "PD", "VDD", 20, 0.35, 5, hvt), ("D3L", "PD", "VDD", 20, 0.35, 5, hvt)], "p")
     x = resistors(d, ch, x + 2.0, y, [
         ("VDD", "SPD", 9.75), ("VDD", "SPE1", 3.482), ("VDD", "SPE8", 3.482),
         ("VDD", "SPFH", 9.75), ("VDD", "SPFL", 9.75)])
