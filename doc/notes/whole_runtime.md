@@ -36,3 +36,14 @@ the cycle on which the window starts. In the ss_hot run the window that
 starts on READY reads -0.0111, and windows starting one to seven cycles
 later read -0.0034 to +0.0044. The earlier READY, one cycle sooner, gave
 -0.0033 at ss_hot for the same reason.
+
+## On the extracted core
+
+Once refcore was drawn, the whole deck simulates its extraction, in which
+each finger of a drawn device is a transistor of its own: 140 in place of
+the schematic's 19. Run alone on the machine,
+`/usr/bin/time signoff sim signoff/ricochet.toml whole --corner tt` took
+998 s of user time (16.6 minutes), over the 15-minute bound, for the same
+mean_error (-0.0049) as in the clean-clone CI run. In that CI run, with
+eight simulations sharing the cores, each whole run took 20 to 27 minutes of
+one thread by its process time.
