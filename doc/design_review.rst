@@ -238,9 +238,12 @@ core.
    * - 25
      - The whole deck took 29 to 32 minutes of one thread a corner.
      - blocks CI
-     - XSPICE logic and slimmer drivers. No tolerance was relaxed.
-     - whole at every corner: 9.5 to 14.0 minutes of one thread, recorded
-       in the README
+     - XSPICE logic and slimmer drivers. No tolerance was relaxed. With the
+       drawn core extracted the deck is over the bound again, and all of
+       signoff run takes 296 minutes of one thread (listed in
+       signoff/pending).
+     - whole: 9.5 to 14.0 minutes of one thread a corner with the core's
+       schematic, 16.6 minutes at tt on the extracted core (README)
    * - 26
      - tc divided by the fitted line's value at 25 C and took the
        capacitors from a nominal formula.
