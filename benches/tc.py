@@ -10,6 +10,8 @@ import numpy as np
 from ricochet.measure import tc_gap, tc_line, vref
 
 CODES = 128
+COARSE = 16
+FINE = 8
 TEMP_START = -40.0
 TEMP_STEP = 15.0
 TEMP_POINTS = 12
@@ -18,6 +20,9 @@ TC_LOW = 0.36
 TC_HIGH = 0.42
 TAPS = " ".join(f"tap{index}" for index in range(1, 16))
 CAPS = ("c_in", "c_c", "c_f")
+# Separate DC solutions of one core agree to a few uV (Newton's tolerance),
+# while a select that loads the taps moves the core by far more.
+CORE_SPREAD_V = 10e-6
 
 
 def read_caps(log):
@@ -38,13 +43,47 @@ def read_caps(log):
 
 def code_levels(code, vdd):
     """Trim pin levels for a code: coarse in the top four bits, fine in the low three."""
-    coarse, fine = divmod(code, 8)
+    coarse, fine = divmod(code, FINE)
     levels = {}
     for bit in range(4):
         levels[f"vtc{bit}"] = vdd if coarse >> bit & 1 else 0.0
     for bit in range(3):
         levels[f"vtf{bit}"] = vdd if fine >> bit & 1 else 0.0
     return levels
+
+
+def setting_code(run):
+    """Code simulated in run k: coarse k and fine k mod 8.
+
+    VCTP follows TRIMC alone and VCTN TRIMF alone, so 16 runs give every
+    coarse and every fine tap, and each of the 128 codes is put together
+    from two of them."""
+    return FINE * run + run % FINE
+
+
+def runs_for_code(code):
+    """The runs that hold a code's coarse and fine tap."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
+    coarse, fine = divmod(code, FINE)
+    return coarse, fine
+
+
+def code_columns(coarse_run, fine_run):
+    """Temperature, VBEH, VBEL and VCTP of the coarse run with VCTN of the fine run."""
+    if coarse_run.shape != fine_run.shape:
+        raise ValueError(f"runs of {coarse_run.shape} and {fine_run.shape} points do not pair")
+    if not np.array_equal(coarse_run[:, 0], fine_run[:, 0]):
+        raise ValueError("the two runs are not at the same temperatures")
+    columns = coarse_run.copy()
+    columns[:, 4] = fine_run[:, 4]
+    return columns
+
+
+def core_spread(runs):
+    """Largest spread of VBEH or VBEL over the runs at any temperature."""
+    stack = np.stack(runs)
+    return float(np.max(np.ptp(stack[:, :, 1:3], axis=0)))
 
 
 def write_deck(folder, header, netlist, vdd):
@@ -90,18 +129,12 @@ def write_deck(folder, header, netlist, vdd):
         "print c_in_f c_c_f c_f_f",
         "destroy all",
     ]
-    for code in range(CODES):
-        for source, level in code_levels(code, vdd).items():
+    for run in range(COARSE):
+        for source, level in code_levels(setting_code(run), vdd).items():
             lines.append(f"alter {source} dc = {level}")
-        lines.append(f"dc temp {TEMP_START} {temp_stop} {TEMP_STEP}")
-        lines.append(f"wrdata code{code}.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
-        lines.append("destroy all")
-        lines.append("dc temp 25 25 1")
-        lines.append(f"wrdata code{code}_25.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
-        lines.append("destroy all")
-        if code == MID_CODE:
-            lines.append("dc temp 27 27 1")
-            lines.append("wrdata mid27.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
+        for sweep, suffix in ((f"{TEMP_START} {temp_stop} {TEMP_STEP}", ""), ("25 25 1", "_25"), ("27 27 1", "_27")):
+            lines.append(f"dc temp {sweep}")
+            lines.append(f"wrdata run{run}{suffix}.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     path = os.path.join(folder, "tc.sp")
@@ -126,9 +159,9 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"tc: environment not set: {error}", file=sys.stderr)
         return 2
-    # run every code in one ngspice session
+    # run every select setting in one ngspice session
     deck = write_deck(folder, header, netlist, vdd)
-    print(f"tc: simulating {CODES} codes at {TEMP_POINTS} temperatures")
+    print(f"tc: simulating {COARSE} select settings at {TEMP_POINTS} temperatures for {CODES} codes")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "tc.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -138,28 +171,45 @@ def main():
     c_in, c_c, c_f = read_caps(result.stdout)
     print(f"tc: from the simulator C_IN {1e15 * c_in:.1f} fF, C_C {1e15 * c_c:.1f} fF, C_F {1e15 * c_f:.2f} fF")
 
+    # read the runs and check that the selects leave the core alone
+    sweeps, at_25, at_27 = [], [], []
+    expected = TEMP_START + TEMP_STEP * np.arange(TEMP_POINTS)
+    for run in range(COARSE):
+        data = read_sweep(os.path.join(folder, f"run{run}.txt"), TEMP_POINTS)
+        if not np.allclose(data[:, 0], expected):
+            raise ValueError(f"run {run}: temperatures {data[:, 0]} are not the sweep")
+        point = read_sweep(os.path.join(folder, f"run{run}_25.txt"), 1)
+        if point[0, 0] != 25.0:
+            raise ValueError(f"run {run}: the 25 C point is at {point[0, 0]} C")
+        mid = read_sweep(os.path.join(folder, f"run{run}_27.txt"), 1)
+        if mid[0, 0] != 27.0:
+            raise ValueError(f"run {run}: the 27 C point is at {mid[0, 0]} C")
+        sweeps.append(data)
+        at_25.append(point)
+        at_27.append(mid)
+    spread = core_spread(sweeps)
+    print(f"tc: VBEH and VBEL agree within {1e9 * spread:.1f} nV over the select settings")
+    if spread > CORE_SPREAD_V:
+        raise ValueError(f"VBEH or VBEL moves by {1e6 * spread:.3f} uV with the select setting, so codes cannot be put together")
+
     # fit the TC of every code
     tcs = []
     table = []
     for code in range(CODES):
-        data = read_sweep(os.path.join(folder, f"code{code}.txt"), TEMP_POINTS)
-        temps = data[:, 0]
-        expected = TEMP_START + TEMP_STEP * np.arange(TEMP_POINTS)
-        if not np.allclose(temps, expected):
-            raise ValueError(f"code {code}: temperatures {temps} are not the sweep")
+        coarse, fine = runs_for_code(code)
+        data = code_columns(sweeps[coarse], sweeps[fine])
+        point = code_columns(at_25[coarse], at_25[fine])
         levels = vref(data[:, 1], data[:, 2], data[:, 3], data[:, 4], c_in, c_c, c_f)
-        point = read_sweep(os.path.join(folder, f"code{code}_25.txt"), 1)
-        if point[0, 0] != 25.0:
-            raise ValueError(f"code {code}: the 25 C point is at {point[0, 0]} C")
-        at_25 = vref(point[0, 1], point[0, 2], point[0, 3], point[0, 4], c_in, c_c, c_f)
-        tc = tc_line(temps, levels, at_25)
+        reference = vref(point[0, 1], point[0, 2], point[0, 3], point[0, 4], c_in, c_c, c_f)
+        tc = tc_line(data[:, 0], levels, reference)
         tcs.append(tc)
-        table.append(f"{code:4d} {code // 8:3d} {code % 8:3d} {tc:.5f} {1e3 * at_25:.3f}")
+        table.append(f"{code:4d} {coarse:3d} {fine:3d} {tc:.5f} {1e3 * reference:.3f}")
     with open(os.path.join(folder, "tc_codes.txt"), "w") as handle:
         handle.write("code coarse fine tc_pct vref25_mv\n" + "\n".join(table) + "\n")
     print("tc: per-code table in tc_codes.txt")
 
-    mid = read_sweep(os.path.join(folder, "mid27.txt"), 1)
+    coarse, fine = runs_for_code(MID_CODE)
+    mid = code_columns(at_27[coarse], at_27[fine])
     mid_vref = vref(mid[0, 1], mid[0, 2], mid[0, 3], mid[0, 4], c_in, c_c, c_f)
 
     print(f"tc_min_pct = {min(tcs):.5f}")
