@@ -64,7 +64,9 @@ xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
 .control
 set num_threads=1
 save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn)
-tran 0.1n 4u 1.5u
+* Cap the step at 0.2 ns. It read 0.1 to 0.5 uV above a 0.05 ns cap, in
+* 55 to 66 % of the time of the 0.1 ns cap that the output step would set.
+tran 0.1n 4u 1.5u 0.2n
 let half = v(vdd)[0] / 2
 
 * time both steps from their first edge

@@ -44,7 +44,7 @@ set num_threads=1
 * XSPICE event models cut trtol to 1 by default, which more than doubles the run time
 option xtrtol=7
 option klu
-save v(vdd) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
+save v(vdd) v(en) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
 + v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
 + v(xdut.dac) v(xdut.dacb) v(xdut.ch) v(xdut.chb)
 * Cap the step at 10 ns, not at the 1 ns output step that sets the sampling grid.
@@ -60,12 +60,15 @@ echo "c_f_f = $&c_f"
 
 * supply current over the 256 converting cycles
 let vhalf = 0.5 * v(vdd)[0]
+meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
 let t_end = t_ready + 256 * 195.3125e-9
 meas tran i_mean avg i(vdd) from=$&t_ready to=$&t_end
 let i_active_ua = -i_mean * 1e6
 let t_ready_us = t_ready * 1e6
 echo "t_ready_us = $&t_ready_us"
+let t_wake_ready_us = (t_ready - t_en) * 1e6
+echo "t_wake_ready_us = $&t_wake_ready_us"
 echo "i_active_ua = $&i_active_ua"
 
 * break-before-make gaps at 20 % of VDD, where the cdac switches are off
