@@ -66,12 +66,14 @@ xmch D3H PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.
 * M2 at 20/0.5 stays saturated above 0.2 V at 60 uA and loads X lightly
 xm2h VBEH GH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxh XH PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Miller capacitor, about 0.08 pF
-* Drawn 25 fF below the intended 0.1 pF, because the interleaved drain and
-* source fingers of M1 add that much from X to the output once extracted.
+* Miller capacitor, about 82 fF
+* M1's drain and source fingers add about 24 fF from X to the output once
+* extracted, so the two give about 0.1 pF. The size holds the whole
+* capacitance on X with its extracted wiring near 144 fF, because the tail
+* of VBEH at ss 125 C grows by about 4 uV for every fF taken off X.
 * Smaller than the low cell's, because M3 already damps this output and a
 * larger one leaves a slow tail on X at ss -40 C.
-xcch VBEH XH sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcch VBEH XH sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 
 * low follower cell
 * M1 matches the high cell's, so V_GS cancels in VBEH - VBEL
@@ -81,8 +83,9 @@ xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=250 l=0.25 ad=72.5 as=72.5 p
 xmcl D3L PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2l VBEL GL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Miller capacitor, about 0.27 pF, 30 fF below 0.3 pF for the same reason
-xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+* Miller capacitor, about 0.27 pF, and with 32 fF of finger coupling about
+* 0.3 pF, sized the same way (about 341 fF on X)
+xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
 
 * lambda divider, about 15.4 kohm from VBEH
 * Fifteen equal steps of 1/55 of VBEH, so the taps stay below 0.12 V

@@ -228,15 +228,20 @@ def isolated_well(d, x0, y0, x1, y1):
 
 
 def follower(d, ch, x, y, side, m1, m3):
-    """M1 and M3 of one follower cell in their own p-well, body on the output."""
+    """M1 and M3 of one follower cell in their own p-well, body on the output.
+    m1 and m3 are (total width, fingers); both stay even, so that the sources
+    take the outer columns."""
     out, gate, xnode, d3 = {"h": ("VBEH", "EH", "XH", "D3H"), "l": ("VBEL", "EL", "XL", "D3L")}[side]
-    wf = 10.0
-    a = d.mos(x + 3.0, y + 3.0, wf, 0.25, round(m1 / wf), "nsdm", marks=("lvtn",))
-    b = d.mos(a["x1"] + 2.5, y + 3.0, wf, 0.25, round(m3 / wf), "nsdm", marks=("lvtn",))
-    # body tap under both devices, joined to the source bars
-    tap = d.tap(x + 2.5, y + 1.2, b["x1"] - x - 2.5, 0.41, "psdm")
-    d.box("met1", x + 2.5, tap[1] - 0.2, b["x1"], a["y0"] + 0.34)
-    ring = isolated_well(d, x, y, b["x1"] + 2.0, a["y1"] + 2.0)
+    a = d.mos(x + 3.0, y + 3.0, m1[0] / m1[1], 0.25, m1[1], "nsdm", marks=("lvtn",))
+    b = d.mos(a["x1"] + 2.5, y + 3.0, m3[0] / m3[1], 0.25, m3[1], "nsdm", marks=("lvtn",))
+
+    # body ring, joined to the source bars along its lower side
+    # A strip below alone leaves the tops of the fingers more than 15 um from a tap (LU.2.1).
+    x1, y1 = b["x1"] + 2.0, max(a["y1"], b["y1"]) + 2.0
+    guard_ring(d, x + 1.2, y + 1.2, x1 - 1.2, y1 - 1.2, "psdm", pad=False)
+    m = d.cuts("mcon", x + 2.5, y + 1.32, b["x1"], y + 1.49)
+    d.box("met1", m[0] - 0.06, m[1] - 0.06, m[2] + 0.06, a["y0"] + 0.34)
+    ring = isolated_well(d, x, y, x1, y1)
     ch.up("VDD", ring)
     ch.up(gate, a["G"])
     ch.up(out, a["S"])
@@ -246,18 +251,23 @@ def follower(d, ch, x, y, side, m1, m3):
     return b["x1"] + 2.0 + 0.4
 
 
-def guard_ring(d, x0, y0, x1, y1, implant):
-    """A tap ring on li with one met1 pad in the middle of its right side."""
+def guard_ring(d, x0, y0, x1, y1, implant, rungs=(), pad=True):
+    """A tap ring on li, with one met1 pad in the middle of its right side
+    unless pad is false. Rungs are extra tap columns across the ring at the
+    given x."""
     w = 0.41
     sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0 + w, x0 + w, y1 - w), (x1 - w, y0 + w, x1, y1 - w)]
+    sides += [(rx, y0 + w, rx + w, y1 - w) for rx in rungs]
     for bx0, by0, bx1, by1 in sides:
         d.box("tap", bx0, by0, bx1, by1)
         d.cuts("licon", bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12)
         d.box("li", bx0, by0, bx1, by1)
     d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
     d.box(implant, x0 - 0.125, y1 - w - 0.125, x1 + 0.125, y1 + 0.125)
-    d.box(implant, x0 - 0.125, y0 - 0.125, x0 + w + 0.125, y1 + 0.125)
-    d.box(implant, x1 - w - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    for rx in [x0, x1 - w] + list(rungs):
+        d.box(implant, rx - 0.125, y0 - 0.125, rx + w + 0.125, y1 + 0.125)
+    if not pad:
+        return None
     ym = (y0 + y1) / 2
     m = d.cuts("mcon", x1 - w + 0.12, ym - 0.085, x1 - 0.12, ym + 0.085)
     d.box("met1", m[0] - 0.06, m[1] - 0.06, m[2] + 0.06, m[3] + 0.06)
@@ -272,15 +282,18 @@ def mos_group(d, ch, x, y, devices, polarity):
     route = ch.up if polarity == "n" else ch.down
     start = x
     top = y
-    for net_d, net_g, net_s, w, l, wf, marks in devices:
-        fingers = max(1, round(w / wf))
+    rungs = []
+    for net_d, net_g, net_s, w, l, fingers, marks in devices:
         m = d.mos(x + 2.0, y + 2.0, w / fingers, l, fingers, implant, marks=marks)
         route(net_g, m["G"])
         route(net_s, m["S"])
         route(net_d, m["D"])
         top = max(top, m["y1"])
         x = m["x1"] + 1.0
-    route(supply, guard_ring(d, start, y, x + 1.0, top + 1.0, ring))
+        rungs.append(m["x1"] + 0.7)
+
+    # Rungs between neighbours hold the tall fingers within 15 um of a tap (LU.3).
+    route(supply, guard_ring(d, start, y, x + 1.0, top + 1.0, ring, rungs=rungs[:-1]))
     if polarity == "p":
         d.box("nwell", start - 0.3, y - 0.3, x + 1.3, top + 1.3)
         return x + 1.3
@@ -347,7 +360,7 @@ def build(path):
     taps = [f"T{k}" for k in range(1, 16)]
     nets = ["VSS", "EL", "EH"] + taps + ["VBEH", "VBEL", "XH", "XL", "D3H", "D3L",
                                          "PD", "PDB", "IBREF", "SPD", "SPE1", "SPE8", "SPFH", "SPFL", "VDD"]
-    ch = Channel(d, 31.0, nets)
+    ch = Channel(d, 43.0, nets)
 
     # pnp array, the 1x unit in the centre
     pitch = 3.72
@@ -365,12 +378,12 @@ def build(path):
     ch.up("VSS", (0.385, 2.085))
 
     # follower cells side by side, then their substrate devices
-    x = follower(d, ch, 16.0, 0.0, "h", 140, 260)
-    x = follower(d, ch, x + 6.3, 0.0, "l", 140, 250)
+    x = follower(d, ch, 16.0, 0.0, "h", (140, 4), (260, 8))
+    x = follower(d, ch, x + 6.3, 0.0, "l", (140, 4), (250, 8))
     x = mos_group(d, ch, x + 5.0, 0.0, [
-        ("VBEH", "XH", "VSS", 20, 0.5, 5, ()), ("XH", "PD", "VSS", 0.42, 0.15, 0.42, ()),
-        ("VBEL", "XL", "VSS", 20, 0.5, 5, ()), ("XL", "PD", "VSS", 0.42, 0.15, 0.42, ()),
-        ("PDB", "PD", "VSS", 0.42, 0.15, 0.42, ())], "n")
+        ("VBEH", "XH", "VSS", 20, 0.5, 2, ()), ("XH", "PD", "VSS", 0.42, 0.15, 1, ()),
+        ("VBEL", "XL", "VSS", 20, 0.5, 2, ()), ("XL", "PD", "VSS", 0.42, 0.15, 1, ()),
+        ("PDB", "PD", "VSS", 0.42, 0.15, 1, ())], "n")
 
     # lambda divider, the top unit folded into eight segments
     chain = [("VSS", "T1", 4.55)] + [(taps[k], taps[k + 1], 4.55) for k in range(14)]
@@ -382,16 +395,16 @@ def build(path):
     y = ch.top + 3.0
     hvt = ("hvtp",)
     x = mos_group(d, ch, 0.0, y, [
-        ("IBREF", "IBREF", "SPD", 40, 1, 10, ()), ("IBREF", "PDB", "VDD", 0.84, 0.15, 0.84, ()),
-        ("EH", "IBREF", "SPE1", 112, 1, 8, ()), ("EL", "IBREF", "SPE8", 112, 1, 8, ()),
-        ("XH", "IBREF", "SPFH", 40, 1, 10, ()), ("XL", "IBREF", "SPFL", 40, 1, 10, ()),
-        ("PDB", "PD", "VDD", 0.84, 0.15, 0.84, ()),
-        ("D3H", "PD", "VDD", 20, 0.35, 5, hvt), ("D3L", "PD", "VDD", 20, 0.35, 5, hvt)], "p")
+        ("IBREF", "IBREF", "SPD", 40, 1, 2, ()), ("IBREF", "PDB", "VDD", 0.84, 0.15, 1, ()),
+        ("EH", "IBREF", "SPE1", 112, 1, 4, ()), ("EL", "IBREF", "SPE8", 112, 1, 4, ()),
+        ("XH", "IBREF", "SPFH", 40, 1, 2, ()), ("XL", "IBREF", "SPFL", 40, 1, 2, ()),
+        ("PDB", "PD", "VDD", 0.84, 0.15, 1, ()),
+        ("D3H", "PD", "VDD", 20, 0.35, 1, hvt), ("D3L", "PD", "VDD", 20, 0.35, 1, hvt)], "p")
     x = resistors(d, ch, x + 2.0, y, [
         ("VDD", "SPD", 9.75), ("VDD", "SPE1", 3.482), ("VDD", "SPE8", 3.482),
         ("VDD", "SPFH", 9.75), ("VDD", "SPFL", 9.75)])
-    x = capacitor(d, ch, x + 2.0, y, 6.0, "VBEH", "XH")
-    x = capacitor(d, ch, x + 2.0, y, 11.4, "VBEL", "XL")
+    x = capacitor(d, ch, x + 2.0, y, 6.2, "VBEH", "XH")
+    x = capacitor(d, ch, x + 2.0, y, 11.45, "VBEL", "XL")
     x = capacitor(d, ch, x + 2.0, y, 31.0, "EH", "VSS")
 
     ch.finish({"VDD", "VSS", "PD", "IBREF", "VBEH", "VBEL"} | set(taps))

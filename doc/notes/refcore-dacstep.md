@@ -65,3 +65,8 @@ that the extraction adds (doc/notes/refcore-layout.md). Figures from
 
 dac_step stays unmet, worst 145.1 uV at ss -40 C, and stands in
 signoff/pending with this figure.
+
+These figures are for the core drawn with fingers of 5 to 10 um. The core
+with fewer, wider fingers and its resized Miller capacitors gives 146.0 uV at
+worst (ss -40 C) by `signoff sim signoff/ricochet.toml dacstep -j 2` on the
+extracted layout, and doc/notes/refcore-layout.md has every corner.
