@@ -136,7 +136,15 @@ drc, lvs and pex clean.
 | refcore current (uA) | tt 27 C | 146.5 | 146.0 |
 
 dac_step stays unmet, worst 146.0 uV at ss -40 C against 145.1 uV before.
+tc (`signoff sim signoff/ricochet.toml tc -j 1`) gives 0.349 and 0.435 %/C
+at the ends of the trim range and a gap of 7.60 ppm/C, against 0.349, 0.434
+and 7.58 before.
 follower_loop (`signoff sim signoff/ricochet.toml fvf_stab -j 1`, on the
 schematic loop) moves from 55.92 to 56.06 degrees at its worst corner
 (ss_hot) with the larger capacitors.
 
+The whole deck gains the most. `/usr/bin/time -v signoff sim
+signoff/ricochet.toml whole --corner tt -j 1` took 875.3 s of user time on
+the extracted wide fingers against 1021.5 s on the extracted 10-um fingers,
+the two run at the same time, with mean_error -0.0052 and -0.0049
+(doc/notes/whole_runtime.md).

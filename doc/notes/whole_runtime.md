@@ -47,3 +47,12 @@ the schematic's 19. Run alone on the machine,
 mean_error (-0.0049) as in the clean-clone CI run. In that CI run, with
 eight simulations sharing the cores, each whole run took 20 to 27 minutes of
 one thread by its process time.
+
+The core was then redrawn with fewer, wider fingers, and its extraction holds
+49 transistors (doc/notes/refcore-layout.md). Run at the same time as the
+same deck on the 140-transistor extraction,
+`/usr/bin/time -v signoff sim signoff/ricochet.toml whole --corner tt -j 1`
+took 875.3 s of user time (14.6 minutes) against 1021.5 s, with mean_error
+-0.0052 against -0.0049. An earlier run of the wide fingers beside other
+simulations on all eight cores took 1036.8 s, so user time follows the
+machine's load and only runs made together compare.
