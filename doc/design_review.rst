@@ -100,7 +100,7 @@ and its locked limits.
      - cosmetic
      - The chop counter starts when rst falls, and READY is stated at
        11.1 us.
-     - tests/seq_tb.sv (pytest); wake_sequence row of the ipd bench
+     - tests/seq_tb.sv (pytest); wake_sequence row of the whole bench
    * - 12
      - V_REF averaged over the whole run includes the DAC droops and reads
        1 to 3 % low.
@@ -118,8 +118,10 @@ and its locked limits.
        logic flop is held in reset until two clock periods after EN rises,
        when the gated rail is up. The drivers clamp every logic output while
        ARSTN is low.
-     - ipd runs the gate netlist at transistor level through EN low to high
-       (wake_sequence row: READY 11.0 to 11.3 us after EN)
+     - powerup runs the gate netlist and the drivers at transistor level
+       from power-down through reset release (powerup_reset: no flop set
+       when ARSTN rises, at every corner); wake_sequence (whole) holds READY
+       at 11.0 to 11.3 us after EN
    * - 14
      - Dynamic range read from the decimated output hides 2.6 dB, because a
        sinc3 of ratio 256 passes only 0.55 of the white noise power in
@@ -170,8 +172,8 @@ core.
        the output, no reservoir. dac_step is still missed (slew of X during
        the spike, doc/notes/refcore-dacstep.md) and stands in
        signoff/pending after three recorded attempts.
-     - dacstep on the extracted core through the drivers: worst 145.1 uV at
-       ss -40 C; fvf_stab 55.9 to 59.9 degrees
+     - dacstep on the extracted core through the drivers: worst 146.4 uV at
+       ss -40 C; fvf_stab 56.1 to 60.1 degrees
    * - 17
      - VBEL fell below the 0.2 V floor when hot (0.156 V at fs 125 C).
      - blocks the follower window
@@ -211,9 +213,11 @@ core.
      - costs margin
      - The synchroniser's second stage takes the falling edge of CLKG. The
        early READY came from the transistor-level kit flops clocking on
-       the falling edge with ngspice's default trtol; ipd sets trtol=1
-       (doc/notes/wake_timing.md).
-     - ipd (wake_sequence, 11.262 to 11.263 us at every corner)
+       the falling edge with ngspice's default trtol; the transistor-level
+       power-up deck sets trtol=1 (doc/notes/wake_timing.md).
+     - powerup (powerup_first_strobe 257.1 to 257.7 ns, one clock either
+       way fails; powerup_strobe_period 195.31 ns) and whole
+       (wake_sequence) at every corner
    * - 22
      - The first bit flagged valid was decided while the integrators were
        in reset, worth up to 0.0078 of the mean.
@@ -238,12 +242,14 @@ core.
    * - 25
      - The whole deck took 29 to 32 minutes of one thread a corner.
      - blocks CI
-     - XSPICE logic and slimmer drivers. No tolerance was relaxed. With the
-       drawn core extracted the deck is over the bound again, and all of
-       signoff run takes 296 minutes of one thread (listed in
-       signoff/pending).
-     - whole: 9.5 to 14.0 minutes of one thread a corner with the core's
-       schematic, 16.6 minutes at tt on the extracted core (README)
+     - XSPICE logic and slimmer drivers. No tolerance was relaxed. The drawn
+       core has wide fingers, so its extraction holds 49 transistors, not
+       140. The power-down deck holds EN low only, a short deck checks the
+       power return at transistor level, tc runs 16 select settings, and
+       dacstep caps its step at 0.2 ns (doc/notes/signoff_runtime.md).
+     - whole on the extracted core: 11.5 to 14.2 minutes a corner; all of
+       signoff run 75 minutes of one thread in the clean-clone CI run
+       (README)
    * - 26
      - tc divided by the fitted line's value at 25 C and took the
        capacitors from a nominal formula.
@@ -283,7 +289,7 @@ core.
        and the dacb edge comes after the dac edge.
      - blocks dac_step
      - dacstep times the 40 ns from the first edge. The aim of 40 MHz with
-       60 degrees at ss 125 C is missed (31.7 MHz, 55.9 degrees).
+       60 degrees at ss 125 C is missed (31.6 MHz, 56.1 degrees).
      - dacstep; fvf_stab
    * - 32
      - The always-on drivers drew 3.72 uA at ff_hot against 1 uA.
@@ -306,7 +312,7 @@ core.
        registered at the 231st, so READY comes 11.23 to 11.28 us after EN.
      - cosmetic
      - READY is stated as 11.23 to 11.29 us.
-     - ipd (wake_sequence)
+     - whole (wake_sequence)
    * - 36
      - At -35 mV, ss_cold and the highest-TC code the 256-cycle windows read
        a steady 2 to 3 % gain shortfall.

@@ -47,19 +47,21 @@ parts that are not built yet, stand in signoff/pending.
 
 | Row | Limit | Result | Source | Bench and corners |
 |---|---|---|---|---|
-| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | -0.0049 | extracted core | whole, tt |
-| main_corners | +-0.03 | -0.0049 at tt, -0.0109 at ss_cold, -0.0087 at ss_hot, -0.0046 at ff_hot | extracted core | whole, every corner |
-| active_current | 650 uA | 483.5 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
-| pd_current, 125 C | 5 uA | 0.044 to 0.94 uA (worst at ff_hot) | extracted core | ipd, every corner (logic at transistor level) |
-| wake_sequence: READY after EN | 11.0 to 11.3 us | 11.262 to 11.263 us | extracted core | ipd, every corner at 125 C |
+| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | -0.0052 | extracted core | whole, tt |
+| main_corners | +-0.03 | -0.0052 at tt, -0.0034 at ss_cold, -0.0088 at ss_hot, -0.0047 at ff_hot | extracted core | whole, every corner |
+| active_current | 650 uA | 482.5 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
+| pd_current, 125 C | 5 uA | 0.045 to 0.94 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
+| wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.242 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
+| powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
+| powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
 | wake | 10 us (stretch 5 us) | 0.69 us | extracted core | wake, every corner at -40 and 125 C |
-| dac_step | 20 uV | 145.1 uV at ss -40 C (not met) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
-| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3487 %/C, 0.4343 %/C, 7.58 ppm/C | extracted core | tc, tt |
-| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3591 %/C, 0.4265 %/C | extracted core | tc, tt, 8 samples |
-| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.239 V, 0.446 V | extracted core | refop, every corner at -40 and 125 C |
-| refcore_current (own row, signoff/refcore.toml) | 150 uA | 146.5 uA | extracted core | refop, tt |
-| refcore drc, lvs, pex | clean, match | no violation, 58 devices and 21 ports match, 1.2 pF of wiring | layout | signoff/refcore.toml |
-| follower_loop | 45 deg | 55.9 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
+| dac_step | 20 uV | 146.4 uV at ss -40 C (not met) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
+| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3489 %/C, 0.4347 %/C, 7.60 ppm/C | extracted core | tc, tt |
+| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3588 %/C, 0.4260 %/C | extracted core | tc, tt, 8 samples |
+| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.240 V, 0.445 V | extracted core | refop, every corner at -40 and 125 C |
+| refcore_current (own row, signoff/refcore.toml) | 150 uA | 146.0 uA | extracted core | refop, tt |
+| refcore drc, lvs, pex | clean, match | no violation, 58 devices and 21 ports match, 1.27 pF of wiring | layout | signoff/refcore.toml |
+| follower_loop | 45 deg | 56.1 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
 | ota1_cmfb | 45 deg | 62.5 deg | schematic | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | schematic | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | schematic | bias_start, every corner |
@@ -71,30 +73,29 @@ parts that are not built yet, stand in signoff/pending.
 
 "Extracted core" means the drawn reference core as extracted by signoff
 (capacitance only), with every other block as its schematic. V_REF measured
-in the whole runs is 153.9 mV at tt, 114.3 mV at ss_cold, 211.3 mV at ss_hot
-and 220.9 mV at ff_hot. Both configurations were run by `.ci/run` on a clean
+in the whole runs is 153.6 mV at tt, 114.1 mV at ss_cold, 211.0 mV at ss_hot
+and 220.6 mV at ff_hot. Both configurations were run by `.ci/run` on a clean
 clone: signoff/refcore.toml ends in SIGNOFF PASS and signoff/ricochet.toml in
 SIGNOFF OPEN, with every failing row in signoff/pending. The crossed corners
 are in doc/crossings.md.
 
 ## Run time
 
-`make test` prints the CPU time of each `signoff run`. In the clean-clone
-CI run on 8 cores, signoff/ricochet.toml took 17,783 s of user time
-(296 minutes of one thread) and 49 minutes of wall time, and
-signoff/refcore.toml 68 s. That is far over the plan's 120 minutes of one
-thread, and on a two-core machine the run would take about 150 minutes, past
-CI's limit (listed in signoff/pending). Most of it is the power-down deck
-(ipd, 26 to 43 minutes of one thread a corner from the process times read while the CI run went on) and the whole deck,
-both of which now simulate the extracted core: the extraction turns every
-finger of a drawn device into a device of its own, so the extracted core has
-140 transistors where its schematic has 19.
-Alone on the machine, `signoff sim signoff/ricochet.toml whole --corner tt`
-took 998 s of user time (16.6 minutes of one thread), over the 15-minute
-bound for the whole deck; in the CI run, with eight simulations sharing the
-cores, each whole run took 20 to 27 minutes of one thread. With the
-reference core as its schematic the same deck took 9.5 to 14.0 minutes a
-corner (doc/notes/whole_runtime.md).
+`make test` prints the CPU time of each `signoff run`. In the clean-clone CI
+run on 8 cores, signoff/ricochet.toml took 4,488 s of user time (75 minutes
+of one thread) and 16 minutes of wall time, and signoff/refcore.toml 51 s,
+against the plan's 120 minutes of one thread before the model bench. Split
+over two cores, that user time alone is 38 minutes of wall time.
+
+The whole deck is the largest part. It took 689 to 853 s a corner in that
+run (11.5 to 14.2 minutes, one ngspice thread a run, with up to eight runs
+sharing the eight cores),
+inside the 15-minute bound but not the 10-minute aim. The next are powerup
+(82 to 104 s a corner), dacstep (61 to 75 s a run, eight runs) and ipd
+(42 to 46 s a corner). These are wall times of the runs in the CI folder, taken
+from the run logs' start and end. doc/notes/signoff_runtime.md gives the
+time of each bench and what was changed to bring the total down from
+296 minutes.
 
 ## Ports
 
@@ -166,7 +167,7 @@ hand with `signoff sim`; their table and commands are in doc/crossings.md.
 | levels/ | int2, modulator and the top ricochet, included by the testbenches |
 | layout/ | refcore.py, the klayout.db script of the reference core, and picture.py |
 | rtl/ | ricochet_seq.sv and the Yosys script |
-| benches/ | ngspice testbenches and the tc command bench |
+| benches/ | ngspice testbenches and the tc and powerup command benches |
 | ricochet/ | Python measurement code that the benches call, and the writers of the gate netlist and of its event models |
 | signoff/ | ricochet.toml (every row of the macro), refcore.toml (the drawn core), the copied limits and the pending list |
 | crossings/ | crossed corners for `signoff sim`, outside CI |

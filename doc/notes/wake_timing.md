@@ -78,9 +78,10 @@ of event models, and its only transistor-level flops are the synchroniser
 (whose D input is constant once EN is high) and the clock gate latch (whose
 gate input is constant), so an extra clock changes nothing there.
 
-## Results
+## Results of the earlier power-down testbench
 
-Each row is one run of `signoff sim signoff/ricochet.toml ipd --corner
+Each row is one run of the earlier ipd deck (EN low for 8 us, then the
+whole 56-cycle count) by `signoff sim signoff/ricochet.toml ipd --corner
 CORNER` at 125 C, schematic, with the sequencer's gate netlist at
 transistor level and trtol=1.
 
@@ -93,3 +94,46 @@ transistor level and trtol=1.
 
 ss_cold and ss_hot are the same conditions here, because the row runs every
 corner at 125 C.
+
+## Power-up at transistor level
+
+That deck cost 26 to 43 minutes of one thread a corner, most of it in the
+kit cells of the sequencer, which take about 90 s of one thread per
+simulated microsecond once the logic rail is up (about 6 Newton iterations
+a time point). Four corners of it alone exceeded the budget of the whole
+sign-off run, so the work is now split three ways:
+
+| Bench | What runs | Rows |
+|---|---|---|
+| ipd | the whole macro with the gate netlist, EN low for 3.1 us, the mean supply current over 41 CLK periods from 1 us | pd_current |
+| powerup | the drivers and the gate netlist at transistor level, EN rising at 0.3 us from power-down with the logic rail cut, 1.5 us, trtol=1; the analog blocks are replaced by the gate capacitance of the switches they present to each driver | powerup_reset, powerup_first_strobe, powerup_strobe_period |
+| whole | the whole macro with the sequencer as event models of the same gate netlist | wake_sequence |
+
+The operating point of ipd is the power-down state, and its mean from 1 to
+3 us agreed with the mean from 4 to 8 us of the earlier deck within 0.04 %
+at ff_hot and 0.2 % at tt.
+
+powerup checks at transistor level what the full count used to: every flop
+of the gate netlist is in reset when ARSTN rises (powerup_reset), the first
+strobe comes on the fifth rising edge of CLKG after ARSTN rises, 256 ns
+after EN in this deck (powerup_first_strobe, 235 to 280 ns, so one clock
+early or late fails), and the strobes come four CLK periods apart
+(powerup_strobe_period, 193 to 198 ns, so a flop that clocks on both edges
+fails). Run by `signoff sim signoff/ricochet.toml powerup` on every corner
+at its own temperature:
+
+| Corner | ARSTN after EN | Flops set at release | First strobe after EN | Strobe period |
+|---|---|---|---|---|
+| tt | 37.9 ns | 0 | 257.2 ns | 195.31 ns |
+| ss_cold | 38.4 ns | 0 | 257.7 ns | 195.31 ns |
+| ss_hot | 38.3 ns | 0 | 257.6 ns | 195.31 ns |
+| ff_hot | 37.7 ns | 0 | 257.1 ns | 195.31 ns |
+
+The 56-cycle count itself is no longer run at transistor level. READY
+after EN comes from the whole deck, whose sequencer is built from the same
+Yosys netlist with the kit's typical delays: 11.243 to 11.245 us at
+ss_cold, ss_hot and ff_hot on the 49-transistor extraction
+(doc/notes/whole_runtime.md), against 11.262 to 11.263 us from the
+transistor-level count above. The difference is where EN falls in the CLK
+period: the first CLK edge comes 7 ns after EN in the whole deck and 27 ns
+after it in the earlier ipd deck, which started the count 19 ns later.

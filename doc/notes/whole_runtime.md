@@ -56,3 +56,19 @@ took 875.3 s of user time (14.6 minutes) against 1021.5 s, with mean_error
 -0.0052 against -0.0049. An earlier run of the wide fingers beside other
 simulations on all eight cores took 1036.8 s, so user time follows the
 machine's load and only runs made together compare.
+
+The other three corners on the 49-transistor extraction, each run as
+`/usr/bin/time signoff sim signoff/ricochet.toml whole --corner CORNER -j 1`
+beside five other simulations on the eight cores:
+
+| Corner | User time | mean_error | READY after EN (wake_sequence) |
+|---|---|---|---|
+| ss_cold | 760.1 s (12.7 min) | -0.0034 | 11.245 us |
+| ss_hot | 695.6 s (11.6 min) | -0.0088 | 11.244 us |
+| ff_hot | 841.1 s (14.0 min) | -0.0047 | 11.243 us |
+
+Every corner is now inside the 15-minute bound, and none reaches the
+10-minute aim. ss_cold read -0.0034 here against -0.0109 in the last
+clean-clone run on the 140-transistor extraction. A 256-cycle window's mean
+moves in steps of 0.0078 with the cycle it starts on (see above); the change
+was not traced further.
