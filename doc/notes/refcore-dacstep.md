@@ -70,3 +70,11 @@ These figures are for the core drawn with fingers of 5 to 10 um. The core
 with fewer, wider fingers and its resized Miller capacitors gives 146.0 uV at
 worst (ss -40 C) by `signoff sim signoff/ricochet.toml dacstep -j 2` on the
 extracted layout, and doc/notes/refcore-layout.md has every corner.
+
+With the time step capped at 0.2 ns, the clean-clone CI run reads 146.4 uV at
+ss -40 C. On the wide-finger extraction at tt -40 C, the operating point of
+the deck converges only through ngspice's transient operating point (gmin
+and source stepping fail, and still fail with itl1=400), which signoff
+notes. The deck then runs 2 us before the first step, and the figure there
+is 6.2 uV, so any drift left from that operating point is smaller than
+that. The cause was not looked for.
