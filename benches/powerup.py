@@ -1,17 +1,16 @@
 """Sequencer power-up at transistor level"""
 
 import os
-import re
-import subprocess
-import sys
 
 from ricochet import powerup, wrdata
+from ricochet.command import environment, run, run_ngspice
 
 GATE_NETLIST = os.path.join("build", "rtl", "ricochet_seq.sp")
 
 # Gate loads of the macro's switches on each driver output, from W L Cox
-# plus overlap of every device they drive, and 50 fF of wire on the cdac's
-# long control nets.
+# plus overlap of every device they drive, rounded up, and 50 fF of wire on
+# the cdac's long control nets. pdb drives no gate in the macro, so it gets
+# 10 fF of wire.
 LOADS_FF = {
     "pd": 210, "pdb": 10, "rst": 125, "rstb": 110, "ch": 140, "chb": 140,
     "dac": 95, "dacb": 95, "d": 5, "db": 5, "phi1": 60, "phi1b": 20,
@@ -30,6 +29,7 @@ def write_deck(folder, header, netlist, flops):
         "rclk clk_src clk 50",
         "ven en_src 0 pwl(0 0 0.3u 0 0.302u {vdd})",
         "ren en_src en 1k",
+        "* Neither the reset release nor the strobes depend on the comparator.",
         "vcmp cmp 0 0",
         "xdrv vdd 0 en clk vddl clkg arstn",
         "+ lpdb lrstb lch ldac lbit lphi1 lphi2 lstb ldstb lready",
@@ -62,13 +62,7 @@ def write_deck(folder, header, netlist, flops):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"powerup: environment not set: {error}", file=sys.stderr)
-        return 2
+    header, netlist, folder = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
     # find every flop of the gate netlist
     with open(GATE_NETLIST) as handle:
@@ -77,12 +71,7 @@ def main():
 
     # simulate EN rising from power-down
     deck = write_deck(folder, header, netlist, flops)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "powerup.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?i)\berror\b", result.stdout + result.stderr):
-        print("powerup: ngspice failed, see powerup.log", file=sys.stderr)
-        return 1
+    run_ngspice(deck, folder, "powerup.log")
 
     # measure the release and the first strobes
     names, data = wrdata.read(os.path.join(folder, "powerup.txt"), names=True)
@@ -94,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError) as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("powerup", main)

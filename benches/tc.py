@@ -2,11 +2,10 @@
 
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 
+from ricochet.command import environment, run, run_ngspice
 from ricochet.measure import tc_gap, tc_line, vref
 
 CODES = 128
@@ -151,24 +150,14 @@ def read_sweep(path, rows):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"tc: environment not set: {error}", file=sys.stderr)
-        return 2
+    header, netlist, folder, vdd = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    vdd = float(vdd)
+
     # run every select setting in one ngspice session
     deck = write_deck(folder, header, netlist, vdd)
     print(f"tc: simulating {COARSE} select settings at {TEMP_POINTS} temperatures for {CODES} codes")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "tc.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?i)\berror\b", result.stdout + result.stderr):
-        print("tc: ngspice failed, see tc.log", file=sys.stderr)
-        return 1
-    c_in, c_c, c_f = read_caps(result.stdout)
+    log = run_ngspice(deck, folder, "tc.log")
+    c_in, c_c, c_f = read_caps(log)
     print(f"tc: from the simulator C_IN {1e15 * c_in:.1f} fF, C_C {1e15 * c_c:.1f} fF, C_F {1e15 * c_f:.2f} fF")
 
     # read the runs and check that the selects leave the core alone
@@ -220,8 +209,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError) as error:
-        print(f"tc: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("tc", main)

@@ -1,7 +1,5 @@
 """Power-up of the sequencer's gate netlist"""
 
-import re
-
 import numpy as np
 
 from ricochet.whole import rising_edges
@@ -24,6 +22,8 @@ def flop_outputs(netlist, instance="xseq"):
             continue
         if fields[0].lower() == ".subckt":
             ports = {name.lower() for name in fields[2:]}
+        elif fields[-1] != FLOP and fields[-1].startswith(("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__dl")):
+            raise ValueError(f"{fields[-1]} stores state but is not a {FLOP}, so its reset value is not known here")
         elif fields[-1] == FLOP:
             if ports is None:
                 raise ValueError(f"a {FLOP} comes before any .subckt line")

@@ -39,6 +39,13 @@ def test_flop_outputs_ports_and_inner_nets():
     assert flop_outputs(NETLIST) == ["v(lstb)", "v(xseq.n7)"]
 
 
+def test_flop_outputs_other_storage_cell():
+    print("checking that a flop of another kind fails")
+    with pytest.raises(ValueError):
+        flop_outputs(NETLIST.replace("n6 sky130_fd_sc_hd__dfrtp_1", "n6 sky130_fd_sc_hd__dfstp_1")
+                     .replace("VDDL VDDL n7 sky130_fd_sc_hd__dfrtp_1", "VDDL VDDL n7 sky130_fd_sc_hd__dfstp_1"))
+
+
 def test_flop_outputs_missing():
     print("checking that a netlist without flops or without a subcircuit fails")
     with pytest.raises(ValueError):

@@ -168,7 +168,7 @@ hand with `signoff sim`; their table and commands are in doc/crossings.md.
 | layout/ | refcore.py, the klayout.db script of the reference core, and picture.py |
 | rtl/ | ricochet_seq.sv and the Yosys script |
 | benches/ | ngspice testbenches and the tc and powerup command benches |
-| ricochet/ | Python measurement code that the benches call, and the writers of the gate netlist and of its event models |
+| ricochet/ | Python measurement code that the benches call, the shared steps of the command benches, and the writers of the gate netlist and of its event models |
 | signoff/ | ricochet.toml (every row of the macro), refcore.toml (the drawn core), the copied limits and the pending list |
 | crossings/ | crossed corners for `signoff sim`, outside CI |
 | tests/ | pytest, the sequencer testbench, planted faults in tests/faults |
