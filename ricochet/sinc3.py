@@ -22,12 +22,14 @@ def kernel():
 
 
 def decimate(bits):
-    """Settled sinc3 codes of a 0/1 bitstream, one for every RATIO bits after the first two periods.
+    """Settled sinc3 codes of a 0/1 bitstream, one for every RATIO bits (20 kHz at 5.12 MHz).
 
-    A 1 counts as +1 and a 0 as -1, so code / FULL_SCALE is the mean of V_S/V_REF
-    over the code's window (+-1 is the reference, +-2**24 in code). Code k
-    ends on bit (k + 3) RATIO - 1. The length must be a whole number of periods
-    and at least three periods."""
+    A 1 counts as +1 and a 0 as -1, and the DC gain is RATIO**3, so
+    code / FULL_SCALE is V_S/V_REF and +-V_REF reads +-2**24. The filter's
+    first two outputs still hold its zero start and are dropped, so code k
+    ends on bit (k + 3) RATIO - 1 and a stream of n periods gives n - 2 codes.
+    The group delay is 3 (RATIO - 1) / 2 bits (74.7 us). The length must be a
+    whole number of periods and at least three periods."""
     data = np.asarray(bits)
     if data.ndim != 1:
         raise ValueError("the bitstream must be one-dimensional")
