@@ -159,6 +159,36 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 signoff/pending. The crossed corners (crossings/crossings.toml) are run by
 hand with `signoff sim`; their table and commands are in doc/crossings.md.
 
+## Decimating the bitstream
+
+The product decimator is a sinc3 filter of ratio 256 (ricochet/sinc3.py),
+which turns the 5.12 MHz bitstream into signed integer codes at 20 kHz. To
+decimate a recorded bitstream, you run
+
+    python3 -m ricochet.sinc3 bits.txt > codes.txt
+
+The file holds one character per bit, '1' where DOUT is high (+V_REF fed
+back) and '0' where it is low, and whitespace and line breaks are ignored.
+The codes are printed one a line and the progress goes to stderr. The
+command fails with a one-line reason on a missing or empty file, on any
+other character, and on a length that is not a whole number of 256-bit
+periods or is shorter than three periods.
+
+| Property | Value |
+|---|---|
+| code of V_S/V_REF = +1 | +2^24 (16777216) |
+| code of V_S/V_REF = -1 | -2^24 |
+| codes from n periods | n - 2, because the first two filter outputs are not settled and are dropped |
+| window of code k | bits 256 k + 2 to 256 (k + 3) - 1 |
+| group delay | 382.5 bits (74.7 us) |
+
+Dynamic range is never taken from these codes. It is taken from the
+spectrum of the undecimated bitstream (ricochet/spectrum.py), with every bit
+read as +V_REF or -V_REF at the input. `dynamic_range(bits, fs, v_ref)`
+returns the noise from 0 to 10 kHz in V rms and the range of a 50 mV
+full-scale sine over it in dB. It needs at least 17408 bits, and 2^18 or
+more give a steadier figure.
+
 ## Files
 
 | Folder | Contents |
@@ -168,7 +198,7 @@ hand with `signoff sim`; their table and commands are in doc/crossings.md.
 | layout/ | refcore.py, the klayout.db script of the reference core, and picture.py |
 | rtl/ | ricochet_seq.sv and the Yosys script |
 | benches/ | ngspice testbenches and the tc and powerup command benches |
-| ricochet/ | Python measurement code that the benches call, the shared steps of the command benches, and the writers of the gate netlist and of its event models |
+| ricochet/ | Python measurement code that the benches call, the sinc3 decimator and the dynamic-range measurement, the shared steps of the command benches, and the writers of the gate netlist and of its event models |
 | signoff/ | ricochet.toml (every row of the macro), refcore.toml (the drawn core), the copied limits and the pending list |
 | crossings/ | crossed corners for `signoff sim`, outside CI |
 | tests/ | pytest, the sequencer testbench, planted faults in tests/faults |
