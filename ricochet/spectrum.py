@@ -2,7 +2,6 @@
 
 import numpy as np
 
-FS = 5.12e6
 BAND = 10e3
 FULL_SCALE = 50e-3
 SKIP_BINS = 3
