@@ -1,0 +1,149 @@
+"""Fit and runs of the real-number model"""
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = ["rtl/ricochet_seq.sv", "model/ricochet_model.sv", "model/model_bench.sv"]
+CHOP_HZ = 20e3
+MODULATOR_HZ = 20.48e6 / 4
+
+OTA_FIGURES = ["c_in", "c_ptat", "c_c", "c_f", "c_s", "c_i", "c_d",
+               "ota_offset", "a_dc", "a_20k", "share", "ota_density"]
+REF_FIGURES = ["vbeh", "vbel", "vctp", "vctn", "ref_density"]
+
+# Differential swing of ota1 and ota2 outputs, each 0.35 V from its rail.
+# An estimate, not fitted: it only acts in overload.
+HEADROOM = 0.7
+
+
+def figures(text, names):
+    """Values of the 'name = number' lines of a log, each printed exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, field = match.groups()
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise ValueError(f"{name} = {field} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
+    """INN - INP at which the comparator's decisions turn from 0 to 1 on a rising ramp.
+
+    Each decision is read just before the next strobe, against the input
+    just before its own strobe. The first decisions after power-up are
+    dropped while the latch leaves its initial state. The offset is the
+    midpoint between the input of the last 0 and that of the first 1."""
+    time = np.asarray(time, dtype=float)
+    half = vdd / 2
+    strobe = np.asarray(strobe, dtype=float)
+    rising = np.nonzero((strobe[:-1] <= half) & (strobe[1:] > half))[0] + 1
+    if rising.size < settle + 3:
+        raise ValueError(f"only {rising.size} strobes")
+    starts = time[rising]
+    difference = np.interp(starts - 2e-9, time, np.asarray(inn) - np.asarray(inp))[settle:-1]
+    decisions = (np.interp(starts - 2e-9, time, np.asarray(out, dtype=float)) > half)[settle + 1:]
+    if np.any(np.diff(difference) <= 0):
+        raise ValueError("the input does not rise from strobe to strobe")
+    if decisions[0] or not decisions[-1]:
+        raise ValueError("the ramp does not cross the comparator's threshold")
+    turn = int(np.argmax(decisions))
+    if not np.all(decisions[turn:]):
+        raise ValueError("the decisions toggle more than once on the ramp")
+    return float((difference[turn - 1] + difference[turn]) / 2)
+
+
+def fit(ota, ref, cmp_offset, vdd):
+    """Model parameters from the block runs at one corner.
+
+    ota1 onto C_INT is A0 / (1 + j w tau), so its gain near DC and at the
+    chopping frequency give tau and the unity-gain frequency A0 / tau."""
+    ratio = ota["a_dc"] / ota["a_20k"]
+    if ratio <= 1:
+        raise ValueError(f"ota1's gain at 20 kHz ({ota['a_20k']:.4g}) is not below its DC gain ({ota['a_dc']:.4g})")
+    tau = math.sqrt(ratio ** 2 - 1) / (2 * math.pi * CHOP_HZ)
+    for name in ("c_in", "c_ptat", "c_i", "c_s"):
+        if ota[name] <= 0:
+            raise ValueError(f"{name} must be positive")
+    if not 0 < ota["share"] < 1:
+        raise ValueError(f"the input share {ota['share']:.4g} is outside 0 to 1")
+    return {
+        "vbeh": ref["vbeh"], "vbel": ref["vbel"], "vctp": ref["vctp"], "vctn": ref["vctn"],
+        "c_in": ota["c_in"], "c_ptat": ota["c_ptat"], "c_c": ota["c_c"], "c_f": ota["c_f"],
+        "share": ota["share"],
+        "w_unity": ota["a_dc"] / tau, "tau": tau, "ota_offset": ota["ota_offset"],
+        "k2": ota["c_s"] / ota["c_i"], "k_dac": 2 * ota["c_d"] * vdd / ota["c_i"],
+        "cmp_offset": cmp_offset,
+        "x1_limit": vdd - HEADROOM, "x2_limit": vdd - HEADROOM,
+        "ota_density": ota["ota_density"], "ref_density": ref["ref_density"],
+    }
+
+
+def v_ref(params):
+    """Full scale of the cdac from the fitted nodes and capacitors."""
+    return (params["c_ptat"] * (params["vbeh"] - params["vbel"])
+            + params["c_c"] * params["vctp"] + params["c_f"] * params["vctn"]) / params["c_in"]
+
+
+def compile_model(folder):
+    """Build the Icarus image of the macro model."""
+    image = os.path.join(folder, "model.vvp")
+    sources = [os.path.join(ROOT, path) for path in SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", image, *sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ValueError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def run_model(image, params, folder, name, v_s, cycles, seed=1, extra=None):
+    """Run the model and return its bitstream as 0 and 1."""
+    bits = os.path.join(folder, f"{name}.txt")
+    arguments = [f"+{key}={value:.12g}" for key, value in params.items()]
+    arguments += [f"+v_s={v_s:.12g}", f"+cycles={cycles}", f"+seed={seed}", f"+bits={bits}"]
+    arguments += [f"+{key}={value}" for key, value in (extra or {}).items()]
+    result = subprocess.run(["vvp", "-n", image, *arguments], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "bits written" not in result.stdout:
+        raise ValueError(f"the model run {name} failed, see {name}.log")
+    data = read_bits(bits)
+    if data.size != cycles:
+        raise ValueError(f"{bits}: {data.size} bits where {cycles} are expected")
+    return data
+
+
+def read_bits(path):
+    """Bits of a model run, one 0 or 1 a line."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: no bits")
+    bad = [line for line in lines if line not in ("0", "1")]
+    if bad:
+        raise ValueError(f"{path}: {bad[0]!r} is not a bit")
+    return np.array([int(line) for line in lines], dtype=np.int8)
+
+
+def bit_mean(bits):
+    """Bitstream mean with 1 as +1 and 0 as -1."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise ValueError("no bits")
+    return float(np.mean(2.0 * bits - 1.0))
