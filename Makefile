@@ -13,7 +13,7 @@ BUILD := build/rtl
 
 GDS := build/gds/refcore.gds
 
-.PHONY: all build rtl typ wake ref core test clean
+.PHONY: all build rtl typ wake ref core flow test clean
 
 all: build
 
@@ -53,6 +53,11 @@ core: $(GDS)
 	$(PYTHON) layout/picture.py $(GDS) doc/refcore_layout.png
 	signoff run signoff/refcore.toml
 	signoff sim $(CONFIG) wake dacstep tc
+
+# run the sequencer through the stock OpenROAD flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) flow/run build/flow
+	$(PYTHON) -m ricochet.flow build/flow
 
 test: build
 	$(PYTHON) -m pytest -q tests
