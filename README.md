@@ -69,7 +69,8 @@ parts that are not built yet, stand in signoff/pending.
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 14.1 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
 | ota_offset, ota_offset_chopped | reported | -289 to 274 uV (sample sigma 221 uV), -6.9 to 8.5 uV | schematic | offset, tt, 8 samples |
 | dynamic_range, model_match | 74 dB, +-0.01 | not built yet | model | model |
-| logic_bench, logic_reset, flow rows | | not built yet | | logic, flow |
+| logic_bench, logic_reset | | not built yet | | logic |
+| flow_violations, flow_setup, flow_hold (own rows) | 0, 0 ns, 0 ns | 0, 21.1453 ns, 0.1557 ns, from `signoff sim signoff/ricochet.toml flow` (doc/notes/flow.md), not the clean-clone run | routed gate netlist | flow, slow and fast corners in one ORFS run |
 
 "Extracted core" means the drawn reference core as extracted by signoff
 (capacitance only), with every other block as its schematic. V_REF measured
@@ -153,6 +154,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make wake CORNER=ss_cold` | time from power-down release to a settled reference |
 | `make ref` | TC range and largest step over the 128 lambda codes (the table of every code is written to tc_codes.txt in the run folder), and the recovery after a DAC step |
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd in build/flow and prints its violations and worst slacks (doc/notes/flow.md) |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, printing the CPU time of each |
 
 `.ci/run` installs what the tests use, runs `make test` and prints
@@ -167,9 +169,10 @@ hand with `signoff sim`; their table and commands are in doc/crossings.md.
 | levels/ | int2, modulator and the top ricochet, included by the testbenches |
 | layout/ | refcore.py, the klayout.db script of the reference core, and picture.py |
 | rtl/ | ricochet_seq.sv and the Yosys script |
-| benches/ | ngspice testbenches and the tc and powerup command benches |
+| benches/ | ngspice testbenches and the tc, powerup and flow command benches |
+| flow/ | the sequencer's ORFS configuration, constraints, hooks and run script |
 | ricochet/ | Python measurement code that the benches call, the shared steps of the command benches, and the writers of the gate netlist and of its event models |
 | signoff/ | ricochet.toml (every row of the macro), refcore.toml (the drawn core), the copied limits and the pending list |
 | crossings/ | crossed corners for `signoff sim`, outside CI |
-| tests/ | pytest, the sequencer testbench, planted faults in tests/faults |
+| tests/ | pytest, the sequencer testbench, planted faults in tests/faults, hand-made reports in tests/cases and tool excerpts in tests/fixtures |
 | doc/ | design review, crossings table, design notes and failures, the layout picture |
