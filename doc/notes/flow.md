@@ -11,10 +11,12 @@ flow_violations, flow_setup and flow_hold.
 
 You run the flow with `make flow`, which calls flow/run in build/flow and
 prints the figures. As a signoff bench, `signoff sim signoff/ricochet.toml
-flow` runs the same script in $SIGNOFF_DIR/flow. The bench runs once (no_corners), because the flow times
-both corners itself. The script empties its folder first, then calls the
-ORFS Makefile with flow/config.mk for the targets `finish` and `drc`. The
-ORFS log goes to flow.log in that folder, and the CPU time to cpu_time.txt.
+flow` runs the same script in $SIGNOFF_DIR/flow. The bench runs once
+(no_corners), because the flow times both corners itself. The script
+empties its folder first, then calls the ORFS Makefile with flow/config.mk
+for the targets `finish` and `drc`. The ORFS log goes to flow.log in that
+folder, and the CPU time to cpu_time.txt. Nothing in the folder is
+committed.
 
 The figures are read by ricochet/flow.py from the flow's own reports of the
 gate-level routed design. Any report that is missing, cut short or
