@@ -13,7 +13,7 @@ BUILD := build/rtl
 
 GDS := build/gds/refcore.gds
 
-.PHONY: all build rtl typ wake ref core test clean
+.PHONY: all build rtl typ wake ref core logic test clean
 
 all: build
 
@@ -48,6 +48,9 @@ wake:
 ref:
 	signoff sim $(CONFIG) tc --corner tt
 	signoff sim $(CONFIG) dacstep --corner tt
+
+logic:
+	$(PYTHON) -m benches.logic
 
 core: $(GDS)
 	$(PYTHON) layout/picture.py $(GDS) doc/refcore_layout.png
