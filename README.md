@@ -69,7 +69,8 @@ parts that are not built yet, stand in signoff/pending.
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 14.1 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
 | ota_offset, ota_offset_chopped | reported | -289 to 274 uV (sample sigma 221 uV), -6.9 to 8.5 uV | schematic | offset, tt, 8 samples |
 | dynamic_range, model_match | 74 dB, +-0.01 | not built yet | model | model |
-| logic_bench, logic_reset, flow rows | | not built yet | | logic, flow |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 (from `signoff sim`, not yet from a clean-clone run) | RTL and model | logic, tt (Icarus) |
+| flow rows | | not built yet | | flow |
 
 "Extracted core" means the drawn reference core as extracted by signoff
 (capacitance only), with every other block as its schematic. V_REF measured
@@ -153,6 +154,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make wake CORNER=ss_cold` | time from power-down release to a settled reference |
 | `make ref` | TC range and largest step over the 128 lambda codes (the table of every code is written to tc_codes.txt in the run folder), and the recovery after a DAC step |
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
+| `make logic` | runs the sequencer in Icarus around the modulator model and the drivers, then its reset test, and prints failures and x_outputs (doc/notes/logic_bench.md) |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, printing the CPU time of each |
 
 `.ci/run` installs what the tests use, runs `make test` and prints
