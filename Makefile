@@ -13,7 +13,7 @@ BUILD := build/rtl
 
 GDS := build/gds/refcore.gds
 
-.PHONY: all build rtl typ wake ref core flow logic test clean
+.PHONY: all build rtl typ wake ref core model fullscale flow logic test clean
 
 all: build
 
@@ -51,6 +51,12 @@ ref:
 
 logic:
 	$(PYTHON) -m benches.logic
+
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+fullscale: build
+	signoff sim records/fullscale.toml fullscale --corner ss_cold --out build/fullscale
 
 core: $(GDS)
 	$(PYTHON) layout/picture.py $(GDS) doc/refcore_layout.png

@@ -9,6 +9,7 @@ V_S = 0.020
 CYCLES = 256
 NOISE_CYCLES = 1 << 18
 SEED = 1
+MID_CODE = {"trimc": 8, "trimf": 4}
 
 
 def write_deck(template, folder, header, netlist, name, params=None):
@@ -24,22 +25,25 @@ def write_deck(template, folder, header, netlist, name, params=None):
     return path
 
 
-def block_runs(folder, header, netlist, vdd):
+def block_runs(folder, header, netlist, vdd, trim=None):
     """Fit the model from the ota1, reference and comparator runs."""
     print("model: ota1 and its input network")
     log = run_ngspice(write_deck("model/ota.sp", folder, header, netlist, "ota"), folder, "ota.log")
     ota = model.figures(log, model.OTA_FIGURES)
 
     print("model: reference levels and noise")
-    log = run_ngspice(write_deck("model/ref.sp", folder, header, netlist, "ref"), folder, "ref.log")
+    deck = write_deck("model/ref.sp", folder, header, netlist, "ref", trim or MID_CODE)
+    log = run_ngspice(deck, folder, "ref.log")
     ref = model.figures(log, model.REF_FIGURES)
 
     print("model: comparator offset")
-    run_ngspice(write_deck("model/cmp.sp", folder, header, netlist, "cmp"), folder, "cmp.log")
+    deck = write_deck("model/cmp.sp", folder, header, netlist, "cmp", {"cm": f"{ota['x2_cm']:.6g}"})
+    run_ngspice(deck, folder, "cmp.log")
     names, data = wrdata.read(os.path.join(folder, "cmp.txt"), names=True)
     wave = {name: data[:, index] for index, name in enumerate(names)}
-    offset = model.comparator_offset(data[:, 0], wave["v(inp)"], wave["v(inn)"], wave["v(out)"],
+    offset, span = model.comparator_offset(data[:, 0], wave["v(inp_src)"], wave["v(inn_src)"], wave["v(out)"],
                                      wave["v(strobe)"], vdd)
+    print(f"model: comparator decisions uncertain over {span * 1e3:.3g} mV about {offset * 1e3:.3g} mV")
     return model.fit(ota, ref, offset, vdd)
 
 

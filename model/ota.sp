@@ -75,6 +75,8 @@ echo "c_d = $&c_d"
 op
 let x1_dc = v(x1p) - v(x1n)
 echo "x1_dc = $&x1_dc"
+let x2_cm = (v(x2p) + v(x2n)) / 2
+echo "x2_cm = $&x2_cm"
 set x1 = $&x1_dc
 
 * gain of ota1 onto C_INT, near DC and at the chopping frequency

@@ -2,8 +2,7 @@ reference for the model: levels and noise
 * the supply is the noise run's input source, so it carries an AC value
 vdd vdd 0 dc {vdd} ac 1
 
-* trim pins, mid code unless the bench sets them
-.param trimc=8 trimf=4
+* trim pins from the bench's trimc and trimf
 vc3 c3 0 {vdd * floor(trimc / 8)}
 vc2 c2 0 {vdd * (floor(trimc / 4) - 2 * floor(trimc / 8))}
 vc1 c1 0 {vdd * (floor(trimc / 2) - 2 * floor(trimc / 4))}

@@ -13,7 +13,7 @@ CHOP_HZ = 20e3
 MODULATOR_HZ = 20.48e6 / 4
 
 OTA_FIGURES = ["c_in", "c_ptat", "c_c", "c_f", "c_s", "c_i", "c_d",
-               "ota_offset", "a_dc", "a_20k", "share", "ota_density"]
+               "ota_offset", "a_dc", "a_20k", "share", "ota_density", "x2_cm"]
 REF_FIGURES = ["vbeh", "vbel", "vctp", "vctn", "ref_density"]
 
 # Differential swing of ota1 and ota2 outputs, each 0.35 V from its rail.
@@ -44,13 +44,15 @@ def figures(text, names):
     return found
 
 
-def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
-    """INN - INP at which the comparator's decisions turn from 0 to 1 on a rising ramp.
+def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2, band=10e-3):
+    """INP - INN at which the comparator's decisions turn from 0 to 1 on a rising ramp, and the span of doubt.
 
     Each decision is read just before the next strobe, against the input
     just before its own strobe. The first decisions after power-up are
-    dropped while the latch leaves its initial state. The offset is the
-    midpoint between the input of the last 0 and that of the first 1."""
+    dropped while the latch leaves its initial state. Near the threshold
+    the latch's memory can flip decisions, so the threshold is placed
+    after as many ramp steps as there are 0 decisions, and the span from
+    the first 1 to the last 0 must stay within band."""
     time = np.asarray(time, dtype=float)
     half = vdd / 2
     strobe = np.asarray(strobe, dtype=float)
@@ -58,16 +60,19 @@ def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
     if rising.size < settle + 3:
         raise ValueError(f"only {rising.size} strobes")
     starts = time[rising]
-    difference = np.interp(starts - 2e-9, time, np.asarray(inn) - np.asarray(inp))[settle:-1]
+    difference = np.interp(starts - 2e-9, time, np.asarray(inp) - np.asarray(inn))[settle:-1]
     decisions = (np.interp(starts - 2e-9, time, np.asarray(out, dtype=float)) > half)[settle + 1:]
     if np.any(np.diff(difference) <= 0):
         raise ValueError("the input does not rise from strobe to strobe")
     if decisions[0] or not decisions[-1]:
         raise ValueError("the ramp does not cross the comparator's threshold")
-    turn = int(np.argmax(decisions))
-    if not np.all(decisions[turn:]):
-        raise ValueError("the decisions toggle more than once on the ramp")
-    return float((difference[turn - 1] + difference[turn]) / 2)
+    zeros = int(np.count_nonzero(~decisions))
+    first_one = int(np.argmax(decisions))
+    last_zero = int(np.nonzero(~decisions)[0][-1])
+    span = float(max(difference[last_zero] - difference[first_one], 0.0))
+    if span > band:
+        raise ValueError(f"the decisions toggle over {1e3 * span:.3g} mV")
+    return float((difference[zeros - 1] + difference[zeros]) / 2), span
 
 
 def fit(ota, ref, cmp_offset, vdd):
