@@ -154,6 +154,8 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make wake CORNER=ss_cold` | time from power-down release to a settled reference |
 | `make ref` | TC range and largest step over the 128 lambda codes (the table of every code is written to tc_codes.txt in the run folder), and the recovery after a DAC step |
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
+| `make model CORNER=ss_hot` | fits the real-number model from that corner's block runs, runs it, and prints dr_db (dynamic range from the undecimated bitstream) and mean_gap against the whole deck at that corner (doc/notes/model.md); it runs the whole deck too, so it takes about 15 minutes |
+| `make fullscale` | the full-scale record: +50 mV and -50 mV at ss_cold with the highest-TC code on the whole deck and on the model, and a 50 mV sine on the model (doc/notes/fullscale.md) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd in build/flow and prints its violations and worst slacks (doc/notes/flow.md) |
 | `make logic` | runs the sequencer in Icarus around the modulator model and the drivers, then its reset test, and prints failures and x_outputs (doc/notes/logic_bench.md) |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, printing the CPU time of each |
@@ -206,5 +208,6 @@ more give a steadier figure.
 | ricochet/ | Python measurement code that the benches call, the model's fit, the sinc3 decimator and the dynamic-range measurement, the shared steps of the command benches, and the writers of the gate netlist and of its event models |
 | signoff/ | ricochet.toml (every row of the macro), refcore.toml (the drawn core), the copied limits and the pending list |
 | crossings/ | crossed corners for `signoff sim`, outside CI |
+| records/ | the full-scale record's configuration for `signoff sim`, outside CI |
 | tests/ | pytest, the sequencer testbench, planted faults in tests/faults, hand-made reports in tests/cases and tool excerpts in tests/fixtures |
 | doc/ | design review, crossings table, design notes and failures, the layout picture |

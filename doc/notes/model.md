@@ -1,0 +1,113 @@
+# Real-number model of the modulator
+
+model/ricochet_model.sv models the modulator in real numbers, one CLK
+period (one slot, 48.8 ns) at a time. model/model_bench.sv puts it under
+the sequencer's own RTL (rtl/ricochet_seq.sv) with a behavioural copy of the
+drivers' clock gate, reset synchroniser and clamps, so the wake count, the
+chopper, READY and the one-slot loop delay come from the same logic as on
+the transistors. The model runs in Icarus and compiles in Verilator
+(tests/test_model.py builds it with `verilator --binary`).
+
+## Equations
+
+Per side of the cdac, with the chopper sign c (+1 while ch is low) and the
+DAC sign s (+1 while dac is low), the summing nodes carry
+
+    v_sum = share (V_S c + s (C_PTAT (VBEH - VBEL) + C_C VCTP + C_F VCTN) / C_IN)
+
+where share = C_IN / C_sum is the part of V_S that reaches ota1's input.
+ota1 and C_INT form a leaky integrator, chopped again at the output:
+
+    dx1/dt = w_u c (v_sum + v_os + n_ota) - x1 / tau
+
+It is solved exactly over each slot with the slot's controls, and x1 is
+clipped at VDD - 0.7 V (an estimate of ota1's swing, which acts only in
+overload). int2 samples x1 as phi1 ends and, on phi2, adds
+
+    x2 <- x2 + (C_S / C_I) x1 - (2 C_D VDD / C_I) y
+
+with y = +1 for a 1. The comparator decides x2 > v_cmp in the middle of s3,
+where x2 is steady, and the sequencer registers the bit at the next s0.
+While pd or rst is asserted, x1, x2 and int2's sample are zero.
+
+## Fit
+
+The command bench `model` fits every parameter at its corner from three
+short decks in model/, which it runs through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (so the reference core is the extracted one and the other
+blocks are schematics):
+
+| Deck | What it runs | Parameters |
+|---|---|---|
+| ota.sp | bias, cdac in its converting state, ota1, C_INT and int2 (held in reset, so its sampling caps load x1); operating point, AC at 1 Hz and 20 kHz, .noise at 20 kHz | C_IN, C_PTAT, C_C, C_F, C_S, C_I, C_D from the simulator; share; A0 and tau from the gain near DC and at 20 kHz (w_u = A0 / tau); v_os from the open-loop output; ota1's input-referred noise at 20 kHz; x2's common mode |
+| ref.sp | bias, refcore, refsel at the mid code (TRIMC = 8, TRIMF = 4) and the cdac load; operating point and .noise of VBEH - VBEL | VBEH, VBEL, VCTP, VCTN; the reference's noise at 2.56 MHz |
+| cmp.sp | comparator with a ramp of 0.19 mV a strobe about x2's common mode | v_cmp |
+
+The summing nodes float in the circuit. In ota.sp they are tied to VCM
+through 10 GOhm, whose noise is 1 % of ota1's at 20 kHz.
+
+The comparator does not toggle cleanly on a slow ramp, because the latch
+keeps some memory of its last decision. The decisions were uncertain over
+0.38 mV at tt and 3.56 mV at ss_cold (ramp runs of the model bench's fit), so
+v_cmp is placed after as many ramp steps as there are 0 decisions, and the
+fit fails if the span of doubt exceeds 10 mV. At 0.9 V of common mode, above
+x2's 0.84 V, the comparator at tt decided -4 mV as a 1 and +4 mV as a 0 for
+every strobe (a static run of cmp.sp, not part of the bench). The model has
+no such band, and the loop shapes a comparator error as it shapes
+quantisation noise.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the model's noise is an estimate from .noise and adds it as
+seeded white sequences (xorshift64 with a Box-Muller draw, seed 1): each slot
+of length h draws from a normal distribution of deviation S / sqrt(2 h) for
+a one-sided density S. ota1's density is taken at 20 kHz, because the
+choppers fold the noise at 20 kHz onto DC. The reference's noise is
+multiplied by the bit, which at zero input toggles near half the modulator
+rate, so its density is taken at 2.56 MHz. The reference's spectrum falls
+from 27 nV/rtHz at 100 kHz to 21 nV/rtHz at 2.56 MHz and 19.5 nV/rtHz at
+10 MHz at ss_hot (a decade sweep of ref.sp, not part of the bench). The noise
+of VCTP and VCTN and of the comparator is left out.
+
+## Dynamic range
+
+Dynamic range is taken from the spectrum of the undecimated bitstream of a
+zero-input run of 2^18 cycles (ricochet/spectrum.py): the bits, scaled by
+V_REF, give the input-referred density, whose mean over the bins above DC up
+to 10 kHz times 10 kHz gives v_n, and
+
+    DR = 20 log10((50 mV / sqrt 2) / v_n)
+
+The decimated output is never used, because the sinc3 passes only part of
+the band's white noise. The measurement is tested on white noise of known
+density and on a linear second-order modulator whose in-band floor is
+computed in closed form (tests/test_spectrum.py). The model itself is tested
+on injected noise: 2^16 cycles read within 1 dB of the injected densities
+referred to V_S (tests/test_model.py).
+
+## Results
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| ota1's noise at its input, 20 kHz | 12.24 nV/rtHz | 14.32 nV/rtHz |
+| share | 0.1785 | 0.1939 |
+| ota1's noise at V_S | 68.6 nV/rtHz | 73.8 nV/rtHz |
+| reference, VBEH - VBEL, 2.56 MHz | 16.20 nV/rtHz | 21.07 nV/rtHz |
+| reference at V_S | 32.4 nV/rtHz | 42.1 nV/rtHz |
+| dr_db (limit 74 dB at ss_hot) | 73.79 dB | 72.56 dB |
+| model mean at +20 mV, 256 cycles | 0.125 | |
+| transistor mean (whole deck) | 0.125 | |
+
+The tt column comes from `signoff sim signoff/ricochet.toml model --corner
+tt`, except the model mean, which is from a rerun of the model alone after
+the comparator's fit moved to x2's common mode (it read 0.1328, one step
+higher, with the comparator fitted at 0.9 V). The ss_hot column comes from
+the model's block runs and noise run alone at ss_hot. All fits use the
+extracted reference core and schematic blocks.
+
+dynamic_range is not met at ss_hot. ota1's input capacitance leaves
+0.18 to 0.19 of V_S at its input, against the 1/3.6 that the plan assumed, so
+ota1's 14.3 nV/rtHz counts 5.2 times at V_S. At 20 kHz ota1's noise comes
+mostly from the input pair (thermal and flicker) and from the flicker of the
+NMOS sinks, whose corner lies above 20 kHz.
