@@ -42,22 +42,25 @@ and its locked limits.
      - blocks dynamic_range
      - Emitters at about 8 uA with degenerated sources, followers with gm of
        0.4 mS or more. The model must take the refcore's .noise too.
-     - model (dynamic_range), not built yet and listed in signoff/pending
+     - model (dynamic_range): its fit takes the refcore's .noise of VBEH -
+       VBEL (21.1 nV/rtHz at 2.56 MHz at ss_hot, 42.1 nV/rtHz at V_S) with
+       ota1's. dynamic_range is still missed at ss_hot, 72.56 dB, because
+       ota1's input capacitance leaves only 0.19 of V_S at its input
+       (doc/notes/model.md); listed in signoff/pending
    * - 4
      - Coarse trim on one side and fine on the other left a mid-level of up
        to 16 mV at the summing node, so +50 mV at ss_cold reached 0.95 of
        full scale.
      - blocks full scale
      - Both sides carry identical coarse and fine CTAT caps (cells/cdac.sp).
-     - full-scale run on the model and the whole deck, not built yet and
-       listed in signoff/pending
+     - make fullscale on the model and the whole deck (doc/notes/fullscale.md)
    * - 5
      - At -40 C with the highest-TC code V_REF falls to about 66 mV, so
        50 mV is 0.76 of full scale, and each mV of OTA offset adds 3.6 mV.
      - blocks full scale
      - The loop is stable to 0.9 of full scale, and the OTA offset must stay
        below 1 mV (3 sigma).
-     - offset (ota_offset); full-scale run listed in signoff/pending
+     - offset (ota_offset); make fullscale (doc/notes/fullscale.md)
    * - 6
      - A TC target of 0.34 to 0.44 %/C with 7 ppm/C steps needs at least
        157 steps, and 128 codes give about 112.
@@ -130,7 +133,9 @@ and its locked limits.
      - The model must integrate the spectrum of the undecimated bitstream
        from 0 to 10 kHz, scaled by V_REF, and its test must use white noise
        of known density.
-     - model, not built yet and listed in signoff/pending with this rule
+     - model: dr_db comes from the spectrum of the undecimated bitstream
+       (ricochet/spectrum.py), tested on white noise of known density and
+       on a linear second-order modulator (tests/test_spectrum.py)
    * - 15
      - The summing nodes float for as long as EN stays high. A node that
        leaks 100 pA moves 14 mV per ms and reaches the end of the OTA's
@@ -223,7 +228,7 @@ core.
        in reset, worth up to 0.0078 of the mean.
      - costs margin
      - READY rises with the first bit decided after rst falls.
-     - tests/seq_tb.sv (pytest); whole
+     - logic (logic_bench, benches/logic_tb.sv around the model); whole
    * - 23
      - d_cosim printed "time reversal" at ss_cold when ngspice rejected a
        step, which voids the run.
