@@ -326,7 +326,8 @@ core.
        are still one step (2 %) short. The cause is not found
        (doc/notes/gain_shortfall.md); listed in signoff/pending.
      - whole deck at ss_cold with -35 mV and the highest-TC code, extracted
-       core; make fullscale, not built yet
+       core; make fullscale, where +50 mV reads 3.2 % and -50 mV 1.6 % short
+       (doc/notes/fullscale.md)
    * - 37
      - ricochet/whole.py mixed two bursts when EN fell inside the window.
      - costs honesty of the main rows
