@@ -41,9 +41,9 @@ def block_runs(folder, header, netlist, vdd, trim=None):
     run_ngspice(deck, folder, "cmp.log")
     names, data = wrdata.read(os.path.join(folder, "cmp.txt"), names=True)
     wave = {name: data[:, index] for index, name in enumerate(names)}
-    offset, span = model.comparator_offset(data[:, 0], wave["v(inp_src)"], wave["v(inn_src)"], wave["v(out)"],
+    offset, band = model.comparator_offset(data[:, 0], wave["v(inp_src)"], wave["v(inn_src)"], wave["v(out)"],
                                      wave["v(strobe)"], vdd)
-    print(f"model: comparator decisions uncertain over {span * 1e3:.3g} mV about {offset * 1e3:.3g} mV")
+    print(f"model: comparator threshold {offset * 1e3:.3g} mV, decisions on the ramp inverted up to {band * 1e3:.3g} mV from it")
     return model.fit(ota, ref, offset, vdd)
 
 

@@ -44,15 +44,16 @@ def figures(text, names):
     return found
 
 
-def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2, band=10e-3):
-    """INP - INN at which the comparator's decisions turn from 0 to 1 on a rising ramp, and the span of doubt.
+def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
+    """Threshold and inverted band of the comparator, in INP - INN, from decisions on a rising ramp.
 
     Each decision is read just before the next strobe, against the input
     just before its own strobe. The first decisions after power-up are
-    dropped while the latch leaves its initial state. Near the threshold
-    the latch's memory can flip decisions, so the threshold is placed
-    after as many ramp steps as there are 0 decisions, and the span from
-    the first 1 to the last 0 must stay within band."""
+    dropped while the latch leaves its initial state. The threshold is
+    placed after as many ramp steps as there are 0 decisions. Near it the
+    latch can decide against the input's sign, because on a slow ramp it
+    keeps some memory of its last decisions, and the band is the largest
+    distance from the threshold at which it did."""
     time = np.asarray(time, dtype=float)
     half = vdd / 2
     strobe = np.asarray(strobe, dtype=float)
@@ -65,14 +66,14 @@ def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2, band=10e-3):
     if np.any(np.diff(difference) <= 0):
         raise ValueError("the input does not rise from strobe to strobe")
     if decisions[0] or not decisions[-1]:
-        raise ValueError("the ramp does not cross the comparator's threshold")
+        raise ValueError("the ramp does not reach a correct decision at both ends")
     zeros = int(np.count_nonzero(~decisions))
-    first_one = int(np.argmax(decisions))
-    last_zero = int(np.nonzero(~decisions)[0][-1])
-    span = float(max(difference[last_zero] - difference[first_one], 0.0))
-    if span > band:
-        raise ValueError(f"the decisions toggle over {1e3 * span:.3g} mV")
-    return float((difference[zeros - 1] + difference[zeros]) / 2), span
+    threshold = float((difference[zeros - 1] + difference[zeros]) / 2)
+    wrong = decisions != (difference > threshold)
+    band = float(np.max(np.abs(difference[wrong] - threshold))) if np.any(wrong) else 0.0
+    if band >= min(threshold - difference[0], difference[-1] - threshold):
+        raise ValueError("the inverted band reaches the end of the ramp")
+    return threshold, band
 
 
 def fit(ota, ref, cmp_offset, vdd):

@@ -33,8 +33,8 @@ def test_figures_refuses_missing_twice_garbled(text):
         model.figures(text, ["c_in", "share"])
 
 
-def ramp(threshold, strobes=40, step=0.1e-3, start=-1.5e-3):
-    """Comparator run with ideal decisions at a known threshold of INP - INN."""
+def ramp(threshold, band=0.0, strobes=100, step=0.5e-3, start=-24e-3):
+    """Comparator run with ideal decisions at a known threshold of INP - INN, inverted within band of it."""
     period = 195.3125e-9
     time = np.arange(0, strobes * period, 1e-9)
     strobe = np.where((time % period) < period / 4, 1.8, 0.0)
@@ -43,40 +43,34 @@ def ramp(threshold, strobes=40, step=0.1e-3, start=-1.5e-3):
     difference = start + step * np.floor(time / period + 0.5)
     out = np.zeros_like(time)
     for index in range(strobes):
-        after = time >= index * period + 2e-9
-        out[after] = 1.8 if difference[np.searchsorted(time, index * period)] > threshold else 0.0
+        level = difference[np.searchsorted(time, index * period)]
+        decision = (level > threshold) != (abs(level - threshold) < band)
+        out[time >= index * period + 2e-9] = 1.8 if decision else 0.0
     return time, 0.9 + difference / 2, 0.9 - difference / 2, out, strobe
 
 
-@pytest.mark.parametrize("threshold", [0.23e-3, -0.47e-3])
+@pytest.mark.parametrize("threshold", [1.3e-3, -2.7e-3])
 def test_comparator_offset_keeps_its_sign(threshold):
-    offset, span = model.comparator_offset(*ramp(threshold), 1.8)
-    assert span == 0.0
-    assert abs(offset - threshold) <= 0.05e-3
+    offset, band = model.comparator_offset(*ramp(threshold), 1.8)
+    assert abs(offset - threshold) <= 0.3e-3
+    assert band == 0.0
 
 
-def test_comparator_offset_takes_the_middle_of_a_toggling_span():
-    time, inp, inn, out, strobe = ramp(0.23e-3)
-    period = 195.3125e-9
-    # flip the second decision above the threshold back to 0
-    flipped = (time >= 19 * period + 2e-9) & (time < 20 * period + 2e-9)
-    out[flipped] = 0.0
-    offset, span = model.comparator_offset(time, inp, inn, out, strobe, 1.8)
-    assert abs(offset - 0.35e-3) <= 0.01e-3
-    assert span == pytest.approx(0.1e-3)
+@pytest.mark.parametrize("threshold", [1.3e-3, -2.7e-3])
+def test_comparator_band_is_found_about_its_threshold(threshold):
+    offset, band = model.comparator_offset(*ramp(threshold, band=8e-3), 1.8)
+    assert abs(offset - threshold) <= 0.3e-3
+    assert band == pytest.approx(8e-3, abs=0.6e-3)
 
 
 def test_comparator_offset_refuses_a_ramp_that_never_crosses():
     with pytest.raises(ValueError):
-        model.comparator_offset(*ramp(5e-3), 1.8)
-    time, inp, inn, out, strobe = ramp(-1.2e-3)
-    period = 195.3125e-9
-    out[(time >= 35 * period + 2e-9) & (time < 36 * period + 2e-9)] = 0.0
-    with pytest.raises(ValueError):
-        model.comparator_offset(time, inp, inn, out, strobe, 1.8, band=1e-3)
+        model.comparator_offset(*ramp(30e-3), 1.8)
     time, inp, inn, out, strobe = ramp(0.0)
     with pytest.raises(ValueError):
         model.comparator_offset(time, inn, inp, out, strobe, 1.8)
+    with pytest.raises(ValueError):
+        model.comparator_offset(*ramp(0.0, band=30e-3), 1.8)
 
 
 # fit

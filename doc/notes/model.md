@@ -47,14 +47,16 @@ The summing nodes float in the circuit. In ota.sp they are tied to VCM
 through 10 GOhm, whose noise is 1 % of ota1's at 20 kHz.
 
 The comparator does not toggle cleanly on a slow ramp, because the latch
-keeps some memory of its last decision. The decisions were uncertain over
-0.38 mV at tt and 3.56 mV at ss_cold (ramp runs of the model bench's fit), so
-v_cmp is placed after as many ramp steps as there are 0 decisions, and the
-fit fails if the span of doubt exceeds 10 mV. At 0.9 V of common mode, above
-x2's 0.84 V, the comparator at tt decided -4 mV as a 1 and +4 mV as a 0 for
-every strobe (a static run of cmp.sp, not part of the bench). The model has
-no such band, and the loop shapes a comparator error as it shapes
-quantisation noise.
+keeps some memory of its last decisions. On the ramp of cmp.sp (0.25 mV a
+strobe over +-24 mV) it decided against the input's sign up to 13.8 mV from
+its threshold at ff_hot (x2's common mode 0.862 V), and not at all at tt.
+The threshold is therefore placed after as many ramp steps as there are 0
+decisions, which gave -0.25 mV at both corners, and the band is printed but
+not modelled. In the loop, where x2 moves by tens of millivolts from one
+decision to the next, the band does not show: with the band modelled as an
+inverted comparator, the model read 0.1016 at ff_hot against the whole
+deck's 0.0859, and without it 0.0859 (model runs against the whole deck of
+the same sign-off run, not part of the bench).
 
 ## Noise
 
