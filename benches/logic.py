@@ -9,7 +9,8 @@ from ricochet.command import run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "ricochet_seq.sv")
-SOURCES = [RTL, os.path.join(ROOT, "model", "ricochet_model.sv"), os.path.join(ROOT, "benches", "logic_drivers.sv")]
+SOURCES = [RTL] + [os.path.join(ROOT, "model", name)
+                   for name in ("ricochet_model.sv", "ricochet_drivers.sv", "ricochet_macro.sv", "host_clock.sv")]
 FIGURES = {"logic_tb": "failures", "logic_reset_tb": "x_outputs"}
 
 
@@ -41,7 +42,7 @@ def main():
     with open(RTL) as handle:
         names = logic.state_names(handle.read())
     with open(os.path.join(folder, "logic_state.svh"), "w") as handle:
-        handle.write(logic.state_task(names, "seq"))
+        handle.write(logic.state_task(names, "macro.seq"))
     print(f"logic: {len(names)} flops to fill: {' '.join(names)}")
 
     # run both testbenches and read one figure from each

@@ -3,46 +3,22 @@
 
 module logic_reset_tb;
 
-    localparam real HALF_PERIOD = 0.5e9 / 20.48e6;
     localparam int TRIALS = 9;
     localparam int SHOWN = 10;
 
-    logic clk = 1'b0;
+    logic clk;
     logic en;
     logic clkg, arst_n, pd_n, rst_n, ready;
     logic cmp, lpd_n, lrst_n, ch, dac, dout, phi1, phi2, strobe, dstb, lready;
     real v_s = 0.02;
     int seed = 1;
 
-    logic_drivers drivers (
-        .clk(clk), .en(en), .lpd_n(lpd_n), .lrst_n(lrst_n), .lready(lready),
-        .clkg(clkg), .arst_n(arst_n), .pd_n(pd_n), .rst_n(rst_n), .ready(ready)
-    );
-
-    ricochet_seq seq (
-        .clk(clkg), .arst_n(arst_n), .cmp(cmp),
-        .pd_n(lpd_n), .rst_n(lrst_n), .ch(ch), .dac(dac), .dout(dout),
-        .phi1(phi1), .phi2(phi2), .strobe(strobe), .dstb(dstb), .ready(lready)
-    );
-
-    ricochet_model modulator (
-        .clk(clkg), .pd_n(pd_n), .rst_n(rst_n), .ch(ch), .dac(dac), .dout(dout),
-        .phi1(phi1), .phi2(phi2), .strobe(strobe), .v_s(v_s), .cmp(cmp)
-    );
+    ricochet_macro macro (.*);
 
     // fill the RTL's flops, a task that benches/logic.py writes from the RTL
     `include "logic_state.svh"
 
-    // CLK at 20.48 MHz, first rise at 20 ns
-    initial begin
-        #20;
-        forever begin
-            clk = 1'b1;
-            #(HALF_PERIOD);
-            clk = 1'b0;
-            #(HALF_PERIOD);
-        end
-    end
+    host_clock host (.clk(clk));
 
     // look for unknown outputs of the sequencer
     logic [9:0] outputs;
@@ -75,11 +51,11 @@ module logic_reset_tb;
             en = 1'bx;
             fill_state(trial == 0);
             if (trial == 0) begin
-                drivers.sync1 = 1'bx;
-                drivers.sync2 = 1'bx;
+                macro.drivers.sync1 = 1'bx;
+                macro.drivers.sync2 = 1'bx;
             end else begin
-                drivers.sync1 = $urandom(seed);
-                drivers.sync2 = $urandom(seed);
+                macro.drivers.sync1 = $urandom(seed);
+                macro.drivers.sync2 = $urandom(seed);
             end
 
             // assert ARSTN through EN, then release it as the drivers do

@@ -3,7 +3,6 @@
 
 module logic_tb;
 
-    localparam real HALF_PERIOD = 0.5e9 / 20.48e6;
     localparam int SLOTS = 4;
     localparam int PD_CLOCKS = 2;
     localparam int WAKE_CLOCKS = 56 * SLOTS;
@@ -13,38 +12,15 @@ module logic_tb;
     localparam int SHOWN = 10;
     localparam int BURSTS = 3;
 
-    logic clk = 1'b0;
+    logic clk;
     logic en;
     logic clkg, arst_n, pd_n, rst_n, ready;
     logic cmp, lpd_n, lrst_n, ch, dac, dout, phi1, phi2, strobe, dstb, lready;
     real v_s = 0.02;
 
-    logic_drivers drivers (
-        .clk(clk), .en(en), .lpd_n(lpd_n), .lrst_n(lrst_n), .lready(lready),
-        .clkg(clkg), .arst_n(arst_n), .pd_n(pd_n), .rst_n(rst_n), .ready(ready)
-    );
+    ricochet_macro macro (.*);
 
-    ricochet_seq seq (
-        .clk(clkg), .arst_n(arst_n), .cmp(cmp),
-        .pd_n(lpd_n), .rst_n(lrst_n), .ch(ch), .dac(dac), .dout(dout),
-        .phi1(phi1), .phi2(phi2), .strobe(strobe), .dstb(dstb), .ready(lready)
-    );
-
-    ricochet_model modulator (
-        .clk(clkg), .pd_n(pd_n), .rst_n(rst_n), .ch(ch), .dac(dac), .dout(dout),
-        .phi1(phi1), .phi2(phi2), .strobe(strobe), .v_s(v_s), .cmp(cmp)
-    );
-
-    // CLK at 20.48 MHz, first rise at 20 ns
-    initial begin
-        #20;
-        forever begin
-            clk = 1'b1;
-            #(HALF_PERIOD);
-            clk = 1'b0;
-            #(HALF_PERIOD);
-        end
-    end
+    host_clock host (.clk(clk));
 
     // count and show failures
     int failures = 0;

@@ -1,10 +1,9 @@
-// ricochet macro model: drivers, sequencer and modulator
+// ricochet macro model bench
 `timescale 1ns/1ps
 
 module model_bench;
 
     localparam real PI = 3.14159265358979;
-    localparam real HALF_PERIOD = 0.5e9 / 20.48e6;
 
     // stimulus, from plusargs
     real v_s_dc = 0.02, v_s_amp = 0.0, v_s_freq = 1.0e3;
@@ -12,57 +11,17 @@ module model_bench;
     int cycles = 256;
     string bits_file = "bits.txt";
 
-    logic clk = 1'b0;
+    logic clk;
     logic en;
-    logic en_latched, clkg, sync1, sync2, arst_n;
-    logic cmp, pd_n, rst_n, ch, dac, dout, phi1, phi2, strobe, dstb, ready;
-    logic lpd_n, lrst_n, lready;
+    logic clkg, arst_n, pd_n, rst_n, ready;
+    logic cmp, lpd_n, lrst_n, ch, dac, dout, phi1, phi2, strobe, dstb, lready;
     real v_s = 0.0;
     int written = 0;
     int out;
 
-    // CLK at 20.48 MHz, first rise at 20 ns
-    initial begin
-        #20;
-        forever begin
-            clk = 1'b1;
-            #(HALF_PERIOD);
-            clk = 1'b0;
-            #(HALF_PERIOD);
-        end
-    end
+    host_clock host (.clk(clk));
 
-    // clock gate and reset synchroniser of the drivers
-    // The gate latches EN while CLK is low, and the second stage takes the
-    // falling edge, so ARSTN rises half a period away from the sequencer's edges.
-    always_latch if (!clk) en_latched = en;
-    assign clkg = clk & en_latched;
-
-    always_ff @(posedge clkg or negedge en)
-        if (!en) sync1 <= 1'b0;
-        else sync1 <= 1'b1;
-
-    always_ff @(negedge clkg or negedge en)
-        if (!en) sync2 <= 1'b0;
-        else sync2 <= sync1;
-
-    assign arst_n = sync2;
-
-    // clamps on pd, rst and READY while ARSTN is low
-    assign pd_n = lpd_n & arst_n;
-    assign rst_n = lrst_n & arst_n;
-    assign ready = lready & arst_n;
-
-    ricochet_seq seq (
-        .clk(clkg), .arst_n(arst_n), .cmp(cmp),
-        .pd_n(lpd_n), .rst_n(lrst_n), .ch(ch), .dac(dac), .dout(dout),
-        .phi1(phi1), .phi2(phi2), .strobe(strobe), .dstb(dstb), .ready(lready)
-    );
-
-    ricochet_model modulator (
-        .clk(clkg), .pd_n(pd_n), .rst_n(rst_n), .ch(ch), .dac(dac), .dout(dout),
-        .phi1(phi1), .phi2(phi2), .strobe(strobe), .v_s(v_s), .cmp(cmp)
-    );
+    ricochet_macro macro (.*);
 
     // shunt voltage, DC plus an optional sine
     always @(posedge clk)

@@ -8,7 +8,8 @@ import subprocess
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["rtl/ricochet_seq.sv", "model/ricochet_model.sv", "model/model_bench.sv"]
+SOURCES = ["rtl/ricochet_seq.sv", "model/ricochet_model.sv", "model/ricochet_drivers.sv",
+           "model/ricochet_macro.sv", "model/host_clock.sv", "model/model_bench.sv"]
 CHOP_HZ = 20e3
 MODULATOR_HZ = 20.48e6 / 4
 

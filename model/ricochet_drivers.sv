@@ -1,7 +1,7 @@
 // ricochet drivers around the sequencer
 `timescale 1ns/1ps
 
-module logic_drivers (
+module ricochet_drivers (
     input  logic clk,
     input  logic en,
     input  logic lpd_n,

@@ -1,7 +1,7 @@
 # Logic testbench of the sequencer
 
 The logic testbench runs rtl/ricochet_seq.sv in Icarus between a
-behavioural copy of the macro's drivers (benches/logic_drivers.sv) and the
+behavioural copy of the macro's drivers (model/ricochet_drivers.sv) and the
 real-number model of the modulator (model/ricochet_model.sv). The drivers
 gate CLK with a latch on EN, release ARSTN through the two-stage
 synchroniser (rising edge, then falling edge of CLKG) and clamp pd, rst and
