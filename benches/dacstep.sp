@@ -89,6 +89,11 @@ foreach node vbeh vbel vctp vctn
 end
 let err_uv = worst * 1e6
 echo "err_40ns_uv = $&err_uv"
+
+* keep the step waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata dacstep.txt v(dacb) v(dac) v(vbeh) v(vbel) v(vctp) v(vctn)
 .endc
 
 .end

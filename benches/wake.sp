@@ -80,6 +80,11 @@ let t_wake_us = (t_settled - t_release) * 1e6
 let final_mv = final * 1e3
 echo "vref_final_mv = $&final_mv"
 echo "t_wake_us = $&t_wake_us"
+
+* keep the wake-up waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd) vref
 .endc
 
 .end
