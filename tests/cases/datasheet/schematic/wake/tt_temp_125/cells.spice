@@ -1,0 +1,3 @@
+* The cells of bench wake
+.subckt refcore VDD VSS
+.ends
