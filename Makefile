@@ -13,7 +13,7 @@ BUILD := build/rtl
 
 GDS := build/gds/refcore.gds
 
-.PHONY: all build rtl typ wake ref core flow logic test clean
+.PHONY: all build rtl typ wake ref core flow logic test datasheet clean
 
 all: build
 
@@ -70,6 +70,17 @@ test: build
 	    TIMEFORMAT="cpu time of signoff run $$config: %U s user, %S s system, %R s wall"; \
 	    time signoff run $$config || exit 1; \
 	done
+
+# write doc/datasheet.md and its plots from the runs that make test leaves
+SIGNOFF_RUN ?= build/signoff/ricochet
+REFCORE_RUN ?= build/signoff/refcore
+DATASHEET_FLAGS ?=
+
+datasheet:
+	@for run in $(SIGNOFF_RUN) $(REFCORE_RUN); do \
+	    [ -f $$run/report.json ] || { echo "datasheet: $$run/report.json is missing; run make test first"; exit 1; }; \
+	done
+	$(PYTHON) -m ricochet.datasheet --run $(SIGNOFF_RUN) --refcore $(REFCORE_RUN) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

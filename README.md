@@ -157,6 +157,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd in build/flow and prints its violations and worst slacks (doc/notes/flow.md) |
 | `make logic` | runs the sequencer in Icarus around the modulator model and the drivers, then its reset test, and prints failures and x_outputs (doc/notes/logic_bench.md) |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, printing the CPU time of each |
+| `make datasheet` | writes doc/datasheet.md and its plots in doc/plots/ from the runs that `make test` leaves in build/signoff/ricochet and build/signoff/refcore (ricochet/datasheet.py fills doc/datasheet.in.md) |
 
 `.ci/run` installs what the tests use, runs `make test` and prints
 signoff/pending. The crossed corners (crossings/crossings.toml) are run by
@@ -207,4 +208,4 @@ more give a steadier figure.
 | signoff/ | ricochet.toml (every row of the macro), refcore.toml (the drawn core), the copied limits and the pending list |
 | crossings/ | crossed corners for `signoff sim`, outside CI |
 | tests/ | pytest, the sequencer testbench, planted faults in tests/faults, hand-made reports in tests/cases and tool excerpts in tests/fixtures |
-| doc/ | design review, crossings table, design notes and failures, the layout picture |
+| doc/ | datasheet and its template, design review, crossings table, design notes and failures, the layout picture and the datasheet's plots |
