@@ -96,6 +96,11 @@ class Figure:
         word = "met" if self.met else "not met"
         return f"{word} (stretch)" if self.row.stretch else word
 
+    def where_text(self):
+        if self.row.min is None and self.row.max is None and len(self.values) > 1:
+            return f"{len(self.values)} runs at {', '.join(self.corners)}"
+        return self.worst[1]
+
     def result_text(self):
         numbers = [value for value, _ in self.values]
         if self.row.min is None and self.row.max is None and len(numbers) > 1:
@@ -327,7 +332,7 @@ def gather(folders, config, rows, not_run):
     missing = [row.key for row in rows if row.name not in figures and row.key not in not_run]
     if missing:
         raise DatasheetError(f"no figure for {', '.join(missing)} in {', '.join(folders)}; "
-                             "run their benches, or name them with --not-run ROW=REASON")
+                             "run their benches, or name them with --not-run CONFIG:ROW=REASON")
     return figures, runs
 
 
@@ -374,18 +379,23 @@ def spec_table(rows, figures, not_run):
             lines.append(f"| {row.name} | {row.limit_text()} | not run | | not run: {not_run[row.key]} | |")
             continue
         figure = figures[row.name]
-        lines.append(f"| {row.name} | {row.limit_text()} | {figure.result_text()} | {figure.worst[1]} | "
+        lines.append(f"| {row.name} | {row.limit_text()} | {figure.result_text()} | {figure.where_text()} | "
                      f"{figure.status()} | {figure.source} |")
     return "\n".join(lines)
 
 
 def other_corners(rows, figures):
-    """Rows that the run measured at other corners than their own."""
-    notes = []
+    """Rows that the run measured at other corners than their own, grouped by the corners run and set."""
+    groups = {}
     for row in rows:
         if row.name in figures and set(figures[row.name].corners) != set(row.corners):
-            notes.append(f"{row.name} (run at {', '.join(figures[row.name].corners)}, set at {', '.join(row.corners)})")
-    return notes
+            groups.setdefault((tuple(figures[row.name].corners), tuple(row.corners)), []).append(row.name)
+    return [f"run at {words(run)} where the specification sets {words(wanted)}: {', '.join(names)}"
+            for (run, wanted), names in groups.items()]
+
+
+def words(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 @dataclasses.dataclass
@@ -455,7 +465,7 @@ def save(pyplot, figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
-    print(f"datasheet: wrote {os.path.relpath(path, ROOT)}")
+    print(f"datasheet: wrote {shown_path(path)}")
 
 
 def tc_runs(folder):
@@ -735,8 +745,9 @@ def main(argv=None):
             "ports": read_ports(),
             "spec_ricochet": spec_table(*configs["ricochet"]),
             "spec_refcore": spec_table(*configs["refcore"]),
-            "other_corners": ("These rows were not run at the corners that the specification sets, so their "
-                              "figure is the worst over the corners run: " + "; ".join(notes) + ".") if notes else
+            "other_corners": ("Some rows were not run at the corners that the specification sets, so their "
+                              "figure is the worst over the corners that were run.\n\n"
+                              + "\n".join(f"- {note[0].upper()}{note[1:]}." for note in notes)) if notes else
                              "Every row was run at all of its corners.",
             "unmet": unmet_table(configs, read_pending()),
         } | {f"plot_{name}": text for name, text in shown.items()}
