@@ -519,33 +519,47 @@ def plot_tc(pyplot, figures, folder):
     save(pyplot, plot, os.path.join(folder, "tc_code.png"))
 
 
+def first_fall(time, wave, path, name):
+    half = (wave.max() + wave.min()) / 2
+    falling = np.flatnonzero((wave[:-1] > half) & (wave[1:] <= half))
+    if falling.size == 0:
+        raise DatasheetError(f"{path}: {name} never falls")
+    return time[falling[0]]
+
+
 def plot_dacstep(pyplot, figures, folder):
-    """Error of each sampled node after the rising DAC step, at the worst run."""
+    """Error of each sampled node after both DAC steps, at the worst run."""
     figure = figures["dac_step"]
     run = run_folder(figures, "dac_step")
+    path = os.path.join(run, "dacstep.txt")
     nodes = ["v(vbeh)", "v(vbel)", "v(vctp)", "v(vctn)"]
-    wave = read_wave(os.path.join(run, "dacstep.txt"), ["time", "v(dacb)", *nodes])
-    time, dacb = wave["time"], wave["v(dacb)"]
-    half = (dacb.max() + dacb.min()) / 2
-    falling = np.flatnonzero((dacb[:-1] > half) & (dacb[1:] <= half))
-    if falling.size == 0:
-        raise DatasheetError(f"{run}/dacstep.txt: dacb never falls, so there is no step")
-    start = time[falling[0]]
+    wave = read_wave(path, ["time", "v(dacb)", "v(dac)", *nodes])
+    time = wave["time"]
 
-    # error against the level just before the next edge, as the bench measures it
-    plot, axes = new_axes(pyplot, "Reference nodes after a DAC step", label(figure))
-    window = (time >= start) & (time <= start + 200e-9)
-    for node in nodes:
-        final = np.interp(2.95e-6, time, wave[node])
-        error = np.abs(wave[node][window] - final) * 1e6
-        axes.semilogy(1e9 * (time[window] - start), np.maximum(error, 1e-3), linewidth=0.8, label=node[2:-1].upper())
-    axes.axvline(40, color="grey", linestyle="--", linewidth=0.8)
-    if figure.row.max is not None:
-        axes.axhline(figure.row.max, color="red", linestyle=":", linewidth=0.8, label="limit")
-    axes.set_xlabel("time after the step (ns)", fontsize=8)
-    axes.set_ylabel("|error| (uV)", fontsize=8)
-    axes.set_ylim(bottom=0.1)
-    axes.legend(fontsize=7)
+    # time each step from its first edge and take the level before the next, as the bench does
+    steps = [("rising step", first_fall(time, wave["v(dacb)"], path, "dacb"), 2.95e-6),
+             ("falling step", first_fall(time, wave["v(dac)"], path, "dac"), 3.95e-6)]
+    plot, panels = pyplot.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
+    plot.suptitle(f"Reference nodes after the DAC steps\n{label(figure)}", fontsize=9)
+    for axes, (title, start, settled) in zip(panels, steps):
+        window = (time >= start) & (time <= start + 120e-9)
+        for node in nodes:
+            final = np.interp(settled, time, wave[node])
+            error = np.abs(wave[node][window] - final) * 1e6
+            line, = axes.semilogy(1e9 * (time[window] - start), np.maximum(error, 1e-3), linewidth=0.8,
+                                  label=node[2:-1].upper())
+            sampled = abs(np.interp(start + 40e-9, time, wave[node]) - final) * 1e6
+            axes.plot([40], [max(sampled, 1e-3)], marker="o", markersize=4, color=line.get_color())
+        axes.axvline(40, color="grey", linestyle="--", linewidth=0.8)
+        if figure.row.max is not None:
+            axes.axhline(figure.row.max, color="red", linestyle=":", linewidth=0.8, label="limit")
+        axes.set_title(title, fontsize=8)
+        axes.set_xlabel("time after the edge (ns)", fontsize=8)
+        axes.set_ylim(bottom=0.1)
+        axes.grid(True, alpha=0.3)
+        axes.tick_params(labelsize=8)
+    panels[0].set_ylabel("|error| (uV)", fontsize=8)
+    panels[1].legend(fontsize=7)
     save(pyplot, plot, os.path.join(folder, "dacstep.png"))
 
 
@@ -615,7 +629,7 @@ PLOTS_DRAWN = [
     ("tc_code", "tc_low", None,
      "TC of V_REF (line fit from -40 to 125 C over V_REF at 25 C) against the code, with the trim range of 0.36 to 0.42 %/C."),
     ("dacstep", "dac_step", plot_dacstep,
-     "Error of each node that the cdac samples after the rising DAC step, against its level just before the next edge, in the run with the worst figure. The dashed line is the 40 ns sampling point."),
+     "Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the error at the 40 ns sampling point that the row judges."),
     ("wake", "wake", plot_wake,
      "V_REF after pd falls in the slowest run, with the 0.1 % band around its final value."),
     ("spectrum", "dynamic_range", plot_spectrum,

@@ -233,7 +233,7 @@ items of the design are listed in the same file.
 
 ![dacstep](plots/dacstep.png)
 
-*Error of each node that the cdac samples after the rising DAC step, against its level just before the next edge, in the run with the worst figure. The dashed line is the 40 ns sampling point. Run: dacstep bench, tt temp=125, extracted layout, run of 2026-12-20, in build/ds-tt.*
+*Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the error at the 40 ns sampling point that the row judges. Run: dacstep bench, tt temp=125, extracted layout, run of 2026-12-20, in build/ds-tt.*
 
 ### Wake-up
 
