@@ -90,26 +90,27 @@ referred to V_S (tests/test_model.py).
 
 ## Results
 
+The first cut of ota1 missed dynamic_range at ss_hot (72.57 dB). Its input
+capacitance left only 0.19 of V_S at its input, against the 1/3.6 that the
+plan assumed, and at 20 kHz its noise came mostly from the input pair and
+from the flicker of the NMOS sinks. Three recorded attempts on ota1
+(doc/notes/dynamic_range.md) brought it to the limit: larger sinks, an input
+pair of half the length, and less degeneration.
+
 | Figure | tt | ss_hot |
 |---|---|---|
-| ota1's noise at its input, 20 kHz | 12.24 nV/rtHz | 14.32 nV/rtHz |
-| share | 0.1785 | 0.1939 |
-| ota1's noise at V_S | 68.6 nV/rtHz | 73.8 nV/rtHz |
-| reference, VBEH - VBEL, 2.56 MHz | 16.20 nV/rtHz | 21.07 nV/rtHz |
-| reference at V_S | 32.4 nV/rtHz | 42.1 nV/rtHz |
-| dr_db (limit 74 dB at ss_hot) | 73.79 dB | 72.56 dB |
-| model mean at +20 mV, 256 cycles | 0.125 | |
-| transistor mean (whole deck) | 0.125 | |
+| ota1's noise at its input, 20 kHz | 10.5 nV/rtHz | 12.2 nV/rtHz |
+| share | 0.220 | 0.232 |
+| reference, VBEH - VBEL, 2.56 MHz | 16.2 nV/rtHz | 21.1 nV/rtHz |
+| dr_db (limit 74 dB at ss_hot) | 75.88 dB | 74.76 dB |
 
-The tt column comes from `signoff sim signoff/ricochet.toml model --corner
-tt`, except the model mean, which is from a rerun of the model alone after
-the comparator's fit moved to x2's common mode (it read 0.1328, one step
-higher, with the comparator fitted at 0.9 V). The ss_hot column comes from
-the model's block runs and noise run alone at ss_hot. All fits use the
-extracted reference core and schematic blocks.
+These come from the model's block runs and its zero-input run alone at each
+corner (the bench's own steps, without its whole deck), with the redesigned
+ota1 as schematic and the extracted reference core. The model bench's
+figures from the sign-off run are in the README.
 
-dynamic_range is not met at ss_hot. ota1's input capacitance leaves
-0.18 to 0.19 of V_S at its input, against the 1/3.6 that the plan assumed, so
-ota1's 14.3 nV/rtHz counts 5.2 times at V_S. At 20 kHz ota1's noise comes
-mostly from the input pair (thermal and flicker) and from the flicker of the
-NMOS sinks, whose corner lies above 20 kHz.
+The margin at ss_hot is within the estimate's own scatter. With the same
+ota1, fits that differ only in the comparator's threshold (from an earlier
+ramp of cmp.sp) gave 74.02 to 74.35 dB, because the threshold changes the
+bit sequence and so the noise's draw. The 2^18-cycle spectrum averages
+about 510 bins in band, which leaves roughly 0.2 dB of spread on its own.
