@@ -44,12 +44,13 @@ module logic_tb;
     endfunction
 
     // capture the comparator's bit as each s3 ends
-    // The bit is valid only if pd and rst were both released when it was decided.
+    // The bit is valid only if pd and rst were both released when it was
+    // decided, and a bit decided in reset is replaced by 0.
     always @(posedge clkg) begin
         if (arst_n === 1'b1) begin
             if (edges >= PD_CLOCKS && slot_of(edges) == 3) begin
-                shown = cmp;
                 shown_valid = (pd_n === 1'b1) && (rst_n === 1'b1);
+                shown = shown_valid ? cmp : 1'b0;
             end
             edges++;
         end

@@ -44,9 +44,9 @@ and its locked limits.
        0.4 mS or more. The model must take the refcore's .noise too.
      - model (dynamic_range): its fit takes the refcore's .noise of VBEH -
        VBEL (21.1 nV/rtHz at 2.56 MHz at ss_hot, 42.1 nV/rtHz at V_S) with
-       ota1's. dynamic_range is still missed at ss_hot, 72.56 dB, because
-       ota1's input capacitance leaves only 0.19 of V_S at its input
-       (doc/notes/model.md); listed in signoff/pending
+       ota1's. The first ota1 left only 0.19 of V_S at its input and missed
+       the row at ss_hot (72.57 dB); three recorded attempts on ota1 brought
+       it to the limit (doc/notes/dynamic_range.md, doc/notes/model.md)
    * - 4
      - Coarse trim on one side and fine on the other left a mid-level of up
        to 16 mV at the summing node, so +50 mV at ss_cold reached 0.95 of
@@ -227,7 +227,9 @@ core.
      - The first bit flagged valid was decided while the integrators were
        in reset, worth up to 0.0078 of the mean.
      - costs margin
-     - READY rises with the first bit decided after rst falls.
+     - READY rises with the first bit decided after rst falls, and the bit
+       decided in reset is replaced by 0, so the first cycle starts from the
+       same DAC state on the transistors and in the model.
      - logic (logic_bench, benches/logic_tb.sv around the model); whole
    * - 23
      - d_cosim printed "time reversal" at ss_cold when ngspice rejected a

@@ -60,8 +60,8 @@ module ricochet_seq #(
     end
 
     // count the settle time, then chop every 2**CHOP_BITS cycles
-    // READY waits one cycle after rst falls, because the bit registered on
-    // that edge was decided while the integrators were still in reset.
+    // READY waits one cycle after rst falls, for the first bit decided with
+    // the integrators released.
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             wake <= 6'd0;
@@ -80,7 +80,10 @@ module ricochet_seq #(
                 wake <= wake + 6'd1;
                 running <= start;
             end
-            if (running || start) begin
+            // The bit decided while the integrators were reset is never fed
+            // back. With x2 held at zero that decision is set by the latch's
+            // memory, so the first cycle starts from dout = 0 instead.
+            if (running) begin
                 dout <= cmp;
                 dac <= cmp ^ ch_next;
             end

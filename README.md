@@ -129,8 +129,9 @@ flop in reset until it releases ARSTN on a falling edge of the gated clock,
 half a period away from the edges that clock the sequencer. The sequencer
 then releases pd and counts 56 modulator cycles (10.9 us) with rst held and
 the cdac in its neutral state. At the end of the count rst falls and the
-chop counter starts from zero. READY rises one cycle later, with the first
-bit decided after rst fell. The choppers toggle every 128 cycles (20 kHz, on
+chop counter starts from zero. The comparator's decision from the last reset
+cycle is not fed back, so the first cycle starts with DOUT at 0. READY rises
+one cycle later, with the first bit decided after rst fell. The choppers toggle every 128 cycles (20 kHz, on
 the notch of a sinc3 of ratio 256). A 256-cycle mean that starts when READY
 rises spans both chop halves.
 

@@ -36,7 +36,7 @@ every falling CLK edge, in the middle of a slot.
 | phi1, phi2, strobe | high in s1, s2 and s3 only, never two at once |
 | rst_n | high from edge 226, after 56 cycles (224 clocks) of the wake count |
 | ch | toggles 128 cycles (512 clocks) after rst falls and every 128 cycles after that |
-| dout | from the fall of rst, the comparator's output sampled as s3 of the previous cycle ends |
+| dout | 0 for the cycle that starts as rst falls, then the comparator's output sampled as s3 of the previous cycle ends |
 | READY | high exactly when dout holds a bit decided with pd and rst both released |
 | dac | dout XOR ch at every check |
 | DSTB | at most one slot a cycle, none before the first bit is registered, and exactly one in each cycle with READY |

@@ -37,9 +37,11 @@ of the RTL.
 
 ## READY
 
-READY rises on the cycle edge after rst falls. The bit registered on the
-edge where rst falls was decided by the comparator while the integrators
-were still in reset, so it is not flagged valid. tests/seq_tb.sv checks
+READY rises on the cycle edge after rst falls. On the edge where rst falls
+the sequencer registers 0 in place of the comparator's decision, which was
+made with x2 held at zero and so depends on the latch's memory (it read 1 at
+every corner in the whole deck, while a block run of int2 in reset read 0
+at ss_cold and ff_hot). That first bit is not flagged valid. tests/seq_tb.sv checks
 that pd is released on the second clock after ARSTN, that rst falls 224
 clocks (56 cycles) later, that READY follows rst by one cycle, and that the
 strobe of the first valid bit came after rst fell.
