@@ -40,8 +40,9 @@ of the RTL.
 READY rises on the cycle edge after rst falls. On the edge where rst falls
 the sequencer registers 0 in place of the comparator's decision, which was
 made with x2 held at zero and so depends on the latch's memory (it read 1 at
-every corner in the whole deck, while a block run of int2 in reset read 0
-at ss_cold and ff_hot). That first bit is not flagged valid. tests/seq_tb.sv checks
+every corner in the whole deck, while a short deck of int2 held in reset
+with the comparator, not kept in the project, read 0 at ss_cold and
+ff_hot). That first bit is not flagged valid. tests/seq_tb.sv checks
 that pd is released on the second clock after ARSTN, that rst falls 224
 clocks (56 cycles) later, that READY follows rst by one cycle, and that the
 strobe of the first valid bit came after rst fell.
