@@ -47,9 +47,9 @@ parts that are not built yet, stand in signoff/pending.
 
 | Row | Limit | Result | Source | Bench and corners |
 |---|---|---|---|---|
-| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | -0.0052 | extracted core | whole, tt |
-| main_corners | +-0.03 | -0.0052 at tt, -0.0034 at ss_cold, -0.0088 at ss_hot, -0.0047 at ff_hot | extracted core | whole, every corner |
-| active_current | 650 uA | 482.5 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
+| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0026 | extracted core | whole, tt |
+| main_corners | +-0.03 | +0.0026 at tt, -0.0034 at ss_cold, -0.0010 at ss_hot, +0.0031 at ff_hot | extracted core | whole, every corner |
+| active_current | 650 uA | 487.2 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
 | pd_current, 125 C | 5 uA | 0.045 to 0.94 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
 | wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.242 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
@@ -62,15 +62,16 @@ parts that are not built yet, stand in signoff/pending.
 | refcore_current (own row, signoff/refcore.toml) | 150 uA | 146.0 uA | extracted core | refop, tt |
 | refcore drc, lvs, pex | clean, match | no violation, 58 devices and 21 ports match, 1.27 pF of wiring | layout | signoff/refcore.toml |
 | follower_loop | 45 deg | 56.1 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
-| ota1_cmfb | 45 deg | 62.5 deg | schematic | ota1_stab, every corner |
+| ota1_cmfb | 45 deg | 61.6 deg | schematic | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | schematic | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | schematic | bias_start, every corner |
-| burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 31.9 mV, 0.55 mV | extracted core | leak, every corner |
-| ota_noise_stretch | 40 nV/rtHz (stretch) | 14.1 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
-| ota_offset, ota_offset_chopped | reported | -289 to 274 uV (sample sigma 221 uV), -6.9 to 8.5 uV | schematic | offset, tt, 8 samples |
-| dynamic_range, model_match | 74 dB, +-0.01 | not built yet | model | model |
-| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 (from `signoff sim`, not yet from a clean-clone run) | RTL and model | logic, tt (Icarus) |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.1453 ns, 0.1557 ns, from `signoff sim signoff/ricochet.toml flow` (doc/notes/flow.md), not the clean-clone run | routed gate netlist | flow, slow and fast corners in one ORFS run |
+| burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.1 mV, 0.55 mV | extracted core | leak, every corner |
+| ota_noise_stretch | 40 nV/rtHz (stretch) | 11.9 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
+| ota_offset, ota_offset_chopped | reported | -343 to 365 uV (sample sigma 279 uV), -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
+| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 74.76 dB (75.70 at tt, 76.76 at ss_cold, 74.99 at ff_hot), an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, every corner, judged at ss_hot |
+| model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 at tt, +0.0078 at ss_cold, +0.0078 at ss_hot, 0 at ff_hot (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | model, every corner |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns (doc/notes/flow.md) | routed gate netlist | flow, slow and fast corners in one ORFS run |
 
 "Extracted core" means the drawn reference core as extracted by signoff
 (capacitance only), with every other block as its schematic. V_REF measured

@@ -29,3 +29,20 @@ path at the summing node that the capacitor values alone do not show, and
 the finite gain of the first integrator, whose summing nodes now carry about
 11 pF a side. The full-scale runs (+50 and -50 mV at ss_cold with
 this code) are the next step, and the item stays in signoff/pending.
+
+## After the full-scale record and the first-bit change
+
+The full-scale record on the same code at ss_cold (doc/notes/fullscale.md,
+before the change below) read 3.2 % short at +50 mV and 1.6 % short at
+-50 mV on the transistors, and the model read 1.7 % short at +50 mV and
+0.2 % short at -50 mV. The model has no mismatch between the input and DAC
+paths beyond the simulator's capacitor values, so part of a shortfall of one
+step comes from where a 256-cycle window ends on the loop's state.
+
+The sequencer then stopped feeding back the comparator's decision from the
+last reset cycle, which had been 1 at every corner (doc/notes/sequencer_bench.md).
+In the clean-clone sign-off run that followed, main_corners moved from
+-0.0052, -0.0034, -0.0088 and -0.0047 (tt, ss_cold, ss_hot, ff_hot) to
++0.0026, -0.0034, -0.0010 and +0.0031 at +20 mV, so the steady negative
+error at +20 mV is gone. The -35 mV case and the full-scale record were not
+run again after the change, so the item stays open.

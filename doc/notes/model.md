@@ -97,20 +97,38 @@ from the flicker of the NMOS sinks. Three recorded attempts on ota1
 (doc/notes/dynamic_range.md) brought it to the limit: larger sinks, an input
 pair of half the length, and less degeneration.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| ota1's noise at its input, 20 kHz | 10.5 nV/rtHz | 12.2 nV/rtHz |
-| share | 0.220 | 0.232 |
-| reference, VBEH - VBEL, 2.56 MHz | 16.2 nV/rtHz | 21.1 nV/rtHz |
-| dr_db (limit 74 dB at ss_hot) | 75.88 dB | 74.76 dB |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ota1's noise at its input, 20 kHz (nV/rtHz) | 10.46 | 9.59 | 12.20 | 11.28 |
+| share | 0.220 | 0.224 | 0.232 | 0.216 |
+| reference, VBEH - VBEL, 2.56 MHz (nV/rtHz) | 16.20 | 14.11 | 21.07 | 18.96 |
+| comparator threshold (mV) | -0.25 | +0.75 | +0.25 | -0.25 |
+| dr_db (limit 74 dB at ss_hot) | 75.70 | 76.76 | 74.76 | 74.99 |
+| model mean at +20 mV, 256 cycles | 0.1328 | 0.1797 | 0.1016 | 0.0938 |
+| whole deck mean | 0.1328 | 0.1719 | 0.0938 | 0.0938 |
+| mean_gap (limit +-0.01) | 0 | +0.0078 | +0.0078 | 0 |
 
-These come from the model's block runs and its zero-input run alone at each
-corner (the bench's own steps, without its whole deck), with the redesigned
-ota1 as schematic and the extracted reference core. The model bench's
-figures from the sign-off run are in the README.
+These come from the model bench in the clean-clone sign-off run
+(`signoff run signoff/ricochet.toml` through `.ci/run`), with the redesigned
+ota1 as schematic and the extracted reference core.
+
+Before the sequencer stopped feeding back the bit decided in reset, the same
+bench read mean_gap of +0.0156 at ss_cold and ss_hot. That bit is decided
+with x2 held at zero, so it depends on the latch's memory: the whole deck
+read 1 at every corner, while the model decided by the sign of its fitted
+threshold (0 at ss_cold and ss_hot). With the first cycle now starting from
+dout = 0 on both, the gaps are at most one step.
 
 The margin at ss_hot is within the estimate's own scatter. With the same
 ota1, fits that differ only in the comparator's threshold (from an earlier
 ramp of cmp.sp) gave 74.02 to 74.35 dB, because the threshold changes the
 bit sequence and so the noise's draw. The 2^18-cycle spectrum averages
 about 510 bins in band, which leaves roughly 0.2 dB of spread on its own.
+
+## Planted fault
+
+tests/faults/cdac_input_1pf.patch draws C_IN at 1 pF in place of 2 pF.
+V_REF doubles against V_S and little more than half as much of V_S reaches
+ota1, so the noise referred to V_S rises. In the clean-clone sign-off run
+the fault was caught by dynamic_range at 69.27 dB at ss_hot, against
+74.76 dB without it.
