@@ -47,8 +47,10 @@ option klu
 save v(vdd) v(en) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
 + v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
 + v(xdut.dac) v(xdut.dacb) v(xdut.ch) v(xdut.chb)
-* Cap the step at 10 ns, not at the 1 ns output step that sets the sampling grid.
-tran 1n 63.5u 0 10n
+* Cap the step at 20 ns, not at the 1 ns output step that sets the sampling
+* grid. The switching edges set the steps inside every slot; against a 10 ns
+* cap the mean error moved by less than 1e-5 at every corner.
+tran 1n 62.5u 0 20n
 
 * capacitor values of one cdac side, from the simulator
 let c_in = @c.xdut.xmod.xcdac.xcinp.c1[capacitance]

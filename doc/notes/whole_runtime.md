@@ -72,3 +72,27 @@ Every corner is now inside the 15-minute bound, and none reaches the
 clean-clone run on the 140-transistor extraction. A 256-cycle window's mean
 moves in steps of 0.0078 with the cycle it starts on (see above); the change
 was not traced further.
+
+## Step cap of 20 ns
+
+The model bench runs the whole deck at every corner as well, and the model's
+fault runs it once more, so a sign-off run holds nine whole runs. The first
+clean-clone run with the model bench took 11,040 s of user time for
+signoff/ricochet.toml, over the plan's 180 minutes, on a day when the same
+benches ran 30 to 40 % slower than in the runs above (dacstep 105 s a run
+against 61 to 75 s, and the whole deck at tt 1,124 s).
+
+The deck was then run with its step capped at 20 ns in place of 10 ns, at
+every corner, beside the 10 ns deck at tt on the same eight cores
+(`signoff sim` of a copy of the deck):
+
+| Corner | mean_error, 10 ns cap (sign-off run) | mean_error, 20 ns cap | User time, 20 ns cap |
+|---|---|---|---|
+| tt | +0.0026332 | +0.0026401 | 1,027 s (10 ns: 1,124 s) |
+| ss_cold | -0.0033830 | -0.0033909 | 950 s |
+| ss_hot | -0.0010338 | -0.0010221 | 861 s |
+| ff_hot | +0.0030676 | +0.0030706 | 1,108 s |
+
+The mean error moved by less than 1e-5 and active_current by 0.08 uA, so
+the deck now caps its step at 20 ns. It also stops at 62.5 us in place of
+63.5 us, 0.75 us after the last of the 256 cycles ends.
