@@ -95,8 +95,10 @@ and its locked limits.
        and faults rerunning long rows took CI to 36 to 50 minutes.
      - blocks the CI aim
      - Faults aim at short rows, and the whole deck is budgeted at
-       10 minutes of one thread.
-     - CPU times recorded in the README
+       10 minutes of one thread. The model's fault still reruns the model
+       bench, whole deck included, at ss_hot alone.
+     - CPU times recorded in the README: 35 minutes of wall time on 8 cores
+       and 166 minutes of one thread in the clean-clone CI run
    * - 11
      - The settle count did not end on a chop boundary, so a free-running
        chop counter cut the burst to 184 cycles.
@@ -245,7 +247,8 @@ core.
      - blocks full scale
      - Wide, separately drawn degeneration and sink resistors, a larger
        pair (doc/notes/ota1_offset.md).
-     - offset, 8 samples at tt: sample sigma 221 uV (schematic)
+     - offset, 8 samples at tt: sample sigma 279 uV after the ota1 changes
+       for dynamic range (schematic)
    * - 25
      - The whole deck took 29 to 32 minutes of one thread a corner.
      - blocks CI
@@ -254,9 +257,10 @@ core.
        140. The power-down deck holds EN low only, a short deck checks the
        power return at transistor level, tc runs 16 select settings, and
        dacstep caps its step at 0.2 ns (doc/notes/signoff_runtime.md).
-     - whole on the extracted core: 11.5 to 14.2 minutes a corner; all of
-       signoff run 75 minutes of one thread in the clean-clone CI run
-       (README)
+     - whole on the extracted core: 11.5 to 14.2 minutes a corner in
+       earlier runs, 14.4 to 18.5 minutes on a slower day with a 20 ns step
+       cap (doc/notes/whole_runtime.md); all of signoff run 166 minutes of
+       one thread with the model bench in the clean-clone CI run (README)
    * - 26
      - tc divided by the fitted line's value at 25 C and took the
        capacitors from a nominal formula.

@@ -49,7 +49,7 @@ parts that are not built yet, stand in signoff/pending.
 |---|---|---|---|---|
 | main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0026 | extracted core | whole, tt |
 | main_corners | +-0.03 | +0.0026 at tt, -0.0034 at ss_cold, -0.0010 at ss_hot, +0.0031 at ff_hot | extracted core | whole, every corner |
-| active_current | 650 uA | 487.2 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
+| active_current | 650 uA | 487.1 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
 | pd_current, 125 C | 5 uA | 0.045 to 0.94 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
 | wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.242 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
@@ -84,20 +84,22 @@ are in doc/crossings.md.
 ## Run time
 
 `make test` prints the CPU time of each `signoff run`. In the clean-clone CI
-run on 8 cores, signoff/ricochet.toml took 4,488 s of user time (75 minutes
-of one thread) and 16 minutes of wall time, and signoff/refcore.toml 51 s,
-against the plan's 120 minutes of one thread before the model bench. Split
-over two cores, that user time alone is 38 minutes of wall time.
+run on 8 cores, signoff/ricochet.toml took 9,958 s of user time (166 minutes
+of one thread) and 35 minutes of wall time, and signoff/refcore.toml 52 s,
+against the plan's 180 minutes of one thread with the model bench. Split
+over two cores, that user time alone is 83 minutes of wall time.
 
-The whole deck is the largest part. It took 689 to 853 s a corner in that
-run (11.5 to 14.2 minutes, one ngspice thread a run, with up to eight runs
-sharing the eight cores),
-inside the 15-minute bound but not the 10-minute aim. The next are powerup
-(82 to 104 s a corner), dacstep (61 to 75 s a run, eight runs) and ipd
-(42 to 46 s a corner). These are wall times of the runs in the CI folder, taken
-from the run logs' start and end. doc/notes/signoff_runtime.md gives the
-time of each bench and what was changed to bring the total down from
-296 minutes.
+The whole deck is the largest part. It runs nine times: four times in the
+whole bench, four times inside the model bench (which must compare against
+its own transistor run), and once more for the model's planted fault. On
+the day of that run the machine ran the same benches 30 to 40 % slower than
+in earlier recorded runs, and the whole deck took 861 to 1,108 s a corner
+(14.4 to 18.5 minutes) when run beside five other simulations, at and above
+the 15-minute bound, against 689 to 853 s in the earlier runs. The model
+bench adds about 80 s a corner to its whole run (block runs and the
+2^18-cycle model run), and the flow bench 88 s. doc/notes/whole_runtime.md
+and doc/notes/signoff_runtime.md give the time of each bench and what was
+changed to bring the total down.
 
 ## Ports
 

@@ -132,8 +132,8 @@ these codes but from the spectrum of the undecimated bitstream
 
 The figures below were read from these runs:
 
-- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-20 21:19 UTC, benches bias_start, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
-- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF PASS, dated 2026-12-20 20:42 UTC, benches refop
+- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-20 22:28 UTC, benches bias_start, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
+- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF PASS, dated 2026-12-20 21:53 UTC, benches refop
 
 Each result is the worst over the corners, temperatures and mismatch samples
 that the run holds for the row, and Where names the run that gave it. A
@@ -161,9 +161,9 @@ its result is the range over the runs. The source says what was simulated:
 | tc_gap | at most 10 ppm/C | 7.601 ppm/C | tt | met | extracted layout |
 | tc_low_mismatch | at most 0.36 %/C | 0.35879 %/C | tt sample 5 | met | extracted layout |
 | tc_high_mismatch | at least 0.42 %/C | 0.42603 %/C | tt sample 4 | met | extracted layout |
-| main_typical | +-0.03 | 0.0026331 | tt | met | extracted layout |
-| main_corners | +-0.03 | -0.003383 | ss_cold | met | extracted layout |
-| active_current | at most 650 uA | 487.19 uA | tt | met | extracted layout |
+| main_typical | +-0.03 | 0.0026401 | tt | met | extracted layout |
+| main_corners | +-0.03 | -0.0033909 | ss_cold | met | extracted layout |
+| active_current | at most 650 uA | 487.11 uA | tt | met | extracted layout |
 | pd_current | at most 5 uA | 0.94729 uA | ff_hot temp=125 | met | extracted layout |
 | ota1_cmfb | at least 45 deg | 61.55 deg | ff_hot | met | schematic |
 | ota2_loop | at least 60 deg | 71 deg | ff_hot | met | schematic |

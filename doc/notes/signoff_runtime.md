@@ -75,3 +75,15 @@ The whole deck stays above the 10-minute aim at every corner. ss_cold and
 ss_hot run the same conditions wherever a row sets its temperature
 (dacstep, wake, refop, ipd), because the two corners differ only in
 temperature; those runs are repeated by signoff as the lock's rows ask.
+
+## With the model bench
+
+The model bench runs the whole deck at every corner beside its block runs and
+its model runs, and the model's planted fault runs it once more at ss_hot, so
+a sign-off run holds nine whole runs. The first clean-clone run with it took
+11,040 s of user time for signoff/ricochet.toml (184 minutes of one thread),
+over the plan's 180 minutes, on a day when every bench ran 30 to 40 % slower
+than in the runs above. With the whole deck's step capped at 20 ns and its
+stop moved to 62.5 us (doc/notes/whole_runtime.md), the next clean-clone
+run took 9,958 s (166 minutes) of user time and 35 minutes of wall time on
+8 cores.
