@@ -37,7 +37,7 @@ module ricochet_model (
     int seed = 1;
 
     real x1 = 0.0, x2 = 0.0, held = 0.0;
-    logic reset, was_ch, was_dac, was_bit, was_phi1, was_phi2, was_strobe;
+    logic reset, was_ch, was_dac, was_bit, was_phi1, was_phi2;
     longint unsigned state;
 
     // xorshift64* draws, so that Icarus and Verilator give the same sequence
@@ -96,10 +96,9 @@ module ricochet_model (
         was_bit <= dout;
         was_phi1 <= phi1;
         was_phi2 <= phi2;
-        was_strobe <= strobe;
     end
 
-    // comparator decides at the start of s3, where x2 is steady
+    // comparator decides in the middle of s3, where x2 is steady
     always @(negedge clk) begin
         if (strobe) cmp <= (x2 > cmp_offset);
     end
