@@ -86,8 +86,12 @@ are in doc/crossings.md.
 `make test` prints the CPU time of each `signoff run`. In the clean-clone CI
 run on 8 cores, signoff/ricochet.toml took 9,958 s of user time (166 minutes
 of one thread) and 35 minutes of wall time, and signoff/refcore.toml 52 s,
-against the plan's 180 minutes of one thread with the model bench. Split
-over two cores, that user time alone is 83 minutes of wall time.
+against the plan's 180 minutes of one thread with the model bench. A second
+clean-clone run of the same benches, after a change that only removed an
+unused register copy from the model, took 11,087 s (185 minutes) and
+37 minutes of wall time, so the budget is not met reliably and stands in
+signoff/pending. Split over two cores, 185 minutes of user time alone is
+93 minutes of wall time.
 
 The whole deck is the largest part. It runs nine times: four times in the
 whole bench, four times inside the model bench (which must compare against

@@ -87,3 +87,8 @@ than in the runs above. With the whole deck's step capped at 20 ns and its
 stop moved to 62.5 us (doc/notes/whole_runtime.md), the next clean-clone
 run took 9,958 s (166 minutes) of user time and 35 minutes of wall time on
 8 cores.
+A second clean-clone run of the same benches, after a change that only
+removed an unused register copy from the model, took 11,087 s (185 minutes)
+and 37 minutes of wall time with the same figures, so the total moves by
+about 11 % with the machine's speed and the 180-minute budget is not met
+reliably. It stands in signoff/pending.
