@@ -97,8 +97,8 @@ and its locked limits.
      - Faults aim at short rows, and the whole deck is budgeted at
        10 minutes of one thread. The model's fault still reruns the model
        bench, whole deck included, at ss_hot alone.
-     - CPU times recorded in the README: 35 minutes of wall time on 8 cores
-       and 166 minutes of one thread in the clean-clone CI run
+     - CPU times recorded in the README: 35 and 37 minutes of wall time on
+       8 cores, 166 and 185 minutes of one thread, in two clean-clone runs
    * - 11
      - The settle count did not end on a chop boundary, so a free-running
        chop counter cut the burst to 184 cycles.
@@ -259,8 +259,9 @@ core.
        dacstep caps its step at 0.2 ns (doc/notes/signoff_runtime.md).
      - whole on the extracted core: 11.5 to 14.2 minutes a corner in
        earlier runs, 14.4 to 18.5 minutes on a slower day with a 20 ns step
-       cap (doc/notes/whole_runtime.md); all of signoff run 166 minutes of
-       one thread with the model bench in the clean-clone CI run (README)
+       cap (doc/notes/whole_runtime.md); all of signoff run 166 and
+       185 minutes of one thread with the model bench in two clean-clone CI
+       runs, so the 180-minute budget is listed in signoff/pending (README)
    * - 26
      - tc divided by the fitted line's value at 25 C and took the
        capacitors from a nominal formula.
