@@ -7,7 +7,7 @@ import numpy as np
 
 from benches.model import block_runs, write_deck
 from ricochet import model, sinc3, whole
-from ricochet.command import environment, run
+from ricochet.command import environment, failed, run
 
 LEVELS = {"plus": 0.050, "minus": -0.050}
 CYCLES = 256
@@ -90,13 +90,13 @@ def record(folder, header, netlist, vdd, runs):
     print(f"model_sine_max_error = {sine_error(bits, params, ready):.6g}")
 
     # transistor results
-    failed = []
+    lost = []
     for name, (process, log) in runs.items():
         process.wait()
         log.flush()
         text = open(os.path.join(folder, f"whole_{name}.log")).read()
-        if process.returncode != 0 or "Error" in text:
-            failed.append(name)
+        if failed(process.returncode, text):
+            lost.append(name)
             print(f"fullscale: whole deck at {LEVELS[name] * 1e3:+.0f} mV failed, see whole_{name}.log")
             continue
         caps = whole.read_caps(os.path.join(folder, f"whole_{name}.log"))
@@ -104,7 +104,7 @@ def record(folder, header, netlist, vdd, runs):
         for key, value in result.items():
             print(f"whole_{name}_{key} = {value:.6g}")
         print(f"gap_{name} = {means[name] - result['bit_mean']:.6g}")
-    return 1 if failed else 0
+    return 1 if lost else 0
 
 
 if __name__ == "__main__":

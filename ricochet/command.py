@@ -19,9 +19,14 @@ def run_ngspice(deck, folder, log):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, log), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?i)\berror\b", result.stdout + result.stderr):
+    if failed(result.returncode, result.stdout + result.stderr):
         raise ValueError(f"ngspice failed, see {log}")
     return result.stdout
+
+
+def failed(returncode, output):
+    """Whether an ngspice run failed: a non-zero exit or any error line, which signoff also treats as void."""
+    return returncode != 0 or re.search(r"(?i)\berror\b", output) is not None
 
 
 def run(tag, main):

@@ -27,3 +27,12 @@ def test_run_ngspice_good_and_bad_deck(tmp_path):
     with pytest.raises(ValueError):
         run_ngspice(str(bad), str(tmp_path), "bad.log")
     assert (tmp_path / "bad.log").exists()
+
+
+def test_failed_reads_exit_and_error_lines():
+    from ricochet.command import failed
+    assert not failed(0, "Note: Simulation executed from .control section\n")
+    assert failed(1, "")
+    assert failed(0, "Error: no such vector v(x)\n")
+    assert failed(0, "error: time reversal in Icarus Shim VPI\n")
+    assert not failed(0, "mean_error = -0.0034\n")
