@@ -117,7 +117,7 @@ module ricochet_model (
 
             // summing node: chopped input and the cdac's reference charge
             dv_be = vbeh - vbel + ref_density / $sqrt(2.0 * SLOT) * gauss();
-            v_ref_charge = c_ptat * dv_be + c_c * vctp + c_f * vctn;
+            v_ref_charge = c_ptat * dv_be - c_c * vctp - c_f * vctn;
             v_sum = share * (v_s * chop + v_ref_charge / c_in * polarity);
 
             // ota1 with its output chopper onto C_INT

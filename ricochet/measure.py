@@ -23,18 +23,18 @@ def trim_taps(code):
 
 
 def vref(vbeh, vbel, vctp, vctn, c_in, c_c, c_f):
-    """Full scale of the cdac: 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN.
+    """Full scale of the cdac: 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN.
 
-    The CTAT caps take their taps while C_PTAT sits on VBEH, so the CTAT
-    term adds to the PTAT term at every trim code. The code enters only
-    through VCTP (tap 15 - TRIMC) and VCTN (tap 7 - TRIMF)."""
+    The CTAT caps take their taps while C_PTAT sits on VBEL, so the CTAT
+    term is subtracted at every trim code. The code enters only through
+    VCTP and VCTN."""
     if c_in <= 0 or c_c < 0 or c_f < 0:
         raise ValueError("capacitor values must be positive")
     high = _array("vbeh", vbeh)
     low = _array("vbel", vbel)
     coarse = _array("vctp", vctp)
     fine = _array("vctn", vctn)
-    result = 2.0 * (high - low) + (c_c * coarse + c_f * fine) / c_in
+    result = 2.0 * (high - low) - (c_c * coarse + c_f * fine) / c_in
     return float(result) if result.ndim == 0 else result
 
 

@@ -106,7 +106,7 @@ def fit(ota, ref, cmp_offset, vdd):
 def v_ref(params):
     """Full scale of the cdac from the fitted nodes and capacitors."""
     return (params["c_ptat"] * (params["vbeh"] - params["vbel"])
-            + params["c_c"] * params["vctp"] + params["c_f"] * params["vctn"]) / params["c_in"]
+            - params["c_c"] * params["vctp"] - params["c_f"] * params["vctn"]) / params["c_in"]
 
 
 def compile_model(folder):

@@ -9,14 +9,14 @@ from ricochet import measure
 def test_vref_known_answer():
     print("checking V_REF of one operating point")
     value = measure.vref(0.40, 0.35, 0.10, 0.04, 2e-12, 400e-15, 50e-15)
-    assert value == pytest.approx(0.1 + 0.02 + 0.001, abs=1e-9)
+    assert value == pytest.approx(0.1 - 0.02 - 0.001, abs=1e-9)
 
 
 def test_vref_sign_of_each_term():
-    print("checking that the PTAT and CTAT terms add")
+    print("checking that the CTAT term is subtracted from the PTAT term")
     assert measure.vref(0.35, 0.40, 0.0, 0.0, 2e-12, 400e-15, 50e-15) == pytest.approx(-0.1)
-    assert measure.vref(0.40, 0.40, 0.1, 0.0, 2e-12, 400e-15, 50e-15) == pytest.approx(0.02)
-    assert measure.vref(0.40, 0.40, 0.0, 0.1, 2e-12, 400e-15, 50e-15) == pytest.approx(0.0025)
+    assert measure.vref(0.40, 0.40, 0.1, 0.0, 2e-12, 400e-15, 50e-15) == pytest.approx(-0.02)
+    assert measure.vref(0.40, 0.40, 0.0, 0.1, 2e-12, 400e-15, 50e-15) == pytest.approx(-0.0025)
 
 
 def test_vref_rejects_garbage():

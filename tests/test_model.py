@@ -102,10 +102,10 @@ def test_fit_refuses_a_gain_that_does_not_fall():
         model.fit(ota, ref, 0.0, 1.8)
 
 
-def test_v_ref_adds_the_ctat_term():
+def test_v_ref_subtracts_the_ctat_term():
     params = {"c_in": 2e-12, "c_ptat": 4e-12, "c_c": 0.4e-12, "c_f": 0.05e-12,
               "vbeh": 0.40, "vbel": 0.33, "vctp": 0.06, "vctn": 0.02}
-    assert model.v_ref(params) == pytest.approx(2 * 0.07 + 0.2 * 0.06 + 0.025 * 0.02)
+    assert model.v_ref(params) == pytest.approx(2 * 0.07 - 0.2 * 0.06 - 0.025 * 0.02)
 
 
 # bit files

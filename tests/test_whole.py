@@ -6,7 +6,7 @@ import pytest
 from ricochet import whole
 
 CAPS = {"c_in": 2e-12, "c_c": 200e-15, "c_f": 50e-15}
-VREF = 2 * (0.40 - 0.35) + (200e-15 * 0.20 + 50e-15 * 0.10) / 2e-12
+VREF = 2 * (0.40 - 0.35) - (200e-15 * 0.20 + 50e-15 * 0.10) / 2e-12
 
 
 def synthetic(bits, vs=0.02, cycles_before=5, vdd=1.8, extra=4):

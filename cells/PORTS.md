@@ -52,13 +52,12 @@ all cap_mim_m3_1, identical on both sides.
 | RST = 1 (neutral) | C_IN on VSN, C_PTAT on VBEL, C_C and C_F on VSS; SP tied to VCM | the same; SN tied to VCM |
 | CH = 0 | C_IN on VSP | C_IN on VSN |
 | CH = 1 | C_IN on VSN | C_IN on VSP |
-| DAC = 1 | C_PTAT on VBEL, C_C and C_F on VSS | C_PTAT on VBEH, C_C on VCTP, C_F on VCTN |
-| DAC = 0 | C_PTAT on VBEH, C_C on VCTP, C_F on VCTN | C_PTAT on VBEL, C_C and C_F on VSS |
+| DAC = 1 | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN | C_PTAT on VBEH, C_C and C_F on VSS |
+| DAC = 0 | C_PTAT on VBEH, C_C and C_F on VSS | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN |
 
 So the differential charge on SP - SN is C_IN (V_S - V_REF) for CH = 0 and
-DAC = 1, with V_REF = 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN. The
-CTAT term takes the PTAT term's sign at every code, because the W0p68
-pair's dVBE alone has a TC above the top of the trim range.
+DAC = 1, with V_REF = 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN. The
+CTAT term is subtracted from the PTAT term at every code, as lambda V_BE.
 
 ## ota1
 
