@@ -110,7 +110,7 @@ def write_deck(folder, header, netlist, vdd):
     lines += [
         "* bias outputs that feed the OTAs sink from the supply here",
         "xbias vdd 0 pd ibref vdd vdd bias",
-        f"xdut vdd 0 pd ibref vbeh vbel {TAPS} refcore",
+        f"xdut vdd 0 pd ibref vbeh vbel {TAPS} eh el refcore",
         f"xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 {TAPS} vctp vctn refsel",
         "* cdac held in its neutral state, for its capacitor values",
         "vsig vsig 0 0.1",

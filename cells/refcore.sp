@@ -1,13 +1,13 @@
 * refcore: bipolar core, followers and lambda divider
 
-.subckt refcore VDD VSS PD IBREF VBEH VBEL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-xcore VDD VSS PD IBREF VBEH VBEL XH XH XL XL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 refcore_open
+.subckt refcore VDD VSS PD IBREF VBEH VBEL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL
+xcore VDD VSS PD IBREF VBEH VBEL XH XH XL XL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL refcore_open
 .ends refcore
 
 * refcore with each follower loop open at the gate of M2
 * The stability bench drives GH and GL through its probe. Every other
 * instance ties them to XH and XL.
-.subckt refcore_open VDD VSS PD IBREF VBEH VBEL XH GH XL GL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+.subckt refcore_open VDD VSS PD IBREF VBEH VBEL XH GH XL GL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL
 
 * power-down complement
 xmpipd PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

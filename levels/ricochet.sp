@@ -5,7 +5,7 @@
 
 * bias and reference
 xbias VDD VSS pd ibref ibota1 ibota2 bias
-xref VDD VSS pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 refcore
+xref VDD VSS pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
 xsel VDD VSS TRIMC3 TRIMC2 TRIMC1 TRIMC0 TRIMF2 TRIMF1 TRIMF0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * modulator

@@ -17,13 +17,14 @@ unless noted.
 
 ## refcore
 
-`.subckt refcore VDD VSS PD IBREF VBEH VBEL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15`
+`.subckt refcore VDD VSS PD IBREF VBEH VBEL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL`
 
 | Pin | Function |
 |---|---|
 | IBREF | 10 uA bias sink from bias (refcore holds the PMOS diode) |
 | VBEH, VBEL | follower outputs, V_EB1 - V_GS and V_EB8 - V_GS, 0.2 to 0.5 V |
 | T1..T15 | taps of the divider from VBEH, T15 highest, each 1/55 of VBEH above the one below |
+| EH, EL | emitters of the 1x and 8x sides, for probing only; the macro leaves them unconnected |
 
 refcore is the drawn core (layout/refcore.py). Its schematic wraps
 refcore_open, in which the gates of the two M2 devices are pins of their
