@@ -13,8 +13,8 @@ rc0 0 tc0 1k
 rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
-xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
+xref vdd 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt inputs at 0.1 V common mode through the sense lines
 vsp sp_src 0 0.1
@@ -56,14 +56,14 @@ cwire_dacb dacb 0 50f
 cwire_ch ch 0 50f
 cwire_chb chb 0 50f
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
 
 * tight tolerances, since the figure is tens of microvolts on 0.3 V
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn)
+save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap4)
 * Cap the step at 0.2 ns. It read 0.1 to 0.5 uV above a 0.05 ns cap, in
 * 55 to 66 % of the time of the 0.1 ns cap that the output step would set.
 tran 0.1n 4u 1.5u 0.2n
@@ -77,7 +77,7 @@ let fall40 = t_fall + 40n
 
 * sample each node 40 ns after each edge and just before the next
 let worst = 0
-foreach node vbeh vbel vctp vctn
+foreach node vbeh vbel vctp vctn tap4
   meas tran a_$node find v($node) at=$&rise40
   meas tran b_$node find v($node) at=2.95u
   meas tran c_$node find v($node) at=$&fall40

@@ -16,8 +16,8 @@ rc0 0 tc0 1k
 rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref vbeh vbel xh gh xl gl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore_open
-xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
+xref vdd 0 pd ibref vbeh vbel xh gh xl gl tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore_open
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * Middlebrook probe at each gate of M2
 * The voltage source breaks the loop between X and the gate, and the
@@ -47,7 +47,7 @@ rdac dac_src dac 1k
 rdacb dacb_src dacb 1k
 rch 0 ch 1k
 rchb vdd chb 1k
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1

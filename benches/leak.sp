@@ -14,8 +14,8 @@ rc0 0 tc0 1k
 rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
-xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
+xref vdd 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt at +20 mV and 0.1 V common mode
 vsp sp_src 0 0.11
@@ -35,7 +35,7 @@ rch 0 ch_a 1k
 xbch ch_a 0 0 vdd vdd ch sky130_fd_sc_hd__buf_4
 xbchb ch_a 0 0 vdd vdd chb sky130_fd_sc_hd__inv_4
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
 xota1 vdd 0 pd ibota1 sp sn x1p x1n ch chb vcm ota1
 
 * without the loop the integrator would rail, so a resistor holds x1 near

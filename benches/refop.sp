@@ -23,8 +23,8 @@ rc0 0 tc0 1k
 rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vddref 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
-xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
+xref vddref 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt inputs and ota1 input side
 vsp sp_src 0 0.1
@@ -56,7 +56,7 @@ xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_2
 xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_2
 xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_2
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1

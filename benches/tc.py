@@ -17,7 +17,7 @@ TEMP_POINTS = 12
 MID_CODE = 68
 TC_LOW = 0.36
 TC_HIGH = 0.42
-TAPS = " ".join(f"tap{index}" for index in range(1, 16))
+TAPS = " ".join(f"tap{index}" for index in range(16))
 CAPS = ("c_in", "c_c", "c_f")
 # Separate DC solutions of one core agree to a few uV (Newton's tolerance),
 # while a select that loads the taps moves the core by far more.

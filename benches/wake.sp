@@ -17,8 +17,8 @@ rc0 0 tc0 1k
 rf2 vdd tf2 1k
 rf1 0 tf1 1k
 rf0 0 tf0 1k
-xref vdd 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
-xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
+xref vdd 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt inputs and ota1 input side
 vsp sp_src 0 0.1
@@ -48,14 +48,14 @@ xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_2
 xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_2
 xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_2
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
 
 * 0.1 % of 100 mV is 100 uV, so the tolerances are tightened
 .options reltol=1e-5 vntol=1e-8 method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(vbeh) v(vbel) v(vctp) v(vctn)
+save v(vdd) v(pd) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap4)
 tran 2n 21u 0.5u
 let half = v(vdd)[0] / 2
 
@@ -64,13 +64,13 @@ let c_in = @c.xcdac.xcinp.c1[capacitance]
 let c_c = @c.xcdac.xccp.c1[capacitance]
 let c_f = @c.xcdac.xcfp.c1[capacitance]
 * V_REF as in ricochet.measure.vref
-let vref = 2 * (v(vbeh) - v(vbel)) + (c_c * v(vctp) + c_f * v(vctn)) / c_in
+let vref = 2 * (v(vbeh) - v(vbel)) - (c_c * (v(vctp) - v(tap4)) + c_f * v(vctn)) / c_in
 
 * final value from the last microsecond
-foreach node vbeh vbel vctp vctn
+foreach node vbeh vbel vctp vctn tap4
   meas tran f_$node avg v($node) from=20u to=21u
 end
-let final = 2 * (f_vbeh - f_vbel) + (c_c * f_vctp + c_f * f_vctn) / c_in
+let final = 2 * (f_vbeh - f_vbel) - (c_c * (f_vctp - f_tap4) + c_f * f_vctn) / c_in
 
 * last time outside the 0.1 % band, after the power-down release
 meas tran t_release when v(pd)=$&half fall=1

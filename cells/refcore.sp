@@ -1,13 +1,13 @@
 * refcore: bipolar core, followers and lambda divider
 
-.subckt refcore VDD VSS PD IBREF VBEH VBEL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL
-xcore VDD VSS PD IBREF VBEH VBEL XH XH XL XL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL refcore_open
+.subckt refcore VDD VSS PD IBREF VBEH VBEL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL
+xcore VDD VSS PD IBREF VBEH VBEL XH XH XL XL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL refcore_open
 .ends refcore
 
 * refcore with each follower loop open at the gate of M2
 * The stability bench drives GH and GL through its probe. Every other
 * instance ties them to XH and XL.
-.subckt refcore_open VDD VSS PD IBREF VBEH VBEL XH GH XL GL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL
+.subckt refcore_open VDD VSS PD IBREF VBEH VBEL XH GH XL GL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 EH EL
 
 * power-down complement
 xmpipd PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -20,77 +20,140 @@ xrpd VDD SPD VSS sky130_fd_pr__res_high_po_0p35 l=9.75
 xmpd IBREF IBREF SPD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpoff IBREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* emitter sources, 28 uA each
-* 28 uA lifts V_EB enough to hold VBEL above 0.2 V at fs 125 C, and it
-* drives the 1x device into high injection, which sets the TC of dVBE at
-* the top of the trim range (about 0.44 %/C at tt).
-xrpe1 VDD SPE1 VSS sky130_fd_pr__res_high_po_0p35 l=3.482
-xmpe1 EH IBREF SPE1 VDD sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.6 ps=224.6
-xrpe8 VDD SPE8 VSS sky130_fd_pr__res_high_po_0p35 l=3.482
-xmpe8 EL IBREF SPE8 VDD sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.6 ps=224.6
+* emitter sources, 15 uA each
+* 1.7 uA a 1x unit. High injection there bends dVBE upwards when hot and
+* cancels the downward bend of the kit's emission coefficient, which is
+* what sets the copper tracking at the best code.
+xrpe1 VDD SPE1 VSS sky130_fd_pr__res_high_po_0p35 l=6.5
+xmpe1 EH IBREF SPE1 VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xrpe8 VDD SPE8 VSS sky130_fd_pr__res_high_po_0p35 l=6.5
+xmpe8 EL IBREF SPE8 VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
-* common-centroid pnp array
-* xq1 is the centre (1x), xq2 to xq9 surround it (8x)
-xq1 VSS VSS EH sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq3 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq4 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq5 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq6 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq7 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq8 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq9 VSS VSS EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+* pnp array, 9 units on EH and 72 on EL
+* Drawn common-centroid: the 1x units fill the centre 3x3 of a 9x9 array.
+xqh1 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh2 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh3 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh4 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh5 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh6 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh7 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh8 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqh9 VSS T0 EH sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql1 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql2 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql3 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql4 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql5 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql6 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql7 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql8 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql9 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql10 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql11 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql12 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql13 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql14 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql15 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql16 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql17 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql18 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql19 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql20 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql21 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql22 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql23 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql24 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql25 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql26 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql27 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql28 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql29 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql30 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql31 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql32 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql33 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql34 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql35 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql36 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql37 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql38 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql39 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql40 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql41 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql42 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql43 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql44 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql45 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql46 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql47 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql48 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql49 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql50 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql51 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql52 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql53 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql54 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql55 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql56 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql57 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql58 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql59 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql60 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql61 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql62 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql63 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql64 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql65 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql66 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql67 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql68 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql69 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql70 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql71 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
+xql72 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* emitter decoupling, 2 pF on the 1x emitter
-* It holds EH while the C_PTAT charge pulls VBEH down through the gate
-* capacitance of M1 and M3, so M3 keeps its pull-up drive. With the
-* emitter's 1/gm it is a pole of 3.5 ns or less.
+* emitter decoupling, 2 pF on each emitter
 xceh EH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcel EL VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* follower sources, 10 uA each
-xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_0p35 l=9.75
-xmpfh XH IBREF SPFH VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrpfl VDD SPFL VSS sky130_fd_pr__res_high_po_0p35 l=9.75
-xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* base lift
+* The n-well bases of the whole array sit on T0, the foot of the divider,
+* about 0.1 V above VSS. It lifts VBEH and VBEL into their window without a
+* wide M1, and it cancels in V_REF because every CTAT plate toggles between
+* two taps above T0.
+xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=9.75
+xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=38
 
-* high follower cell
-* M1 and M3 sit in a deep n-well p-well with the body on the output.
-* M1 runs in moderate inversion at 0.07 uA/um. M1 and M3 together hang
-* about 0.4 pF on the emitter.
+* follower sources, 20 uA each
+xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_0p35 l=4.875
+xmpfh XH IBREF SPFH VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xrpfl VDD SPFL VSS sky130_fd_pr__res_high_po_0p35 l=4.875
+xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* follower cells, identical
+* M1 and M3 sit in one deep n-well island with the body on the output.
+* M1 at 1200/0.25 runs in weak inversion, which keeps VBEL above 0.2 V at
+* ss 125 C. M3 pulls the output up after a DAC edge. Power-down cuts M3
+* from the supply, because the wide lvt device leaks at 125 C.
 xm1h XH EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
-* M3 carries the divider current and the pull-up after a DAC edge
 xm3h D3H EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=260 l=0.25 ad=75.4 as=75.4 pd=520.6 ps=520.6
-* Power-down cuts M3 from the supply, because the wide lvt device leaks
-* several uA at 125 C even with its gate on the collapsed emitter.
 xmch D3H PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* M2 at 20/0.5 stays saturated above 0.2 V at 60 uA and loads X lightly
 xm2h VBEH GH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxh XH PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Miller capacitor, about 82 fF
-* M1's drain and source fingers add about 24 fF from X to the output once
-* extracted, so the two give about 0.1 pF. The size holds the whole
-* capacitance on X with its extracted wiring near 144 fF, because the tail
-* of VBEH at ss 125 C grows by about 4 uV for every fF taken off X.
-* Smaller than the low cell's, because M3 already damps this output and a
-* larger one leaves a slow tail on X at ss -40 C.
-xcch VBEH XH sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-
-* low follower cell
-* M1 matches the high cell's, so V_GS cancels in VBEH - VBEL
+xcch VBEH XH sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xm1l XL EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
-* M3 sets the current of M2, whose gm damps the rising step on VBEL
-xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=250 l=0.25 ad=72.5 as=72.5 pd=500.6 ps=500.6
+xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=260 l=0.25 ad=75.4 as=75.4 pd=520.6 ps=520.6
 xmcl D3L PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2l VBEL GL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Miller capacitor, about 0.27 pF, and with 32 fF of finger coupling about
-* 0.3 pF, sized the same way (about 341 fF on X)
-xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * lambda divider, about 15.4 kohm from VBEH
-* Fifteen equal steps of 1/55 of VBEH, so the taps stay below 0.12 V
-* and the selects can be NMOS alone.
-xrd1 T1 VSS VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+* Fifteen equal steps of 1/55 of VBEH, so the taps stay below 0.12 V and
+* the selects can be NMOS alone.
+xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
@@ -115,5 +178,24 @@ xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+
+* dummy load on VBEL
+* It draws the divider's current from the low follower at 27 C, so both M2
+* carry the same current and the two M1 see the same drain voltage.
+xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 
 .ends refcore_open

@@ -1,10 +1,10 @@
 * modulator: cdac, first and second integrators, comparator
 
-.subckt modulator VDD VSS PD VSP VSN VBEH VBEL VCTP VCTN IBOTA1 IBOTA2
+.subckt modulator VDD VSS PD VSP VSN VBEH VBEL VCTP VCTN VCTZ IBOTA1 IBOTA2
 + RST RSTB CH CHB DAC DACB D DB PHI1 PHI1B PHI2 PHI2B STROBE CMP
 
 * input network and first integrator
-xcdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN sp sn vcm RST RSTB CH CHB DAC DACB cdac
+xcdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN VCTZ sp sn vcm RST RSTB CH CHB DAC DACB cdac
 xota1 VDD VSS PD IBOTA1 sp sn x1p x1n CH CHB vcm ota1
 
 * C_INT, 30 pF across the outputs for Gm / C_INT near 2 pi 1.6 MHz

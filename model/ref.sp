@@ -32,14 +32,14 @@ rdacb high dacb 1k
 xbias vdd 0 pd ibref ibota1 ibota2 bias
 xloadota1 ibota1 ibota1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xloadota2 ibota2 ibota2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xref vdd 0 pd ibref vbeh vbel tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
-xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
+xref vdd 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
+xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * cdac load, summing nodes on a common-mode source
 vsp vsp 0 0.1
 vsn vsn 0 0.1
 vcm vcm 0 0.45
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
 rsp_dc sp vcm 1e12
 rsn_dc sn vcm 1e12
 
