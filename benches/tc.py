@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from ricochet.command import environment, run, run_ngspice
-from ricochet.measure import tc_gap, tc_line, vref
+from ricochet.measure import best_code, copper_error, tc_gap, tc_line, vref
 
 CODES = 128
 COARSE = 16
@@ -15,6 +15,9 @@ TEMP_START = -40.0
 TEMP_STEP = 15.0
 TEMP_POINTS = 12
 MID_CODE = 68
+# The datasheet's batch code was chosen from a tt run of this bench as the
+# code with the lowest copper error there. Choose it again when the core changes.
+BATCH_CODE = 127
 TC_LOW = 0.36
 TC_HIGH = 0.42
 TAPS = " ".join(f"tap{index}" for index in range(1, 16))
@@ -181,9 +184,15 @@ def main():
     if spread > CORE_SPREAD_V:
         raise ValueError(f"VBEH or VBEL moves by {1e6 * spread:.3f} uV with the select setting, so codes cannot be put together")
 
-    # fit the TC of every code
+    # check that the sweep spans the copper range
+    if expected[0] > -40.0 or expected[-1] < 125.0:
+        raise ValueError(f"the sweep runs from {expected[0]} to {expected[-1]} C, not over -40 to 125 C")
+
+    # fit the TC and the copper error of every code
     tcs = []
+    coppers = []
     table = []
+    copper_table = []
     for code in range(CODES):
         coarse, fine = runs_for_code(code)
         data = code_columns(sweeps[coarse], sweeps[fine])
@@ -191,11 +200,16 @@ def main():
         levels = vref(data[:, 1], data[:, 2], data[:, 3], data[:, 4], c_in, c_c, c_f)
         reference = vref(point[0, 1], point[0, 2], point[0, 3], point[0, 4], c_in, c_c, c_f)
         tc = tc_line(data[:, 0], levels, reference)
+        copper = copper_error(data[:, 0], levels, reference)
         tcs.append(tc)
+        coppers.append(copper)
         table.append(f"{code:4d} {coarse:3d} {fine:3d} {tc:.5f} {1e3 * reference:.3f}")
+        copper_table.append(f"{code:4d} {copper:.4f}")
     with open(os.path.join(folder, "tc_codes.txt"), "w") as handle:
         handle.write("code coarse fine tc_pct vref25_mv\n" + "\n".join(table) + "\n")
-    print("tc: per-code table in tc_codes.txt")
+    with open(os.path.join(folder, "tc_copper.txt"), "w") as handle:
+        handle.write("code copper_pct\n" + "\n".join(copper_table) + "\n")
+    print("tc: per-code tables in tc_codes.txt and tc_copper.txt")
 
     coarse, fine = runs_for_code(MID_CODE)
     mid = code_columns(at_27[coarse], at_27[fine])
@@ -205,6 +219,14 @@ def main():
     print(f"tc_max_pct = {max(tcs):.5f}")
     print(f"gap_ppm = {tc_gap(tcs, TC_LOW, TC_HIGH):.3f}")
     print(f"vref_27c_mv = {1e3 * mid_vref:.3f}")
+
+    # copper tracking at the best code and at the batch code
+    copper_code, copper = best_code(coppers)
+    print(f"copper_pct = {copper:.4f}")
+    print(f"copper_code = {copper_code}")
+    print(f"copper_tc_pct = {tcs[copper_code]:.5f}")
+    print(f"copper_batch_pct = {coppers[BATCH_CODE]:.4f}")
+    print(f"copper_batch_tc_pct = {tcs[BATCH_CODE]:.5f}")
     return 0
 
 

@@ -54,6 +54,42 @@ def tc_line(temps, values, reference):
     return float(100.0 * slope / reference)
 
 
+# copper shunt
+COPPER_TC = 0.00393
+COPPER_T0 = 20.0
+COPPER_TRIM_TEMP = 25.0
+
+
+def copper_error(temps, values, reference):
+    """Largest deviation of (V_REF(T) / V_REF(25 C)) / (R_Cu(T) / R_Cu(25 C)) from 1, in %.
+
+    reference is the simulated V_REF at 25 C, the gain trim point, and not
+    a value read off the sweep."""
+    t = _array("temps", temps)
+    v = _array("values", values)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("temps and values differ in length")
+    if t.size < 2:
+        raise ValueError("the copper error needs at least two temperatures")
+    if reference is None:
+        raise ValueError("no V_REF at 25 C was given")
+    reference = float(reference)
+    if not np.isfinite(reference) or reference == 0:
+        raise ValueError("V_REF at 25 C must be finite and not zero")
+    copper = (1 + COPPER_TC * (t - COPPER_T0)) / (1 + COPPER_TC * (COPPER_TRIM_TEMP - COPPER_T0))
+    deviation = v / reference / copper - 1
+    return float(100.0 * np.max(np.abs(deviation)))
+
+
+def best_code(errors):
+    """Code with the lowest error and that error; the lower code wins a tie."""
+    values = _array("errors", errors)
+    if values.ndim != 1:
+        raise ValueError("errors must be one value a code")
+    code = int(np.argmin(values))
+    return code, float(values[code])
+
+
 def tc_gap(tcs, low, high):
     """Largest step between neighbouring sorted TC values (%/C) over [low, high], in ppm/C.
 

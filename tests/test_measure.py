@@ -102,3 +102,84 @@ def test_settling_time_unsettled_fails():
     t = np.linspace(0, 1e-6, 100)
     with pytest.raises(ValueError):
         measure.settling_time(t, t * 1e6, 0.0, 1e-3)
+
+
+def copper_shape(temps):
+    return 1 + measure.COPPER_TC * (np.asarray(temps, dtype=float) - measure.COPPER_T0)
+
+
+def test_copper_error_of_a_copper_reference():
+    print("checking that a V_REF proportional to copper's resistance reads zero")
+    temps = np.arange(-40.0, 126.0, 15.0)
+    values = 0.1 * copper_shape(temps)
+    reference = 0.1 * copper_shape(25.0)
+    assert measure.copper_error(temps, values, reference) == pytest.approx(0.0, abs=1e-12)
+    assert measure.copper_error(temps, 3 * values, 3 * reference) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_copper_error_of_known_curvature():
+    print("checking the copper error of a parabola about 25 C")
+    temps = np.arange(-40.0, 126.0, 15.0)
+    k = 2e-7
+    values = 0.1 * copper_shape(temps) * (1 + k * (temps - 25) ** 2)
+    reference = 0.1 * copper_shape(25.0)
+    worst = 100 * k * np.max((temps - 25) ** 2)
+    assert worst == pytest.approx(100 * k * 100**2)
+    assert measure.copper_error(temps, values, reference) == pytest.approx(worst, rel=1e-9)
+    bent = 0.1 * copper_shape(temps) * (1 - k * (temps - 25) ** 2)
+    assert measure.copper_error(temps, bent, reference) == pytest.approx(worst, rel=1e-9)
+
+
+def test_copper_error_of_a_falling_reference():
+    print("checking that a V_REF falling as fast as copper rises reads large")
+    temps = np.arange(-40.0, 126.0, 15.0)
+    falling = 0.1 * (1 - measure.COPPER_TC * (temps - measure.COPPER_T0))
+    reference = 0.1 * (1 - measure.COPPER_TC * (25.0 - measure.COPPER_T0))
+    error = measure.copper_error(temps, falling, reference)
+    assert error > 40.0
+    rising = 0.1 * copper_shape(temps)
+    assert measure.copper_error(temps, rising, 0.1 * copper_shape(25.0)) < 1e-9
+
+
+def test_copper_error_uses_the_given_reference():
+    print("checking that the 25 C value scales the whole curve")
+    temps = np.array([-40.0, 25.0, 125.0])
+    values = 0.1 * copper_shape(temps)
+    reference = 1.01 * 0.1 * copper_shape(25.0)
+    assert measure.copper_error(temps, values, reference) == pytest.approx(100 * (1 - 1 / 1.01), rel=1e-9)
+
+
+def test_copper_error_rejects_bad_input():
+    print("checking that a missing reference, NaN, unequal lengths or one point fail")
+    temps = np.array([-40.0, 25.0, 125.0])
+    values = 0.1 * copper_shape(temps)
+    for reference in (None, float("nan"), float("inf"), 0.0):
+        with pytest.raises(ValueError):
+            measure.copper_error(temps, values, reference)
+    with pytest.raises(ValueError):
+        measure.copper_error(temps, [0.1, float("nan"), 0.1], 0.1)
+    with pytest.raises(ValueError):
+        measure.copper_error([-40.0, float("nan"), 125.0], values, 0.1)
+    with pytest.raises(ValueError):
+        measure.copper_error(temps, values[:2], 0.1)
+    with pytest.raises(ValueError):
+        measure.copper_error([25.0], [0.1], 0.1)
+    with pytest.raises(ValueError):
+        measure.copper_error([], [], 0.1)
+
+
+def test_best_code_either_order():
+    print("checking that the lowest error is picked in both orders")
+    errors = [1.9, 0.4, 0.7, 2.5]
+    assert measure.best_code(errors) == (1, 0.4)
+    assert measure.best_code(errors[::-1]) == (2, 0.4)
+    assert measure.best_code([0.3, 0.2]) == (1, 0.2)
+    assert measure.best_code([0.2, 0.3]) == (0, 0.2)
+
+
+def test_best_code_rejects_nan_and_empty():
+    print("checking that a NaN or an empty list fails")
+    with pytest.raises(ValueError):
+        measure.best_code([0.5, float("nan"), 0.1])
+    with pytest.raises(ValueError):
+        measure.best_code([])

@@ -4,6 +4,7 @@ import pytest
 
 import numpy as np
 
+from benches import tc
 from benches.tc import code_columns, code_levels, core_spread, read_caps, runs_for_code, setting_code
 
 
@@ -88,3 +89,11 @@ def test_core_spread_either_order():
     assert core_spread([base, moved]) == pytest.approx(3e-6)
     assert core_spread([moved, base]) == pytest.approx(3e-6)
     assert core_spread([base, base]) == 0.0
+
+
+def test_sweep_spans_the_copper_range():
+    print("checking that the sweep has a point at -40 C and at 125 C and a valid batch code")
+    temps = tc.TEMP_START + tc.TEMP_STEP * np.arange(tc.TEMP_POINTS)
+    assert temps[0] == -40.0
+    assert temps[-1] == 125.0
+    assert 0 <= tc.BATCH_CODE < tc.CODES
