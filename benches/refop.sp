@@ -60,7 +60,7 @@ xcdac vdd 0 vsp vsn vbeh vbel vctp vctn sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1
-save v(vbeh) v(vbel) i(vsense)
+save v(vbeh) v(vbel) v(eh) v(el) i(vsense)
 tran 5n 6u
 
 * window and current over the last microsecond
@@ -72,9 +72,17 @@ meas tran i_core avg i(vsense) from=5u to=6u
 let low_v = min(vbeh_min, vbel_min)
 let high_v = max(vbeh_max, vbel_max)
 let i_refcore_ua = i_core * 1e6
+
+* measure the followers' V_GS difference over the same microsecond
+let vgs_diff = (v(eh) - v(vbeh)) - (v(el) - v(vbel))
+meas tran vgs_diff_min min vgs_diff from=5u to=6u
+meas tran vgs_diff_max max vgs_diff from=5u to=6u
+let vgs_offset_mv = 1e3 * max(abs(vgs_diff_min), abs(vgs_diff_max))
+
 echo "low_v = $&low_v"
 echo "high_v = $&high_v"
 echo "i_refcore_ua = $&i_refcore_ua"
+echo "vgs_offset_mv = $&vgs_offset_mv"
 .endc
 
 .end
