@@ -1,8 +1,8 @@
-"""Real-number model against the transistors"""
+"""Real-number model and its dynamic range"""
 
 import os
 
-from ricochet import model, spectrum, whole, wrdata
+from ricochet import model, spectrum, wrdata
 from ricochet.command import environment, run, run_ngspice
 
 V_S = 0.020
@@ -47,14 +47,6 @@ def block_runs(folder, header, netlist, vdd, trim=None):
     return model.fit(ota, ref, offset, vdd)
 
 
-def transistor_mean(folder, header, netlist, vdd):
-    """Bitstream mean of the whole deck at this corner."""
-    print("model: whole macro on transistors")
-    run_ngspice(write_deck("benches/whole.sp", folder, header, netlist, "whole"), folder, "whole.log")
-    caps = whole.read_caps(os.path.join(folder, "whole.log"))
-    return whole.analyse(whole.read_table(os.path.join(folder, "whole.txt")), vdd, caps)
-
-
 def main():
     header, netlist, folder, vdd = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     vdd = float(vdd)
@@ -65,8 +57,8 @@ def main():
     full_scale = model.v_ref(params)
     image = model.compile_model(folder)
 
-    # the model at +20 mV, as the whole deck runs
-    print("model: model run at +20 mV")
+    # the model at the whole deck's input
+    print(f"model: model run at {V_S * 1e3:+.0f} mV")
     model_mean = model.bit_mean(model.run_model(image, params, folder, "main", V_S, CYCLES, SEED))
 
     # zero input for the in-band noise
@@ -74,17 +66,12 @@ def main():
     bits = model.run_model(image, params, folder, "noise", 0.0, NOISE_CYCLES, SEED)
     v_n, dr_db = spectrum.dynamic_range(bits, model.MODULATOR_HZ, full_scale)
 
-    result = transistor_mean(folder, header, netlist, vdd)
-
     print(f"v_ref_mv = {full_scale * 1e3:.6g}")
     print(f"ota_density_nv = {params['ota_density'] * 1e9:.6g}")
     print(f"ref_density_nv = {params['ref_density'] * 1e9:.6g}")
     print(f"v_n_uv = {v_n * 1e6:.6g}")
     print(f"dr_db = {dr_db:.6g}")
     print(f"model_mean = {model_mean:.6g}")
-    print(f"transistor_mean = {result['bit_mean']:.6g}")
-    print(f"transistor_v_ref_mv = {result['v_ref_mv']:.6g}")
-    print(f"mean_gap = {model_mean - result['bit_mean']:.6g}")
     return 0
 
 

@@ -1,8 +1,7 @@
 """Bitstream mean and reference of the whole-macro run"""
 
-import os
+import math
 import re
-import sys
 
 import numpy as np
 
@@ -93,20 +92,38 @@ def read_caps(log_path):
     return caps
 
 
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = argv[0] if argv else "whole.txt"
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        caps = read_caps(os.path.join(folder, "run.log"))
-        result = analyse(read_table(os.path.join(folder, data)), vdd, caps)
-    except (OSError, ValueError, KeyError) as error:
-        print(f"whole: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def deck_figures(text, required):
+    """Every 'name = number' line of the deck's output, in order; the required names must appear exactly once."""
+    found = []
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            if name in required:
+                raise ValueError(f"{name} = {field} is not a number") from None
+            continue
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {field} is not finite")
+        found.append((name, value))
+
+    # each required figure once
+    names = [name for name, _ in found]
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise ValueError(f"the deck printed no value for {', '.join(missing)}")
+    twice = [name for name in required if names.count(name) > 1]
+    if twice:
+        raise ValueError(f"the deck printed {', '.join(twice)} more than once")
+    return found
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+def model_gap(model_mean, result):
+    """Model against transistor bitstream mean at the same input."""
+    transistor_mean = result["bit_mean"]
+    return {"model_mean": model_mean, "transistor_mean": transistor_mean,
+            "mean_gap": model_mean - transistor_mean}
+

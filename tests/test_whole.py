@@ -106,3 +106,51 @@ def test_ready_falling_after_the_window_passes():
     bits = np.array([1, 1, 1, 0] * 70, dtype=bool)
     result = whole.analyse(burst_cut_short(bits, 262, 270), 1.8, CAPS)
     assert result["bit_mean"] == pytest.approx(0.5)
+
+
+DECK_OUTPUT = """Circuit: whole macro, +20 mV, 256 cycles
+No. of Data Rows : 62501
+c_in_f = 2.0013e-12
+t_en                =  5.010000e-07
+t_ready             =  1.174270e-05
+i_mean              =  -4.871000e-04 from=  1.174270e-05 to=  6.174270e-05
+t_wake_ready_us = 11.2417
+i_active_ua = 487.1
+gap_dac_rise_ns = 1.52
+gap_dac_fall_ns = 1.61
+gap_ch_rise_ns = -0.8
+Note: Simulation executed from .control section
+"""
+REQUIRED = ["t_wake_ready_us", "i_active_ua", "gap_dac_rise_ns", "gap_dac_fall_ns", "gap_ch_rise_ns"]
+
+
+def test_deck_figures_in_order():
+    print("reading the figures of a whole-deck log")
+    found = whole.deck_figures(DECK_OUTPUT, REQUIRED)
+    assert [name for name, _ in found] == ["c_in_f", "t_en", "t_ready", "i_mean"] + REQUIRED
+    values = dict(found)
+    assert values["i_mean"] == pytest.approx(-4.871e-4)
+    assert values["i_active_ua"] == pytest.approx(487.1)
+    assert values["gap_ch_rise_ns"] == pytest.approx(-0.8)
+    assert values["t_wake_ready_us"] == pytest.approx(11.2417)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("i_active_ua = 487.1\n", ""),
+    ("i_active_ua = 487.1\n", "i_active_ua = 487.1\ni_active_ua = 490.0\n"),
+    ("i_active_ua = 487.1", "i_active_ua = 4x7.1"),
+    ("gap_dac_rise_ns = 1.52", "gap_dac_rise_ns = nan"),
+    ("t_ready             =  1.174270e-05", "t_ready = inf"),
+])
+def test_deck_figures_missing_or_garbled_fail(old, new):
+    print(f"replacing {old.strip()!r} with {new.strip()!r}")
+    with pytest.raises(ValueError):
+        whole.deck_figures(DECK_OUTPUT.replace(old, new), REQUIRED)
+
+
+def test_model_gap_is_model_minus_transistors():
+    print("model 0.1406 against a transistor mean of 0.1328")
+    gap = whole.model_gap(0.140625, {"bit_mean": 0.1328125})
+    assert gap["model_mean"] == 0.140625
+    assert gap["transistor_mean"] == 0.1328125
+    assert gap["mean_gap"] == pytest.approx(0.0078125, abs=1e-12)
