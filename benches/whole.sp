@@ -67,8 +67,6 @@ meas tran t_ready when v(ready)=$&vhalf rise=1
 let t_end = t_ready + 256 * 195.3125e-9
 meas tran i_mean avg i(vdd) from=$&t_ready to=$&t_end
 let i_active_ua = -i_mean * 1e6
-let t_ready_us = t_ready * 1e6
-echo "t_ready_us = $&t_ready_us"
 let t_wake_ready_us = (t_ready - t_en) * 1e6
 echo "t_wake_ready_us = $&t_wake_ready_us"
 echo "i_active_ua = $&i_active_ua"
