@@ -95,8 +95,9 @@ and its locked limits.
        and faults rerunning long rows took CI to 36 to 50 minutes.
      - blocks the CI aim
      - Faults aim at short rows, and the whole deck is budgeted at
-       10 minutes of one thread. The model's fault still reruns the model
-       bench, whole deck included, at ss_hot alone.
+       10 minutes of one thread. The whole deck runs once a corner, in the
+       whole bench, which also fits the model and prints mean_gap, so the
+       model's fault reruns the model bench at ss_hot without it.
      - CPU times recorded in the README: 35 and 37 minutes of wall time on
        8 cores, 166 and 185 minutes of one thread, in two clean-clone runs
    * - 11

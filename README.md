@@ -93,17 +93,23 @@ unused register copy from the model, took 11,087 s (185 minutes) and
 signoff/pending. Split over two cores, 185 minutes of user time alone is
 93 minutes of wall time.
 
-The whole deck is the largest part. It runs nine times: four times in the
-whole bench, four times inside the model bench (which must compare against
-its own transistor run), and once more for the model's planted fault. On
-the day of that run the machine ran the same benches 30 to 40 % slower than
-in earlier recorded runs, and the whole deck took 861 to 1,108 s a corner
-(14.4 to 18.5 minutes) when run beside five other simulations, at and above
-the 15-minute bound, against 689 to 853 s in the earlier runs. The model
-bench adds about 80 s a corner to its whole run (block runs and the
-2^18-cycle model run), and the flow bench 88 s. doc/notes/whole_runtime.md
-and doc/notes/signoff_runtime.md give the time of each bench and what was
-changed to bring the total down.
+The whole deck is the largest part. In those runs it ran nine times: four
+times in the whole bench, four times inside the model bench (which then
+compared against its own transistor run), and once more for the model's
+planted fault. On the day of that run the machine ran the same benches 30 to
+40 % slower than in earlier recorded runs, and the whole deck took 861 to
+1,108 s a corner (14.4 to 18.5 minutes) when run beside five other
+simulations, at and above the 15-minute bound, against 689 to 853 s in the
+earlier runs. The model bench added about 80 s a corner to its whole run
+(block runs and the 2^18-cycle model run), and the flow bench 88 s.
+doc/notes/whole_runtime.md and doc/notes/signoff_runtime.md give the time of
+each bench and what was changed to bring the total down.
+
+The whole deck now runs once a corner. The whole bench fits the model from
+its block runs at the same corner and prints mean_gap against its own
+transistor run, so neither the model bench nor its planted fault runs the
+whole deck. The times above were recorded before that change, and the total
+has not been measured again since.
 
 ## Ports
 
@@ -158,11 +164,11 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, writes its gate netlist as kit cells at transistor level and as XSPICE event models, and draws the reference core into build/gds/refcore.gds |
-| `make typ` | runs the whole macro at tt: EN rises, the settle count, then 256 cycles at +20 mV; prints the bitstream mean against V_S/V_REF |
+| `make typ` | runs the whole macro at tt: EN rises, the settle count, then 256 cycles at +20 mV; prints the bitstream mean against V_S/V_REF, the active current, READY after EN and the break-before-make gaps, then fits the model at tt and prints mean_gap, the model's mean minus the transistors' (doc/notes/model.md); it takes about 15 minutes |
 | `make wake CORNER=ss_cold` | time from power-down release to a settled reference |
 | `make ref` | TC range and largest step over the 128 lambda codes (the table of every code is written to tc_codes.txt in the run folder), and the recovery after a DAC step |
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
-| `make model CORNER=ss_hot` | fits the real-number model from that corner's block runs, runs it, and prints dr_db (dynamic range from the undecimated bitstream) and mean_gap against the whole deck at that corner (doc/notes/model.md); it runs the whole deck too, so it takes about 15 minutes |
+| `make model CORNER=ss_hot` | fits the real-number model from that corner's block runs, runs it, and prints dr_db, the dynamic range from the undecimated bitstream (doc/notes/model.md); it runs no whole deck, so it takes a few minutes, and mean_gap comes from the whole bench |
 | `make fullscale` | the full-scale record: +50 mV and -50 mV at ss_cold with the highest-TC code on the whole deck and on the model, and a 50 mV sine on the model (doc/notes/fullscale.md) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd in build/flow and prints its violations and worst slacks (doc/notes/flow.md) |
 | `make logic` | runs the sequencer in Icarus around the modulator model and the drivers, then its reset test, and prints failures and x_outputs (doc/notes/logic_bench.md) |
@@ -211,7 +217,7 @@ more give a steadier figure.
 | levels/ | int2, modulator and the top ricochet, included by the testbenches |
 | layout/ | refcore.py, the klayout.db script of the reference core, and picture.py |
 | rtl/ | ricochet_seq.sv and the Yosys script |
-| benches/ | ngspice testbenches and the tc, powerup, model and flow command benches |
+| benches/ | ngspice testbenches and the whole, tc, powerup, model and flow command benches |
 | model/ | the real-number model of the modulator, the macro model around the sequencer, and the block decks that its fit runs |
 | flow/ | the sequencer's ORFS configuration, constraints, hooks and run script |
 | ricochet/ | Python measurement code that the benches call, the model's fit, the sinc3 decimator and the dynamic-range measurement, the shared steps of the command benches, and the writers of the gate netlist and of its event models |

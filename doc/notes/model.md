@@ -112,6 +112,13 @@ These come from the model bench in the clean-clone sign-off run
 (`signoff run signoff/ricochet.toml` through `.ci/run`), with the redesigned
 ota1 as schematic and the extracted reference core.
 
+The comparison with the transistors has since moved to the whole bench
+(benches/whole.py). After its transistor run it fits the model from the same
+three decks at its corner, runs it at +20 mV for 256 cycles with seed 1, and
+prints model_mean, transistor_mean and mean_gap (the model's mean minus the
+transistors'), which model_match reads. The model bench no longer runs the
+whole deck.
+
 Before the sequencer stopped feeding back the bit decided in reset, the same
 bench read mean_gap of +0.0156 at ss_cold and ss_hot. That bit is decided
 with x2 held at zero, so it depends on the latch's memory: the whole deck

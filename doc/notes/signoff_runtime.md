@@ -78,9 +78,9 @@ temperature; those runs are repeated by signoff as the lock's rows ask.
 
 ## With the model bench
 
-The model bench runs the whole deck at every corner beside its block runs and
-its model runs, and the model's planted fault runs it once more at ss_hot, so
-a sign-off run holds nine whole runs. The first clean-clone run with it took
+The model bench ran the whole deck at every corner beside its block runs and
+its model runs, and the model's planted fault ran it once more at ss_hot, so
+a sign-off run held nine whole runs. The first clean-clone run with it took
 11,040 s of user time for signoff/ricochet.toml (184 minutes of one thread),
 over the plan's 180 minutes, on a day when every bench ran 30 to 40 % slower
 than in the runs above. With the whole deck's step capped at 20 ns and its
@@ -92,3 +92,13 @@ removed an unused register copy from the model, took 11,087 s (185 minutes)
 and 37 minutes of wall time with the same figures, so the total moves by
 about 11 % with the machine's speed and the 180-minute budget is not met
 reliably. It stands in signoff/pending.
+
+## Whole deck once a corner
+
+The whole bench now runs the whole deck, fits the model from the block runs
+at the same corner (about 20 s) and prints mean_gap against its own
+transistor run, which is what model_match reads. The model bench keeps its
+block runs and its 2^18-cycle noise run and no longer runs the whole deck,
+and neither does the model's planted fault. A sign-off run therefore holds
+four whole runs in place of nine. The clean-clone total has not been
+measured again since this change.

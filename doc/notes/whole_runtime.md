@@ -75,8 +75,8 @@ was not traced further.
 
 ## Step cap of 20 ns
 
-The model bench runs the whole deck at every corner as well, and the model's
-fault runs it once more, so a sign-off run holds nine whole runs. The first
+The model bench then ran the whole deck at every corner as well, and the
+model's fault ran it once more, so a sign-off run held nine whole runs. The first
 clean-clone run with the model bench took 11,040 s of user time for
 signoff/ricochet.toml, over the plan's 180 minutes, on a day when the same
 benches ran 30 to 40 % slower than in the runs above (dacstep 105 s a run
