@@ -164,7 +164,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, writes its gate netlist as kit cells at transistor level and as XSPICE event models, and draws the reference core into build/gds/refcore.gds |
-| `make typ` | runs the whole macro at tt: EN rises, the settle count, then 256 cycles at +20 mV; prints the bitstream mean against V_S/V_REF, the active current, READY after EN and the break-before-make gaps, then fits the model at tt and prints mean_gap, the model's mean minus the transistors' (doc/notes/model.md); it takes about 15 minutes |
+| `make typ` | runs the whole macro at tt: EN rises, the settle count, then 256 cycles at +20 mV; prints the bitstream mean against V_S/V_REF, the active current, READY after EN and the break-before-make gaps, then fits the model at tt and prints mean_gap, the model's mean minus the transistors' (doc/notes/model.md); it takes 15 minutes or more of one thread |
 | `make wake CORNER=ss_cold` | time from power-down release to a settled reference |
 | `make ref` | TC range and largest step over the 128 lambda codes (the table of every code is written to tc_codes.txt in the run folder), and the recovery after a DAC step |
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
