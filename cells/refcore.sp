@@ -113,6 +113,50 @@ xql70 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
 xql71 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
 xql72 VSS T0 EL sky130_fd_pr__pnp_05v5_W0p68L0p68
 
+* dummy ring around the array, 40 units
+* Their emitters sit on the base, so they stay off. They are listed because
+* LVS keeps a device whose terminals are not all on one net.
+xqd1 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd2 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd3 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd4 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd5 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd6 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd7 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd8 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd9 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd10 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd11 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd12 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd13 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd14 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd15 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd16 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd17 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd18 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd19 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd20 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd21 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd22 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd23 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd24 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd25 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd26 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd27 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd28 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd29 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd30 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd31 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd32 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd33 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd34 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd35 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd36 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd37 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd38 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd39 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd40 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
+
 * emitter decoupling, 2 pF on each emitter
 xceh EH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcel EL VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
