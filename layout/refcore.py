@@ -114,6 +114,9 @@ class Drawing:
         pad at the left end (the right end if mirror). Dummies add a gate at
         each end, tied with its outer column to the sources. Returns pin
         positions and the outline."""
+        # Wider fingers fall outside the kit's largest model bin, so stop rather than draw them.
+        if finger_w > 100:
+            raise ValueError(f"a finger of {finger_w:.2f} um is wider than the model's 100 um bin")
         sd = 0.42
         extra = 1 if dummies else 0
         gates = fingers + 2 * extra
@@ -393,8 +396,7 @@ def follower_island(d, ch, x, y):
     len3 = (n3 + 2) * l3 + (n3 + 3) * sd
     well = 1.8 + len3 + 2.5 + len1 + 0.8
     fy = y + 3.0
-    fets = [max(w1 / n1, w3 / n3)]
-    top = fy + fets[0] + 0.25 + 1.12
+    top = fy + max(w1 / n1, w3 / n3) + 0.25 + 1.12
     y1 = top + 2.0
 
     # high cell, gate pads to the left
