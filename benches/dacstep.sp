@@ -56,14 +56,14 @@ cwire_dacb dacb 0 50f
 cwire_ch ch 0 50f
 cwire_chb chb 0 50f
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 
 * tight tolerances, since the figure is tens of microvolts on 0.3 V
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap4)
+save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap1)
 * Cap the step at 0.2 ns. It read 0.1 to 0.5 uV above a 0.05 ns cap, in
 * 55 to 66 % of the time of the 0.1 ns cap that the output step would set.
 tran 0.1n 4u 1.5u 0.2n
@@ -77,7 +77,7 @@ let fall40 = t_fall + 40n
 
 * sample each node 40 ns after each edge and just before the next
 let worst = 0
-foreach node vbeh vbel vctp vctn tap4
+foreach node vbeh vbel vctp vctn tap1
   meas tran a_$node find v($node) at=$&rise40
   meas tran b_$node find v($node) at=2.95u
   meas tran c_$node find v($node) at=$&fall40

@@ -47,7 +47,7 @@ rdac dac_src dac 1k
 rdacb dacb_src dacb 1k
 rch 0 ch 1k
 rchb vdd chb 1k
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1

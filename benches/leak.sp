@@ -35,7 +35,7 @@ rch 0 ch_a 1k
 xbch ch_a 0 0 vdd vdd ch sky130_fd_sc_hd__buf_4
 xbchb ch_a 0 0 vdd vdd chb sky130_fd_sc_hd__inv_4
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 xota1 vdd 0 pd ibota1 sp sn x1p x1n ch chb vcm ota1
 
 * without the loop the integrator would rail, so a resistor holds x1 near

@@ -56,7 +56,7 @@ xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_2
 xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_2
 xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_2
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 
 .control
 set num_threads=1

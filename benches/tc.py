@@ -17,7 +17,7 @@ TEMP_POINTS = 12
 MID_CODE = 68
 # The datasheet's batch code was chosen from a tt run of this bench as the
 # code with the lowest copper error there. Choose it again when the core changes.
-BATCH_CODE = 127
+BATCH_CODE = 65
 TC_LOW = 0.36
 TC_HIGH = 0.42
 TAPS = " ".join(f"tap{index}" for index in range(16))
@@ -119,11 +119,11 @@ def write_deck(folder, header, netlist, vdd):
         "vsig vsig 0 0.1",
         "vcm vcm 0 0.45",
         "vhigh high 0 {vdd}",
-        "xcdac vdd 0 vsig vsig vbeh vbel vctp vctn sp sn vcm high 0 0 high 0 high cdac",
+        "xcdac vdd 0 vsig vsig vbeh vbel vctp vctn tap1 sp sn vcm high 0 0 high 0 high cdac",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save v(vbeh) v(vbel) v(vctp) v(vctn)",
+        "save v(vbeh) v(vbel) v(vctp) v(vctn) v(tap1)",
         "op",
         "let c_in_f = @c.xcdac.xcinp.c1[capacitance]",
         "let c_c_f = @c.xcdac.xccp.c1[capacitance]",
@@ -136,7 +136,7 @@ def write_deck(folder, header, netlist, vdd):
             lines.append(f"alter {source} dc = {level}")
         for sweep, suffix in ((f"{TEMP_START} {temp_stop} {TEMP_STEP}", ""), ("25 25 1", "_25"), ("27 27 1", "_27")):
             lines.append(f"dc temp {sweep}")
-            lines.append(f"wrdata run{run}{suffix}.txt v(vbeh) v(vbel) v(vctp) v(vctn)")
+            lines.append(f"wrdata run{run}{suffix}.txt v(vbeh) v(vbel) v(vctp)-v(tap1) v(vctn)-v(tap1)")
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     path = os.path.join(folder, "tc.sp")

@@ -48,14 +48,14 @@ xbchb chb_a 0 0 vdd vdd chb sky130_fd_sc_hd__buf_2
 xbdac dac_a 0 0 vdd vdd dac sky130_fd_sc_hd__buf_2
 xbdacb dacb_a 0 0 vdd vdd dacb sky130_fd_sc_hd__buf_2
 
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 
 * 0.1 % of 100 mV is 100 uV, so the tolerances are tightened
 .options reltol=1e-5 vntol=1e-8 method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap4)
+save v(vdd) v(pd) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap1)
 tran 2n 21u 0.5u
 let half = v(vdd)[0] / 2
 
@@ -64,13 +64,13 @@ let c_in = @c.xcdac.xcinp.c1[capacitance]
 let c_c = @c.xcdac.xccp.c1[capacitance]
 let c_f = @c.xcdac.xcfp.c1[capacitance]
 * V_REF as in ricochet.measure.vref
-let vref = 2 * (v(vbeh) - v(vbel)) - (c_c * (v(vctp) - v(tap4)) + c_f * v(vctn)) / c_in
+let vref = 2 * (v(vbeh) - v(vbel)) - (c_c * (v(vctp) - v(tap1)) + c_f * (v(vctn) - v(tap1))) / c_in
 
 * final value from the last microsecond
-foreach node vbeh vbel vctp vctn tap4
+foreach node vbeh vbel vctp vctn tap1
   meas tran f_$node avg v($node) from=20u to=21u
 end
-let final = 2 * (f_vbeh - f_vbel) - (c_c * (f_vctp - f_tap4) + c_f * f_vctn) / c_in
+let final = 2 * (f_vbeh - f_vbel) - (c_c * (f_vctp - f_tap1) + c_f * (f_vctn - f_tap1)) / c_in
 
 * last time outside the 0.1 % band, after the power-down release
 meas tran t_release when v(pd)=$&half fall=1

@@ -45,7 +45,7 @@ set num_threads=1
 option xtrtol=7
 option klu
 save v(vdd) v(en) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
-+ v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
++ v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn) v(xdut.tap1)
 + v(xdut.dac) v(xdut.dacb) v(xdut.ch) v(xdut.chb)
 * Cap the step at 20 ns, not at the 1 ns output step that sets the sampling
 * grid. The switching edges set the steps inside every slot; against a 10 ns
@@ -89,9 +89,9 @@ echo "gap_dac_fall_ns = $&gap_dac_fall_ns"
 echo "gap_ch_rise_ns = $&gap_ch_rise_ns"
 
 * sampled waveforms for the bitstream and reference
-linearize v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
+linearize v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn) v(xdut.tap1)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn)
+wrdata whole.txt v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn) v(xdut.tap1)
 .endc
 .end

@@ -8,10 +8,10 @@ xcinp BINP SP sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcinn BINN SN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcptp BPTP SP sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcptn BPTN SN sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xccp BCTP SP sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.08
-xccn BCTN SN sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.08
-xcfp BFTP SP sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17
-xcfn BFTN SN sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17
+xccp BCTP SP sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+xccn BCTN SN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+xcfp BFTP SP sky130_fd_pr__cap_mim_m3_1 w=4.53 l=4.53
+xcfn BFTN SN sky130_fd_pr__cap_mim_m3_1 w=4.53 l=4.53
 
 * input chopper
 * Series pairs pass VSP only while RST = 0, so RST overrides CH. Each
@@ -43,18 +43,17 @@ xmqh2 QH1 DAC VBEH VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 
 * coarse CTAT plates
 * The CTAT caps take their tap while C_PTAT sits on VBEL, so the CTAT term
-* is subtracted from 2 (VBEH - VBEL). The coarse plate's other position is
-* VCTZ (tap 4) rather than VSS, so the lowest coarse taps give a negative
-* lambda. The pair's own TC is about 0.366 %/C at the density that keeps
-* dVBE straight, and the trim must reach 0.35 %/C.
-* 300 fF needs 2 um (4 um in series) for sub-ns settling.
+* is subtracted from 2 (VBEH - VBEL). Their other position is VCTZ (tap 1),
+* not VSS, so the divider's lift cancels and the lowest codes give a small
+* negative lambda, which the trim range needs at its low end under mismatch.
+* 350 fF needs 2 um (4 um in series) for sub-ns settling.
 xmcp1 BCTP RSTB CP1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcp2 CP1 DAC VCTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcp3 BCTP RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp3 BCTP RST VCTZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp4 BCTP DACB VCTZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn1 BCTN RSTB CN1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcn2 CN1 DACB VCTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcn3 BCTN RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn3 BCTN RST VCTZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn4 BCTN DAC VCTZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fine CTAT plates, same polarity as the coarse ones
@@ -62,11 +61,11 @@ xmcn4 BCTN DAC VCTZ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * Minimum switches.
 xmfp1 BFTP RSTB FP1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmfp2 FP1 DAC VCTN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmfp3 BFTP RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfp3 BFTP RST VCTZ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfp4 BFTP DACB VCTZ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfn1 BFTN RSTB FN1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmfn2 FN1 DACB VCTN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmfn3 BFTN RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfn3 BFTN RST VCTZ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfn4 BFTN DAC VCTZ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * summing-node reset to VCM

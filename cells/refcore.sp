@@ -20,14 +20,14 @@ xrpd VDD SPD VSS sky130_fd_pr__res_high_po_0p35 l=9.75
 xmpd IBREF IBREF SPD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpoff IBREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* emitter sources, 15 uA each
-* 1.7 uA a 1x unit. High injection there bends dVBE upwards when hot and
-* cancels the downward bend of the kit's emission coefficient, which is
-* what sets the copper tracking at the best code.
-xrpe1 VDD SPE1 VSS sky130_fd_pr__res_high_po_0p35 l=6.5
-xmpe1 EH IBREF SPE1 VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xrpe8 VDD SPE8 VSS sky130_fd_pr__res_high_po_0p35 l=6.5
-xmpe8 EL IBREF SPE8 VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* emitter sources, 11 uA each
+* 1.25 uA a 1x unit. High injection there bends dVBE upwards when hot and
+* cancels most of the downward bend of the kit's emission coefficient,
+* which sets the copper tracking at the best code (doc/notes/refcore-dvbe.md).
+xrpe1 VDD SPE1 VSS sky130_fd_pr__res_high_po_0p35 l=8.667
+xmpe1 EH IBREF SPE1 VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xrpe8 VDD SPE8 VSS sky130_fd_pr__res_high_po_0p35 l=8.667
+xmpe8 EL IBREF SPE8 VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * pnp array, 9 units on EH and 72 on EL
 * Drawn common-centroid: the 1x units fill the centre 3x3 of a 9x9 array.
@@ -158,17 +158,19 @@ xqd39 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd40 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * emitter decoupling, 2 pF on each emitter
-xceh EH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xcel EL VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Returned to T0, so that a move of T0 does not have to charge them.
+xceh EH T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* base lift
-* The n-well bases of the whole array sit on T0, the foot of the divider,
-* about 0.1 V above VSS. It lifts VBEH and VBEL into their window without a
-* wide M1, and it cancels in V_REF because every CTAT plate toggles between
-* two taps above T0.
-xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=9.75
-xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=38
+* base lift, about 0.12 V
+* The n-well bases of the whole array sit on T0, the foot of the divider.
+* The lift raises VBEH and VBEL into their window without a wide M1, whose
+* gate would load the emitters, and it cancels in V_REF because every CTAT
+* plate toggles between two taps of the divider. 40 uA into 2.2 kohm keeps
+* T0 quick to settle after a DAC edge.
+xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=2.438
+xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=37
 
 * follower sources, 20 uA each
 xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_0p35 l=4.875
@@ -178,68 +180,68 @@ xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.
 
 * follower cells, identical
 * M1 and M3 sit in one deep n-well island with the body on the output.
-* M1 at 1200/0.25 runs in weak inversion, which keeps VBEL above 0.2 V at
-* ss 125 C. M3 pulls the output up after a DAC edge. Power-down cuts M3
-* from the supply, because the wide lvt device leaks at 125 C.
+* M1 runs in moderate inversion at 0.14 uA/um. M3 pulls the output up after
+* a DAC edge. Power-down cuts M3 from the supply, because the wide lvt
+* device leaks at 125 C.
 xm1h XH EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
-xm3h D3H EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=260 l=0.25 ad=75.4 as=75.4 pd=520.6 ps=520.6
+xm3h D3H EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 ad=58 as=58 pd=400.6 ps=400.6
 xmch D3H PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2h VBEH GH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxh XH PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcch VBEH XH sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xm1l XL EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
-xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=260 l=0.25 ad=75.4 as=75.4 pd=520.6 ps=520.6
+xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 ad=58 as=58 pd=400.6 ps=400.6
 xmcl D3L PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2l VBEL GL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* lambda divider, about 15.4 kohm from VBEH
-* Fifteen equal steps of 1/55 of VBEH, so the taps stay below 0.12 V and
-* the selects can be NMOS alone.
-xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd5 T5 T4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd6 T6 T5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd7 T7 T6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd8 T8 T7 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd9 T9 T8 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd10 T10 T9 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd11 T11 T10 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+* lambda divider, about 31 kohm from VBEH to T0
+* Fifteen equal steps of 1/55 of VBEH - T0, so the taps stay within 0.12 V
+* of T0 and the selects can be NMOS alone.
+xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd5 T5 T4 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd6 T6 T5 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd7 T7 T6 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd8 T8 T7 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd9 T9 T8 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd10 T10 T9 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd11 T11 T10 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
 * top of the string as eight units in series, as drawn, because each
 * unit's contact heads add resistance that one long unit would not show
-xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
 
 * dummy load on VBEL
 * It draws the divider's current from the low follower at 27 C, so both M2
-* carry the same current and the two M1 see the same drain voltage.
-xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+* carry nearly the same current.
+xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
 
 .ends refcore_open

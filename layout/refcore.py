@@ -8,13 +8,13 @@ import klayout.db as db
 # fets as (W, L, fingers) in um, one entry for both devices of a matched pair
 FETS = {
     "xm1": (140, 0.25, 2),
-    "xm3": (260, 0.25, 4),
+    "xm3": (200, 0.25, 4),
     "xm2": (20, 0.5, 1),
     "xmx": (0.42, 0.15, 1),
     "xmc": (20, 0.35, 1),
     "xmpd": (40, 1, 1),
-    "xmpb": (40, 1, 1),
-    "xmpe": (60, 1, 2),
+    "xmpb": (160, 1, 2),
+    "xmpe": (45, 1, 1),
     "xmpf": (80, 1, 2),
     "xmpoff": (0.84, 0.15, 1),
     "xmpipd": (0.84, 0.15, 1),
@@ -22,15 +22,15 @@ FETS = {
 }
 
 # res_high_po_0p35 lengths of the source degeneration
-DEGENERATION = {"xrpd": 9.75, "xrpe": 6.5, "xrpb": 9.75, "xrpf": 4.875}
+DEGENERATION = {"xrpd": 9.75, "xrpe": 8.667, "xrpb": 2.438, "xrpf": 4.875}
 
 # res_high_po_5p73 lengths of the divider, the dummy load and the base lift
-TAP_UNIT = 4.55
-TOP_UNIT = 22.72
+TAP_UNIT = 9.1
+TOP_UNIT = 45.44
 TAP_UNITS = 15
 LOAD_TAP_UNITS = 7
 TOP_UNITS = 8
-LIFT = 38
+LIFT = 37
 
 # cap_mim_m3_1 sides
 MILLER_SIDE = 8
@@ -562,8 +562,8 @@ def build(path):
         ("VDD", "SPFH", DEGENERATION["xrpf"]), ("VDD", "SPFL", DEGENERATION["xrpf"])])
     x = capacitor(d, ch, x + 2.0, y, MILLER_SIDE, "VBEH", "XH")
     x = capacitor(d, ch, x + 2.0, y, MILLER_SIDE, "VBEL", "XL")
-    x = capacitor(d, ch, x + 2.0, y, EMITTER_SIDE, "EH", "VSS")
-    x = capacitor(d, ch, x + 2.0, y, EMITTER_SIDE, "EL", "VSS")
+    x = capacitor(d, ch, x + 2.0, y, EMITTER_SIDE, "EH", "T0")
+    x = capacitor(d, ch, x + 2.0, y, EMITTER_SIDE, "EL", "T0")
     load = ["T0"] + [f"RL{k}" for k in range(1, LOAD_TAP_UNITS + TOP_UNITS)] + ["VBEL"]
     lengths = [TAP_UNIT] * LOAD_TAP_UNITS + [TOP_UNIT] * TOP_UNITS
     string(d, ch.down, x + 3.0, y + 1.5, chain(load, lengths), nets)

@@ -9,7 +9,7 @@ xref VDD VSS pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap
 xsel VDD VSS TRIMC3 TRIMC2 TRIMC1 TRIMC0 TRIMF2 TRIMF1 TRIMF0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * modulator
-xmod VDD VSS pd VSP VSN vbeh vbel vctp vctn tap4 ibota1 ibota2
+xmod VDD VSS pd VSP VSN vbeh vbel vctp vctn tap1 ibota1 ibota2
 + rst rstb ch chb dac dacb d db phi1 phi1b phi2 phi2b strobe cmp modulator
 
 * drivers and sequencer

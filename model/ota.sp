@@ -29,7 +29,7 @@ vbeh vbeh 0 0.42
 vbel vbel 0 0.34
 vctp vctp 0 0.05
 vctn vctn 0 0.02
-vctz tap4 0 0.025
+vctz tap1 0 0.0
 
 * shunt, 1 V differential in the AC run
 vsp sp_src 0 dc 0.1 ac 0.5
@@ -39,7 +39,7 @@ rsn sn_src vsn 100
 
 xbias vdd 0 pd ibref ibota1 ibota2 bias
 xloadref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 xota1 vdd 0 pd ibota1 sp sn x1p x1n ch chb vcm ota1
 
 * The summing nodes float while converting. 10 GOhm gives them a DC level

@@ -39,7 +39,7 @@ xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 t
 vsp vsp 0 0.1
 vsn vsn 0 0.1
 vcm vcm 0 0.45
-xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap4 sp sn vcm rst rstb ch chb dac dacb cdac
+xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb cdac
 rsp_dc sp vcm 1e12
 rsn_dc sn vcm 1e12
 
@@ -48,8 +48,11 @@ set num_threads=1
 op
 echo "vbeh = $&v(vbeh)"
 echo "vbel = $&v(vbel)"
-echo "vctp = $&v(vctp)"
-echo "vctn = $&v(vctn)"
+* taps against tap 1, which the CTAT plates return to
+let vctp = v(vctp) - v(tap1)
+let vctn = v(vctn) - v(tap1)
+echo "vctp = $&vctp"
+echo "vctn = $&vctn"
 
 * noise of VBEH - VBEL at the chopping frequency and at half the modulator's rate
 noise v(vbeh, vbel) vdd lin 1 20k 20k

@@ -25,9 +25,9 @@ def trim_taps(code):
 def vref(vbeh, vbel, vctp, vctn, c_in, c_c, c_f):
     """Full scale of the cdac: 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN.
 
-    The CTAT caps take their taps while C_PTAT sits on VBEL, so the CTAT
-    term is subtracted at every trim code. The code enters only through
-    VCTP and VCTN."""
+    VCTP and VCTN are taken against VCTZ (tap 1), the level that the CTAT
+    plates return to. The CTAT caps take their taps while C_PTAT sits on
+    VBEL, so the CTAT term is subtracted at every trim code."""
     if c_in <= 0 or c_c < 0 or c_f < 0:
         raise ValueError("capacitor values must be positive")
     high = _array("vbeh", vbeh)

@@ -9,7 +9,7 @@ from ricochet import measure, wrdata
 
 SLOT = 48.828125e-9
 COLUMNS = ["v(dout)", "v(dstb)", "v(ready)", "v(vsp)", "v(vsn)",
-           "v(xdut.vbeh)", "v(xdut.vbel)", "v(xdut.vctp)", "v(xdut.vctn)"]
+           "v(xdut.vbeh)", "v(xdut.vbel)", "v(xdut.vctp)", "v(xdut.vctn)", "v(xdut.tap1)"]
 
 
 def read_table(path):
@@ -67,8 +67,9 @@ def analyse(table, vdd, caps, cycles=256):
 
     bits = sample("v(dout)", strobes + 0.5 * SLOT) > half
     late = strobes + 2.5 * SLOT
+    zero = sample("v(xdut.tap1)", late)
     vref = measure.vref(sample("v(xdut.vbeh)", late), sample("v(xdut.vbel)", late),
-                        sample("v(xdut.vctp)", late), sample("v(xdut.vctn)", late),
+                        sample("v(xdut.vctp)", late) - zero, sample("v(xdut.vctn)", late) - zero,
                         caps["c_in"], caps["c_c"], caps["c_f"])
     window = (time >= strobes[0] - SLOT) & (time <= end)
     vs = np.mean(table["v(vsp)"][window] - table["v(vsn)"][window])

@@ -25,7 +25,7 @@ def synthetic(bits, vs=0.02, cycles_before=5, vdd=1.8, extra=4):
     return {"time": time, "v(dout)": dout, "v(dstb)": dstb, "v(ready)": ready,
             "v(vsp)": 0.1 + vs / 2 * ones, "v(vsn)": 0.1 - vs / 2 * ones,
             "v(xdut.vbeh)": 0.40 * ones, "v(xdut.vbel)": 0.35 * ones,
-            "v(xdut.vctp)": 0.20 * ones, "v(xdut.vctn)": 0.10 * ones}
+            "v(xdut.vctp)": 0.25 * ones, "v(xdut.vctn)": 0.15 * ones, "v(xdut.tap1)": 0.05 * ones}
 
 
 def test_known_mean_and_error():

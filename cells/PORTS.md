@@ -43,21 +43,22 @@ own so that fvf_stab can break each follower loop there.
 
 ## cdac
 
-`.subckt cdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN SP SN VCM RST RSTB CH CHB DAC DACB`
+`.subckt cdac VDD VSS VSP VSN VBEH VBEL VCTP VCTN VCTZ SP SN VCM RST RSTB CH CHB DAC DACB`
 
-Per side: C_IN 2 pF, C_PTAT 4 pF, C_C 400 fF on VCTP, C_F 50 fF on VCTN,
+Per side: C_IN 2 pF, C_PTAT 4 pF, C_C 350 fF on VCTP, C_F 43.8 fF on VCTN,
 all cap_mim_m3_1, identical on both sides.
 
 | State | SP side bottom plates | SN side bottom plates |
 |---|---|---|
-| RST = 1 (neutral) | C_IN on VSN, C_PTAT on VBEL, C_C and C_F on VSS; SP tied to VCM | the same; SN tied to VCM |
+| RST = 1 (neutral) | C_IN on VSN, C_PTAT on VBEL, C_C and C_F on VCTZ; SP tied to VCM | the same; SN tied to VCM |
 | CH = 0 | C_IN on VSP | C_IN on VSN |
 | CH = 1 | C_IN on VSN | C_IN on VSP |
-| DAC = 1 | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN | C_PTAT on VBEH, C_C and C_F on VSS |
-| DAC = 0 | C_PTAT on VBEH, C_C and C_F on VSS | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN |
+| DAC = 1 | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN | C_PTAT on VBEH, C_C and C_F on VCTZ |
+| DAC = 0 | C_PTAT on VBEH, C_C and C_F on VCTZ | C_PTAT on VBEL, C_C on VCTP, C_F on VCTN |
 
 So the differential charge on SP - SN is C_IN (V_S - V_REF) for CH = 0 and
-DAC = 1, with V_REF = 2 (VBEH - VBEL) - (C_C VCTP + C_F VCTN) / C_IN. The
+DAC = 1, with V_REF = 2 (VBEH - VBEL) - (C_C (VCTP - VCTZ) + C_F (VCTN - VCTZ)) / C_IN,
+where VCTZ is tap T1 of the divider. The
 CTAT term is subtracted from the PTAT term at every code, as lambda V_BE.
 
 ## ota1
