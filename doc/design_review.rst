@@ -342,3 +342,71 @@ core.
      - The window must lie inside one READY-high interval, or the
        measurement fails.
      - tests/test_whole.py (READY falling inside and after the window)
+   * - 38
+     - The reference did not track copper: the best code deviated from a
+       copper shunt's linear TC by 1.9 % after a gain trim at 25 C, because
+       the 1x W0p68 unit ran in high injection at 28 uA.
+     - blocks the product's purpose
+     - Each side is 9 or 72 W0p68 units at 11 uA a side (1.25 uA a 1x
+       unit), the window is kept by a 0.12 V base lift on T0 rather than a
+       wide M1, and the CTAT term is subtracted (doc/notes/refcore-dvbe.md).
+       The dVBE ratio itself still spreads by 1.5 to 2.1 % over temperature
+       (dvbe_ratio in signoff/pending), but its bend cancels at the best code.
+     - tc at every corner and sample (copper_tracking,
+       copper_tracking_mismatch)
+   * - 39
+     - The TC of a fixed code moved by up to 170 ppm/C with the resistor
+       corner and 197 ppm/C over the mismatch samples, so no batch code held.
+     - blocks the product's purpose
+     - As 38 and 41. The batch code (65) is chosen from the tt run and held
+       in benches/tc.py. Under mismatch the best code still moves from 53 to
+       87, mostly with the followers' V_GS mismatch.
+     - tc at every corner and sample (copper_batch, copper_batch_mismatch,
+       stretch rows)
+   * - 40
+     - dac_step missed for lack of follower current at the slow corner.
+     - blocks dac_step
+     - The follower sources carry 20 uA at tt (twice the first build). Three
+       attempts on the rebuilt stage are recorded. The drawn core still
+       misses at ss (56.6 uV at 125 C), now by a slow mode of the base-lift
+       node T0 that every sampled node rides on (doc/notes/refcore-dacstep.md).
+       Listed in signoff/pending.
+     - dacstep at the lock corners at -40 and 125 C, drawn core
+   * - 41
+     - The followers were not matched: their V_GS differed by 2.5 to 5.1 mV,
+       because the divider loaded VBEH alone and the cells differed by design.
+     - costs margin on every TC row
+     - Identical cells and a dummy load on VBEL; the array has a ring of 40
+       dummy units and a guard ring; M1 and M3 of both cells sit mirrored in
+       one deep n-well island. The V_GS difference is 1.0 to 2.3 mV, set by
+       M1's drain-source voltage, which differs by VBEH - VBEL; a cascode met
+       the row but spoiled the DAC step (doc/notes/refcore-followers.md).
+       Listed in signoff/pending.
+     - refop (follower_vgs), every corner at -40, 27 and 125 C
+   * - 48
+     - W3p40 units give no ideal dVBE, because their knee current is half
+       that of W0p68 per um2.
+     - blocks the tracking aim
+     - W0p68 units only, as in 38.
+     - tc (copper_tracking); doc/notes/refcore-dvbe.md
+   * - 49
+     - With the CTAT term on VBEH, a lambda of 0.01 already gave 0.361 %/C,
+       so tc_low failed; the CTAT level's spread moved the TC of a fixed code.
+     - blocks tc_low
+     - The CTAT plates return to tap 1, not VSS, so the lowest codes reach a
+       small negative lambda and the range runs from 0.339 to 0.443 %/C at tt
+       (doc/notes/refcore-trim.md). The lift cancels in V_REF.
+     - tc (tc_low, tc_high, tc_gap and their mismatch rows, copper_tracking)
+   * - 50
+     - The plan described the logic in the whole bench as d_cosim, and the
+       whole deck ran in three benches.
+     - blocks the CPU budget if followed
+     - The whole deck runs once a corner, in the whole bench, which also fits
+       the model and prints mean_gap; the model bench runs no whole deck.
+     - whole (model_match); the README's recorded run times
+   * - 53
+     - CI's time had no margin: up to 345 minutes of user time on a loaded
+       machine.
+     - blocks CI on two cores
+     - As 50, so the model's planted fault reruns only the model bench.
+     - the README's recorded run times

@@ -10,22 +10,23 @@ shunt's temperature. Between bursts the macro is powered down and draws less
 than a microampere (0.94 uA at ff, 1.98 V and 125 C).
 
 The reference is the part that sets the design apart. A 1:8 common-centroid
-array of pnp_05v5_W0p68L0p68 devices at 28 uA an emitter gives dV_BE and
-V_BE, and each emitter drives a flipped voltage follower with a parallel
-source follower for class-AB pull-up and a Miller capacitor from its X node
-to the output. The followers sit in isolated p-wells with the body on the
-output and carry equal currents, so their V_GS cancels in VBEH - VBEL. The
-cdac forms
+array of pnp_05v5_W0p68L0p68 units (9 on the 1x side, 72 on the 8x side, at
+11 uA a side, with a ring of dummy units) gives dV_BE and V_BE, and each
+emitter drives a flipped voltage follower with a parallel source follower for
+class-AB pull-up and a Miller capacitor from its X node to the output. The two
+follower cells are identical and equally loaded. The n-well bases sit on a
+base lift of about 0.12 V (T0, the foot of the lambda divider), which keeps
+VBEH and VBEL inside 0.2 to 0.5 V without a wide follower device. The cdac
+forms
 
-    V_REF = 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN
+    V_REF = 2 (VBEH - VBEL) - (C_C (VCTP - VCTZ) + C_F (VCTN - VCTZ)) / C_IN
 
 where VCTP and VCTN are taps T(15 - TRIMC) and T(7 - TRIMF) of one
-res_high_po divider from VBEH. The W0p68 pair's dV_BE alone has a TC near
-0.43 %/C, so the CTAT term takes the PTAT term's sign at every code to pull
-the TC down into the trim range. That puts V_REF at 154 mV at 27 C for the
-mid code, not the 100 mV of the specification (listed in signoff/pending).
-The reference core is drawn (layout/refcore.py) and every macro bench
-simulates its extraction.
+res_high_po divider from VBEH to T0, and VCTZ is its tap T1. The lift cancels
+in V_REF. V_REF is about 105 mV at 27 C for the mid code, and the best code
+tracks a copper shunt's TC within about 0.1 % from -40 to 125 C after one gain
+trim at 25 C (doc/notes/refcore-dvbe.md). The reference core is drawn
+(layout/refcore.py) and every macro bench simulates its extraction.
 
 ```
  VSP,VSN --> input chopper --> C_IN --+

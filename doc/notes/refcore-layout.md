@@ -61,11 +61,12 @@ body ring that joins the sources of M1 and M3 along its lower side.
 | Device | W/L (um) | Fingers x width (um) |
 |---|---|---|
 | M1, both cells | 140/0.25 | 2 x 70, and two dummies |
-| M3, both cells | 260/0.25 | 4 x 65, and two dummies |
+| M3, both cells | 200/0.25 | 4 x 50, and two dummies |
 | M2, both cells | 20/0.5 | 1 x 20 |
-| emitter sources (xmpe1, xmpe8) | 60/1 | 2 x 30 |
+| emitter sources (xmpe1, xmpe8) | 45/1 | 1 x 45 |
 | follower sources (xmpfh, xmpfl) | 80/1 | 2 x 40 |
-| bias diode and lift source (xmpd, xmpb) | 40/1 | 1 x 40 |
+| bias diode (xmpd) | 40/1 | 1 x 40 |
+| lift source (xmpb) | 160/1 | 2 x 80 |
 | M3 supply switches (xmch, xmcl) | 20/0.35 | 1 x 20 |
 | power-down switches and the inverter | 0.42 or 0.84/0.15 | 1 |
 
@@ -78,19 +79,21 @@ each fet row (LU.2.1 and LU.3).
 ## Resistors and capacitors
 
 The divider is one row of res_high_po_5p73 units in a VSS guard ring, with a
-shorted dummy at each end: the lift resistor (l = 38 um) from VSS to T0, 15
-units of 4.55 um from T0 to T15, and 8 units of 22.72 um from T15 to VBEH.
+shorted dummy at each end: the lift resistor (l = 37 um) from VSS to T0, 15
+units of 9.1 um from T0 to T15, and 8 units of 45.44 um from T15 to VBEH.
 Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The
-dummy load (7 units of 4.55 um and 8 of 22.72 um from T0 to VBEL) is drawn the
+dummy load (7 units of 9.1 um and 8 of 45.44 um from T0 to VBEL) is drawn the
 same way in the upper row. The Miller capacitors (8 by 8 um) and the emitter
-capacitors (31 by 31 um) are drawn as pairs from one helper.
+capacitors (31 by 31 um, returned to T0) are drawn as pairs from one helper.
 
 ## Extraction
 
-The figures below come from `signoff run signoff/refcore.toml` on the layout
-of commit c283851, read from its extracted netlist of the tt corner
-(build/signoff/refcore/spec/refop/tt/cells.spice).
+The figures below come from `signoff run signoff/refcore.toml` on the first
+drawing of the new core, before the sizes were settled (M3 260/0.25, the
+divider at half its length, the emitter capacitors returned to VSS), read from
+its extracted netlist of the tt corner. The settled core has the same device
+count, and its wiring capacitance is given in the README from the CI run.
 
 | Devices in the extraction | Count |
 |---|---|

@@ -2,39 +2,39 @@
 
 V_REF is formed in the cdac from the two follower outputs and two divider taps:
 
-    V_REF = 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN
+    V_REF = 2 (VBEH - VBEL) - (C_C (VCTP - VCTZ) + C_F (VCTN - VCTZ)) / C_IN
 
-with C_IN = 2 pF, C_C = 400 fF and C_F = 50 fF on each side. The CTAT caps take their taps while C_PTAT sits on VBEH, so the CTAT term adds to the PTAT term (a negative lambda) at every code. ricochet.measure.vref holds this formula, and the tc, wake and whole testbenches use it with the capacitor values read from the simulator.
+with C_IN = 2 pF, C_C = 350 fF and C_F = 43.8 fF on each side. VCTZ is tap T1 of the divider. The CTAT plates take their taps while C_PTAT sits on VBEL and return to VCTZ otherwise, in reset too, so the CTAT term is subtracted as lambda V_BE. ricochet.measure.vref holds this formula, with VCTP and VCTN taken against VCTZ, and the tc, wake and whole testbenches use it with the capacitor values read from the simulator.
 
-## Why every code adds the CTAT term
+## Why the CTAT plates return to tap 1
 
-With 28 uA in pnp_05v5_W0p68L0p68 units, dVBE is super-PTAT, because the 1x device runs in high injection. From the tc run below, 2 (VBEH - VBEL) alone (TRIMC = 15, TRIMF = 7, both taps on VSS) has a TC of 0.4355 %/C at tt. At 16 uA a DC sweep of the same core gave 0.428 %/C, of which the pnp pair alone accounts for 0.417 %/C. Every code in the first cut's polarity raises the TC further, so no code could reach 0.36 %/C. Adding the CTAT term lowers the TC, so the whole range from about 0.35 to 0.44 %/C is reached from the top end down.
+The divider hangs from VBEH to T0, the base-lift node, so every tap sits on the lift. Returning the plates to a tap rather than to VSS cancels the lift in V_REF. Tap 1 rather than T0 gives the lowest codes a small negative lambda. The pnp pair's own TC (both taps on VCTZ) is 0.345 %/C at tt, because its dVBE rises slightly faster than kT/q ln 8 (doc/notes/refcore-dvbe.md). Under mismatch that end spreads with a sigma of 0.008 %/C, and tc_low_mismatch read 0.35993 %/C with the plates returned to T0, so the range was moved down by one fine and one coarse unit.
 
 ## Taps and selects
 
-The divider is one res_high_po_5p73 string of about 15.4 kohm (nominal) from VBEH, with fifteen equal taps of 1/55 of VBEH (about 7.2 mV at 25 C) and the rest above them. The highest tap stays below 0.12 V at -40 C, so refsel passes the taps with NMOS alone.
+The divider is one res_high_po_5p73 string of about 31 kohm (nominal) from VBEH to T0, with fifteen equal taps of 1/55 of VBEH - T0 and the rest above them.
 
 | Code | Tap | Weight on V_REF |
 |---|---|---|
-| TRIMC = c (0 to 15) | VCTP = tap 15 - c | C_C / C_IN = 0.2 |
-| TRIMF = f (0 to 7) | VCTN = tap 7 - f | C_F / C_IN = 0.025 |
+| TRIMC = c (0 to 15) | VCTP = tap 15 - c | C_C / C_IN = 0.175 |
+| TRIMF = f (0 to 7) | VCTN = tap 7 - f | C_F / C_IN = 0.0219 |
 
-A coarse step therefore equals exactly eight fine steps, and the CTAT term falls by one fine step from code 8 c + f to the next code. V_REF and the TC rise with the code.
+A coarse step equals eight fine steps. The CTAT term falls by one fine step from code 8 c + f to the next, so V_REF rises and the TC falls as the code rises, except at the last fine code of each coarse step (f = 7 puts VCTN on T0, one step below VCTZ), where the step is one fine step the other way. The TC values are sorted before tc_gap is taken, so the order of the codes does not enter the row.
 
 ## Results
 
-From `signoff sim signoff/ricochet.toml tc --corner tt` (schematic, 128 codes at -40 to 125 C in 15 C steps, slope over V_REF simulated at 25 C, capacitors read from the simulator as C_IN 1999.6 fF, C_C 399.9 fF, C_F 50.00 fF), which also runs the eight mismatch samples:
+From `signoff sim signoff/ricochet.toml tc --corner tt --schematic` on the settled core (128 codes at -40 to 125 C in 15 C steps, slope over V_REF simulated at 25 C, capacitors read from the simulator as C_IN 1999.6 fF, C_C 350.1 fF, C_F 43.80 fF), with the eight mismatch samples:
 
 | Row | Limit | tt | Eight samples |
 |---|---|---|---|
-| tc_low (tc_min_pct) | at most 0.36 %/C | 0.3469 | 0.3369 to 0.3547 |
-| tc_high (tc_max_pct) | at least 0.42 %/C | 0.4355 | 0.4219 to 0.4480 |
-| tc_gap (gap_ppm) | at most 10 ppm/C | 7.86 | 7.83 to 8.57 |
+| tc_low (tc_min_pct) | at most 0.36 %/C | 0.3388 | 0.3307 to 0.3540 |
+| tc_high (tc_max_pct) | at least 0.42 %/C | 0.4426 | 0.4317 to 0.4670 |
+| tc_gap (gap_ppm) | at most 10 ppm/C | 8.91 | 8.69 to 9.18 |
+| vref_27c_mv (mid code) | 90 to 110 mV | 104.87 | 98.86 to 107.46 |
+| copper_tracking (copper_pct) | at most 0.3 % | 0.122 (code 65) | 0.077 to 0.150 |
 
-The mid code (TRIMC = 8, TRIMF = 4) has a TC of 0.390 %/C and V_REF of 152.7 mV at 25 C (153.9 mV at 27 C). V_REF is higher than the 100 mV of the first cut, because dVBE of the W0p68 pair is 1.27 times its ideal value and the CTAT term now adds to it. It spans 139.9 to 167.5 mV at 25 C over the codes.
+The fine step gives 8.9 ppm/C at the top of the range, above the 8.6 ppm/C that the plan aims at and inside the 10 ppm/C of tc_gap. V_REF of every code at 25 C is in the run's tc_codes.txt. The figures of the CI run on the drawn core are in the README.
 
-The high end has the least margin under mismatch (0.4219 %/C in sample 2), because it is set by the pnp pair and the followers alone, with no code above it.
+## Batch code
 
-## Emitter current
-
-The emitters run at 28 uA, above the 10 to 20 uA first aimed at, because the top of the range is the TC of dVBE itself. The same tc run with 20 uA emitters (and otherwise the same cells) gave tc_max_pct 0.4311 %/C at tt and 0.4166 to 0.4435 %/C over the eight samples, so tc_high_mismatch was missed in one sample. 28 uA raises the top by about 0.004 %/C (0.4355 %/C) and, by hand (kT/q ln 1.4), lifts VBEL by about 11 mV at 125 C. The cost is 16 uA, and refcore stays at 146.1 uA at tt.
+The tt run's best copper code is 65 (TC 0.3857 %/C), and benches/tc.py holds it as BATCH_CODE. The best code moves from 53 to 87 over the eight mismatch samples, because the followers' V_GS mismatch moves the TC of a fixed code with a sigma of about 0.008 %/C, so one batch code is not expected to hold copper_batch (0.5 %) under mismatch. copper_batch is a stretch row and gates nothing, and its figures at code 65 come from the CI run (README).
