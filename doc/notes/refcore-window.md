@@ -1,5 +1,22 @@
 # refcore: follower window
 
+## The rebuilt core
+
+The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.12 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction, from `signoff sim signoff/ricochet.toml refop` (lock corners) and `signoff sim crossings/crossings.toml refop --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot -j 2`, at -40 and 125 C.
+
+| Corner | low_v at 125 C (V) | high_v at -40 C (V) |
+|---|---|---|
+| ss_cold, ss_hot | 0.216 | |
+| ff_hot | | 0.466 |
+| ss_cold_lowrc | 0.206 | 0.412 |
+| ff_hot_highrc | 0.268 | 0.473 |
+| sf_cold, sf_hot | 0.282 | 0.489 |
+| fs_cold, fs_hot | 0.190 | 0.395 |
+
+The window holds at every lock corner. At fs 125 C VBEL sits 10 mV below 0.2 V, so the crossing misses, and it stands in signoff/pending as window_fs. The lift cannot simply be raised, because sf -40 C is 11 mV from the top.
+
+## The first build
+
 VBEH and VBEL must stay between 0.2 and 0.5 V. At the bottom M2 needs its saturation voltage (worst at slow and hot, lowest at fs 125 C), and at the top M1 needs V_GS2 - V_out above its own (worst at fast and cold). The first cut sat about 30 mV too low, with VBEL at 0.172 V at ss 125 C and 0.156 V at fs 125 C.
 
 The rebuilt stage raises V_EB and lowers V_GS. The emitters carry 28 uA in pnp_05v5_W0p68L0p68 units, which gives the 8x device about 0.62 V at 125 C, and M1 runs at about 0.07 uA/um (140/0.25 at 10 uA), so V_GS stays near 0.38 V at ss 125 C. A shorter M1 (L = 0.15) was tried and rejected, because drain-induced barrier lowering made M3, whose drain sits near VDD, carry several times its share at ff -40 C (an operating point gave 276 uA through M2 of the high cell against 37 uA with L = 0.25).
