@@ -39,6 +39,11 @@ cready ready 0 2p
 set num_threads=1
 
 option klu
+* Gear integration. With the trapezoidal rule the run at tt and 125 C crawled
+* at 35 ps steps near 1.9 us and did not finish in 30 minutes; with Gear it
+* takes about 2 minutes and reads 0.164 uA, as the trapezoidal rule did on
+* the previous core.
+option method=gear
 save v(vdd) v(ready) i(vdd) v(xdut.vddl) v(xdut.arstn) v(xdut.pd) v(xdut.rst) v(xdut.clkg)
 tran 2n 3.1u 0 10n
 

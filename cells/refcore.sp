@@ -166,11 +166,11 @@ xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The n-well bases of the whole array sit on T0, the foot of the divider.
 * The lift raises VBEH and VBEL into their window without a wide M1, whose
 * gate would load the emitters, and it cancels in V_REF because every CTAT
-* plate toggles between two taps of the divider. 40 uA into 2.2 kohm keeps
-* T0 quick to settle after a DAC edge.
-xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=2.438
-xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=37
+* plate toggles between two taps of the divider. 100 uA into 1.1 kohm keeps
+* T0 quick to settle after a DAC edge, which dac_step needs at ss 125 C.
+xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=0.975
+xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.6 ps=800.6
+xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=19.5
 
 * follower sources, 20 uA each
 xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_0p35 l=4.875
