@@ -162,7 +162,7 @@ xqd40 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xceh EH T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* base lift, about 0.12 V
+* base lift, about 0.1 V
 * The n-well bases of the whole array sit on T0, the foot of the divider.
 * The lift raises VBEH and VBEL into their window without a wide M1, whose
 * gate would load the emitters, and it cancels in V_REF because every CTAT

@@ -348,7 +348,7 @@ core.
        the 1x W0p68 unit ran in high injection at 28 uA.
      - blocks the product's purpose
      - Each side is 9 or 72 W0p68 units at 11 uA a side (1.25 uA a 1x
-       unit), the window is kept by a 0.12 V base lift on T0 rather than a
+       unit), the window is kept by a 0.1 V base lift on T0 rather than a
        wide M1, and the CTAT term is subtracted (doc/notes/refcore-dvbe.md).
        The dVBE ratio itself still spreads by 1.5 to 2.1 % over temperature
        (dvbe_ratio in signoff/pending), but its bend cancels at the best code.
@@ -366,11 +366,12 @@ core.
    * - 40
      - dac_step missed for lack of follower current at the slow corner.
      - blocks dac_step
-     - The follower sources carry 20 uA at tt (twice the first build). Three
-       attempts on the rebuilt stage are recorded. The drawn core still
-       misses at ss (56.6 uV at 125 C), now by a slow mode of the base-lift
-       node T0 that every sampled node rides on (doc/notes/refcore-dacstep.md).
-       Listed in signoff/pending.
+     - The follower sources carry 20 uA at tt (twice the first build). Four
+       attempts on the rebuilt stage are recorded. The last gives the base
+       lift 100 uA into 1.1 kohm, so that T0, on which every sampled node
+       rides, settles inside 40 ns; the drawn core reads 16.6 uV at ss 125 C
+       (doc/notes/refcore-dacstep.md). refcore then draws 229 uA at tt,
+       above the plan's 220 uA (listed in signoff/pending).
      - dacstep at the lock corners at -40 and 125 C, drawn core
    * - 41
      - The followers were not matched: their V_GS differed by 2.5 to 5.1 mV,

@@ -15,7 +15,7 @@ array of pnp_05v5_W0p68L0p68 units (9 on the 1x side, 72 on the 8x side, at
 emitter drives a flipped voltage follower with a parallel source follower for
 class-AB pull-up and a Miller capacitor from its X node to the output. The two
 follower cells are identical and equally loaded. The n-well bases sit on a
-base lift of about 0.12 V (T0, the foot of the lambda divider), which keeps
+base lift of about 0.1 V (T0, the foot of the lambda divider), which keeps
 VBEH and VBEL inside 0.2 to 0.5 V without a wide follower device. The cdac
 forms
 

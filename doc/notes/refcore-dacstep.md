@@ -2,19 +2,22 @@
 
 ## The rebuilt core
 
-The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W0p68 units at 11 uA a side, followers at 20 uA from their PMOS sources, the n-well bases lifted onto T0, the divider from VBEH to T0 at about 31 kohm, and identical follower cells with a dummy load on VBEL. Three attempts on the rebuilt stage are recorded below. Each figure is dacstep.err_40ns_uv, the worst of VBEH, VBEL, VCTP, VCTN and VCTZ 40 ns after each edge, at the mid code. Attempts 1 and 2 were run as copies of the dacstep deck with the schematic core swapped in (ss is 1.62 V with res and cap high), attempt 3 by `signoff sim signoff/ricochet.toml dacstep` on the schematic and on the drawn core.
+The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W0p68 units at 11 uA a side, followers at 20 uA from their PMOS sources, the n-well bases lifted onto T0, the divider from VBEH to T0 at about 31 kohm, and identical follower cells with a dummy load on VBEL. Four attempts on the rebuilt stage are recorded below. Each figure is dacstep.err_40ns_uv, the worst of VBEH, VBEL, VCTP, VCTN and VCTZ 40 ns after each edge, at the mid code. Attempts 1 and 2 were run as copies of the dacstep deck with the schematic core swapped in (ss is 1.62 V with res and cap high), attempt 3 by `signoff sim signoff/ricochet.toml dacstep` on the schematic and on the drawn core.
 
 | Attempt | Change | tt 125 C | ss -40 C | ss 125 C |
 |---|---|---|---|---|
 | 1 | M1 1200/0.25 in weak inversion for the window, no lift, 15 uA emitters | 2746 | 2632 (0.3 pF Miller caps) | 938 |
 | 2 | M1 140/0.25, base lift of 0.14 V from 10 uA into T0, 2 pF emitter caps to VSS | 32.2 | 34 | 83.9 |
 | 3 | emitter caps returned to T0, 40 uA into 2.2 kohm for the lift, divider at 31 kohm | 1.3 (schematic), 7.3 (drawn) | 5.0 (schematic), 23.6 (drawn) | 4.7 to 16.2 (schematic), 56.6 (drawn) |
+| 4 | 100 uA into 1.1 kohm for the lift | 1.5 (drawn) | 3.8 (drawn) | 16.6 (drawn) |
 
 Attempt 1 failed because the wide M1's gate, nearly all of it to the output, bootstrapped the emitter: a probe at tt 125 C showed EH following VBEH by three quarters of the spike, so M1's V_GS hardly moved and the loop rang at about 25 MHz with 10 mV of overshoot at 20 ns. fvf_stab read 48.1 degrees at 16 MHz at ss_hot. A small M1 needs a higher emitter level for the window, which the base lift gives.
 
 Attempt 2 left every sampled node 70 to 80 uV off at 40 ns at ss 125 C, all with the same sign, decaying with about 17 ns. That is a common mode of T0, on which the followers and the taps all ride: the 2 pF emitter caps, returned to VSS, hung on T0 through the emitter junctions.
 
-Attempt 3 returned the emitter caps to T0 and lowered the lift resistor. The schematic then settles to 16.2 uV at worst (ss 125 C), and fvf_stab reads 49.4 to 54.7 degrees at 49 to 76 MHz. The drawn core adds about 2 pF of wiring and the well capacitance of the 40 dummy units on T0, and reads 56.6 uV at ss 125 C and 23.6 uV at ss -40 C. What remains is the same slow mode of T0. It cancels in V_REF, whose every term is a difference of two nodes on the lift, but dac_step takes each node on its own. Lowering the lift resistance further costs current in proportion, and refcore is at its 220 uA budget. dac_step stays open in signoff/pending.
+Attempt 3 returned the emitter caps to T0 and lowered the lift resistor. The schematic then settles to 16.2 uV at worst (ss 125 C), and fvf_stab reads 49.4 to 54.7 degrees at 49 to 76 MHz. The drawn core adds about 0.4 pF of wiring and the well capacitance of the 40 dummy units on T0, and read 56.6 uV at ss 125 C and 23.6 uV at ss -40 C in CI. What remained is the same slow mode of T0, on which every sampled node rides. It cancels in V_REF, whose every term is a difference of two nodes on the lift, but dac_step takes each node on its own.
+
+Attempt 4 lowered the lift resistor to 1.1 kohm (19.5 um) and raised the lift current to 100 uA at tt, so the lift keeps its level and T0 settles faster. It was tried first on copies of the drawn core's extracted netlist with the two devices changed (ss 125 C: 30 uV at 1.6 kohm and 60 uA, 15.9 uV at 1.1 kohm and 100 uA), then drawn. On the drawn core `signoff sim signoff/ricochet.toml dacstep --corner ss_hot,tt` reads 16.6 uV at ss 125 C, 3.8 uV at ss -40 C, 1.5 uV at tt 125 C and 2.2 uV at tt -40 C. With M3 at 180 um to save current it read 21.9 uV at ss 125 C, so M3 stays at 200 um. The cost is current: refcore draws 229.2 uA at tt against the plan's 220 uA (refcore_current, listed in signoff/pending). The CI run's figures at every corner are in the README.
 
 ## The first build
 

@@ -66,7 +66,7 @@ body ring that joins the sources of M1 and M3 along its lower side.
 | emitter sources (xmpe1, xmpe8) | 45/1 | 1 x 45 |
 | follower sources (xmpfh, xmpfl) | 80/1 | 2 x 40 |
 | bias diode (xmpd) | 40/1 | 1 x 40 |
-| lift source (xmpb) | 160/1 | 2 x 80 |
+| lift source (xmpb) | 400/1 | 5 x 80 |
 | M3 supply switches (xmch, xmcl) | 20/0.35 | 1 x 20 |
 | power-down switches and the inverter | 0.42 or 0.84/0.15 | 1 |
 
@@ -79,7 +79,7 @@ each fet row (LU.2.1 and LU.3).
 ## Resistors and capacitors
 
 The divider is one row of res_high_po_5p73 units in a VSS guard ring, with a
-shorted dummy at each end: the lift resistor (l = 37 um) from VSS to T0, 15
+shorted dummy at each end: the lift resistor (l = 19.5 um) from VSS to T0, 15
 units of 9.1 um from T0 to T15, and 8 units of 45.44 um from T15 to VBEH.
 Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The

@@ -2,7 +2,7 @@
 
 ## The rebuilt core
 
-The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.12 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction, from `signoff sim signoff/ricochet.toml refop` (lock corners) and `signoff sim crossings/crossings.toml refop --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot -j 2`, at -40 and 125 C.
+The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction, from `signoff sim signoff/ricochet.toml refop` (lock corners) and `signoff sim crossings/crossings.toml refop --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot -j 2`, at -40 and 125 C.
 
 | Corner | low_v at 125 C (V) | high_v at -40 C (V) |
 |---|---|---|
