@@ -136,6 +136,7 @@ def write_deck(folder, header, netlist, vdd):
             lines.append(f"alter {source} dc = {level}")
         for sweep, suffix in ((f"{TEMP_START} {temp_stop} {TEMP_STEP}", ""), ("25 25 1", "_25"), ("27 27 1", "_27")):
             lines.append(f"dc temp {sweep}")
+            # write the taps against VCTZ (tap 1), where the CTAT plates return
             lines.append(f"wrdata run{run}{suffix}.txt v(vbeh) v(vbel) v(vctp)-v(tap1) v(vctn)-v(tap1)")
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
