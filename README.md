@@ -48,69 +48,61 @@ parts that are not built yet, stand in signoff/pending.
 
 | Row | Limit | Result | Source | Bench and corners |
 |---|---|---|---|---|
-| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0026 | extracted core | whole, tt |
-| main_corners | +-0.03 | +0.0026 at tt, -0.0034 at ss_cold, -0.0010 at ss_hot, +0.0031 at ff_hot | extracted core | whole, every corner |
-| active_current | 650 uA | 487.1 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
-| pd_current, 125 C | 5 uA | 0.045 to 0.94 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
-| wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.242 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
+| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0047 | extracted core | whole, tt |
+| main_corners | +-0.03 | -0.0040 to +0.0047 | extracted core | whole, every corner |
+| active_current | 650 uA | 570.5 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
+| pd_current, 125 C | 5 uA | 0.048 to 0.95 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
+| wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
-| wake | 10 us (stretch 5 us) | 0.69 us | extracted core | wake, every corner at -40 and 125 C |
-| dac_step | 20 uV | 146.4 uV at ss -40 C (not met) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
-| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3489 %/C, 0.4347 %/C, 7.60 ppm/C | extracted core | tc, tt |
-| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3588 %/C, 0.4260 %/C | extracted core | tc, tt, 8 samples |
-| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.240 V, 0.445 V | extracted core | refop, every corner at -40 and 125 C |
-| refcore_current (own row, signoff/refcore.toml) | 150 uA | 146.0 uA | extracted core | refop, tt |
-| refcore drc, lvs, pex | clean, match | no violation, 58 devices and 21 ports match, 1.27 pF of wiring | layout | signoff/refcore.toml |
-| follower_loop | 45 deg | 56.1 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
+| wake | 10 us (stretch 5 us) | 0.89 us | extracted core | wake, every corner at -40 and 125 C |
+| dac_step | 20 uV | 16.6 uV (ss, 125 C) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
+| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3384 %/C, 0.4423 %/C, 8.92 ppm/C | extracted core | tc, tt |
+| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3471 %/C, 0.4221 %/C | extracted core | tc, tt, 8 samples |
+| copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.047 to 0.155 % (worst ff_hot) | extracted core | tc, every corner |
+| copper_tracking_mismatch (own row) | 0.3 % | 0.204 % | extracted core | tc, tt, 8 samples |
+| copper_batch, copper_batch_mismatch (own stretch rows, batch code 64) | 0.5 % | 0.106 to 0.443 % (met); 1.54 % in the samples (not met) | extracted core | tc, every corner and 8 samples |
+| vref_27c_mv (own row): V_REF at 27 C, mid code | 90 to 110 mV | 104.9 mV | extracted core | tc, tt |
+| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.212 V, 0.444 V | extracted core | refop, every corner at -40 and 125 C |
+| follower_vgs (own row): V_GS difference of the two followers | 0.3 mV | 2.29 mV (not met) | extracted core | refop, every corner at -40, 27 and 125 C |
+| refcore_current (own row, signoff/refcore.toml) | 220 uA | 229.2 uA (not met) | extracted core | refop, tt |
+| refcore drc, lvs, pex | clean, match | no violation, match | layout | signoff/refcore.toml |
+| follower_loop | 45 deg | 48.7 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
 | ota1_cmfb | 45 deg | 61.6 deg | schematic | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | schematic | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | schematic | bias_start, every corner |
-| burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.1 mV, 0.55 mV | extracted core | leak, every corner |
+| burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.7 mV, 0.41 mV | extracted core | leak, every corner |
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 11.9 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
-| ota_offset, ota_offset_chopped | reported | -343 to 365 uV (sample sigma 279 uV), -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
-| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 74.76 dB (75.70 at tt, 76.76 at ss_cold, 74.99 at ff_hot), an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, every corner, judged at ss_hot |
-| model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 at tt, +0.0078 at ss_cold, +0.0078 at ss_hot, 0 at ff_hot (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | model, every corner |
-| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns (doc/notes/flow.md) | routed gate netlist | flow, slow and fast corners in one ORFS run |
+| ota_offset, ota_offset_chopped | reported | -343 to 365 uV, -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
+| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.10 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
+| model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 to +0.0078 (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns | routed gate netlist | flow, slow and fast corners in one ORFS run |
 
 "Extracted core" means the drawn reference core as extracted by signoff
-(capacitance only), with every other block as its schematic. V_REF measured
-in the whole runs is 153.6 mV at tt, 114.1 mV at ss_cold, 211.0 mV at ss_hot
-and 220.6 mV at ff_hot. Both configurations were run by `.ci/run` on a clean
-clone: signoff/refcore.toml ends in SIGNOFF PASS and signoff/ricochet.toml in
-SIGNOFF OPEN, with every failing row in signoff/pending. The crossed corners
-are in doc/crossings.md.
+(capacitance only), with every other block as its schematic. Both
+configurations were run by `.ci/run` on a clean clone and end in SIGNOFF OPEN:
+signoff/refcore.toml with refcore_current open and signoff/ricochet.toml with
+follower_vgs open, both listed in signoff/pending with their reasons. The
+crossed corners are in doc/crossings.md and doc/notes/refcore-window.md.
 
 ## Run time
 
 `make test` prints the CPU time of each `signoff run`. In the clean-clone CI
-run on 8 cores, signoff/ricochet.toml took 9,958 s of user time (166 minutes
-of one thread) and 35 minutes of wall time, and signoff/refcore.toml 52 s,
-against the plan's 180 minutes of one thread with the model bench. A second
-clean-clone run of the same benches, after a change that only removed an
-unused register copy from the model, took 11,087 s (185 minutes) and
-37 minutes of wall time, so the budget is not met reliably and stands in
-signoff/pending. Split over two cores, 185 minutes of user time alone is
-93 minutes of wall time.
+run on 8 cores, signoff/ricochet.toml took 14,247 s of user time (237 minutes
+of one thread) and 50 minutes of wall time, and signoff/refcore.toml 138 s,
+against the plan's 120 minutes of one thread with the model. The budget is not
+met and stands in signoff/pending. Split over two cores, 237 minutes of user
+time is about two hours of wall time.
 
-The whole deck is the largest part. In those runs it ran nine times: four
-times in the whole bench, four times inside the model bench (which then
-compared against its own transistor run), and once more for the model's
-planted fault. On the day of that run the machine ran the same benches 30 to
-40 % slower than in earlier recorded runs, and the whole deck took 861 to
-1,108 s a corner (14.4 to 18.5 minutes) when run beside five other
-simulations, at and above the 15-minute bound, against 689 to 853 s in the
-earlier runs. The model bench added about 80 s a corner to its whole run
-(block runs and the 2^18-cycle model run), and the flow bench 88 s.
-doc/notes/whole_runtime.md and doc/notes/signoff_runtime.md give the time of
-each bench and what was changed to bring the total down.
-
-The whole deck now runs once a corner. The whole bench fits the model from
-its block runs at the same corner and prints mean_gap against its own
-transistor run, so neither the model bench nor its planted fault runs the
-whole deck. The times above were recorded before that change, and the total
-has not been measured again since.
+The whole deck now runs once a corner, in the whole bench, which also fits the
+model at that corner and prints mean_gap, so neither the model bench nor its
+planted fault runs the whole deck. It is still the largest part: 2,047 to
+2,534 s a corner in that run. On the same day a 16 us cut of the deck took
+598 s of one thread on the rebuilt core and 554 s on the previous core, so the
+machine ran the deck at about half the speed of the earlier recorded runs
+(689 to 1,108 s a corner). doc/notes/whole_runtime.md and
+doc/notes/signoff_runtime.md give the history.
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # refcore: the pnp pair and copper tracking
 
-Each side of the pair is built from pnp_05v5_W0p68L0p68 units in parallel: 9 units on EH (the 1x side) and 72 on EL, at 11.25 uA a side at tt and 27 C, so a 1x unit carries about 1.25 uA. The currents come from the beta multiplier and scale as T/R.
+Each side of the pair is built from pnp_05v5_W0p68L0p68 units in parallel: 9 units on EH (the 1x side) and 72 on EL, at 11.25 uA a side at tt and 27 C (nominal), so a 1x unit carries about 1.25 uA. The currents come from the beta multiplier and scale as T/R.
 
 ## The dVBE ratio
 
@@ -19,4 +19,4 @@ The 0.1 % aim for the ratio itself is not met and stands in signoff/pending as d
 
 ## Copper tracking
 
-tc prints copper_pct, the largest deviation of (V_REF(T) / V_REF(25 C)) / (R_Cu(T) / R_Cu(25 C)) from 1 over -40 to 125 C at the code that minimises it, with R_Cu proportional to 1 + 0.00393 (T - 20 C). From `signoff sim signoff/ricochet.toml tc --corner tt --schematic`, it is 0.122 % at code 65 (TC 0.3857 %/C), and 0.077 to 0.150 % over the eight mismatch samples. The CI run's figures at every corner, on the drawn core, are in the README.
+tc prints copper_pct, the largest deviation of (V_REF(T) / V_REF(25 C)) / (R_Cu(T) / R_Cu(25 C)) from 1 over -40 to 125 C at the code that minimises it, with R_Cu proportional to 1 + 0.00393 (T - 20 C). In the clean-clone CI run on the drawn core it is 0.047 to 0.155 % over the four corners (worst ff_hot) and at most 0.205 % over the eight mismatch samples at tt, against the row's 0.3 % and the plan's aim of 0.2 %. At tt the best code is 64 (0.106 %, TC 0.3861 %/C).

@@ -96,3 +96,7 @@ every corner, beside the 10 ns deck at tt on the same eight cores
 The mean error moved by less than 1e-5 and active_current by 0.08 uA, so
 the deck now caps its step at 20 ns. It also stops at 62.5 us in place of
 63.5 us, 0.75 us after the last of the 256 cycles ends.
+
+## The rebuilt reference core
+
+In the clean-clone CI run on the rebuilt core the whole deck took 2,047 to 2,534 s of wall time a corner, with the other benches running beside it. A 16 us cut of the deck (the reset count and the first converting cycles at tt, `tran 1n 16u`) took 598 s of one thread on the rebuilt core and 554 s on the previous core on the same day, with a similar load on the machine. The extracted core now holds 121 pnp units, about 8 % more time, and the rest of the rise against the 689 to 1,108 s recorded earlier is the machine's speed that day. The 15-minute bound and the 10-minute aim are not met (whole_runtime in signoff/pending).
