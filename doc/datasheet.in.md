@@ -12,12 +12,12 @@ delta-sigma modulator on SKY130, for 1.62 to 1.98 V and -40 to 125 C, with
 inputs of up to +-50 mV. The bitstream mean is V_S / V_REF. The reference
 is near-PTAT, and its temperature coefficient is trimmed to that of the
 shunt's copper, so the mean follows the current and not the shunt's
-temperature. At 27 C with the mid code, V_REF is about 154 mV:
+temperature. At 27 C with the mid code, V_REF is about 105 mV:
 
-    V_REF = 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN
+    V_REF = 2 (VBEH - VBEL) - (C_C (VCTP - VCTZ) + C_F (VCTN - VCTZ)) / C_IN
 
 VBEH and VBEL come from a 1:8 pnp pair through flipped-voltage-follower
-buffers, and VCTP and VCTN are taps of a divider from VBEH that the trim
+buffers, and VCTP, VCTN and VCTZ are taps of a divider from VBEH that the trim
 code selects. The macro is duty-cycled. You raise EN for a burst of
 conversions and lower it to power the macro down between bursts.
 

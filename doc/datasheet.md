@@ -12,12 +12,12 @@ delta-sigma modulator on SKY130, for 1.62 to 1.98 V and -40 to 125 C, with
 inputs of up to +-50 mV. The bitstream mean is V_S / V_REF. The reference
 is near-PTAT, and its temperature coefficient is trimmed to that of the
 shunt's copper, so the mean follows the current and not the shunt's
-temperature. At 27 C with the mid code, V_REF is about 154 mV:
+temperature. At 27 C with the mid code, V_REF is about 105 mV:
 
-    V_REF = 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN
+    V_REF = 2 (VBEH - VBEL) - (C_C (VCTP - VCTZ) + C_F (VCTN - VCTZ)) / C_IN
 
 VBEH and VBEL come from a 1:8 pnp pair through flipped-voltage-follower
-buffers, and VCTP and VCTN are taps of a divider from VBEH that the trim
+buffers, and VCTP, VCTN and VCTZ are taps of a divider from VBEH that the trim
 code selects. The macro is duty-cycled. You raise EN for a burst of
 conversions and lower it to power the macro down between bursts.
 
@@ -132,8 +132,8 @@ these codes but from the spectrum of the undecimated bitstream
 
 The figures below were read from these runs:
 
-- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-20 22:28 UTC, benches bias_start, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
-- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF PASS, dated 2026-12-20 21:53 UTC, benches refop
+- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-21 06:30 UTC, benches bias_start, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
+- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF OPEN, dated 2026-12-21 06:30 UTC, benches refop
 
 Each result is the worst over the corners, temperatures and mismatch samples
 that the run holds for the row, and Where names the run that gave it. A
@@ -153,25 +153,25 @@ its result is the range over the runs. The source says what was simulated:
 
 | Row | Limit | Result | Where | Status | Source |
 |---|---|---|---|---|---|
-| wake | at most 10 us | 0.6918 us | ss_cold temp=125 | met | extracted layout |
-| wake_stretch | at most 5 us | 0.6918 us | ss_cold temp=125 | met (stretch) | extracted layout |
-| dac_step | at most 20 uV | 146.4 uV | ss_cold temp=-40 | not met | extracted layout |
-| tc_low | at most 0.36 %/C | 0.34889 %/C | tt | met | extracted layout |
-| tc_high | at least 0.42 %/C | 0.43474 %/C | tt | met | extracted layout |
-| tc_gap | at most 10 ppm/C | 7.601 ppm/C | tt | met | extracted layout |
-| tc_low_mismatch | at most 0.36 %/C | 0.35879 %/C | tt sample 5 | met | extracted layout |
-| tc_high_mismatch | at least 0.42 %/C | 0.42603 %/C | tt sample 4 | met | extracted layout |
-| main_typical | +-0.03 | 0.0026401 | tt | met | extracted layout |
-| main_corners | +-0.03 | -0.0033909 | ss_cold | met | extracted layout |
-| active_current | at most 650 uA | 487.11 uA | tt | met | extracted layout |
-| pd_current | at most 5 uA | 0.94729 uA | ff_hot temp=125 | met | extracted layout |
+| wake | at most 10 us | 0.88874 us | ss_cold temp=-40 | met | extracted layout |
+| wake_stretch | at most 5 us | 0.88874 us | ss_cold temp=-40 | met (stretch) | extracted layout |
+| dac_step | at most 20 uV | 16.6 uV | ss_cold temp=125 | met | extracted layout |
+| tc_low | at most 0.36 %/C | 0.33841 %/C | tt | met | extracted layout |
+| tc_high | at least 0.42 %/C | 0.44233 %/C | tt | met | extracted layout |
+| tc_gap | at most 10 ppm/C | 8.917 ppm/C | tt | met | extracted layout |
+| tc_low_mismatch | at most 0.36 %/C | 0.34708 %/C | tt sample 4 | met | extracted layout |
+| tc_high_mismatch | at least 0.42 %/C | 0.4221 %/C | tt sample 2 | met | extracted layout |
+| main_typical | +-0.03 | 0.0046895 | tt | met | extracted layout |
+| main_corners | +-0.03 | 0.0046895 | tt | met | extracted layout |
+| active_current | at most 650 uA | 570.51 uA | tt | met | extracted layout |
+| pd_current | at most 5 uA | 0.94866 uA | ff_hot temp=125 | met | extracted layout |
 | ota1_cmfb | at least 45 deg | 61.55 deg | ff_hot | met | schematic |
 | ota2_loop | at least 60 deg | 71 deg | ff_hot | met | schematic |
 | ota2_cmfb | at least 45 deg | 80.57 deg | ss_cold | met | schematic |
-| follower_loop | at least 45 deg | 56.06 deg | ss_hot | met | schematic |
+| follower_loop | at least 45 deg | 48.71 deg | ss_hot | met | schematic |
 | bias_startup | at most 5 us | 2.6256 us | ss_cold | met | schematic |
-| dynamic_range | at least 74 dB | 74.764 dB | ss_hot | met | model |
-| model_match | +-0.01 | 0.0078125 | ss_cold | met | model |
+| dynamic_range | at least 74 dB | 75.099 dB | ss_hot | met | model |
+| model_match | +-0.01 | 0.0078125 | ss_cold | met | extracted layout |
 | ota_noise_stretch | at most 40 nV/rtHz | 11.915 nV/rtHz | ss_hot | met (stretch) | schematic |
 | ota_offset | reported | -342.85 to 364.83 uV | 8 runs at tt | reported | schematic |
 | ota_offset_chopped | reported | -6.8373 to 7.9595 uV | 8 runs at tt | reported | schematic |
@@ -180,22 +180,28 @@ its result is the range over the runs. The source says what was simulated:
 | flow_violations | at most 0 | 0 | tt | met | routed gate netlist |
 | flow_setup | at least 0 ns | 21.15 ns | tt | met | routed gate netlist |
 | flow_hold | at least 0 ns | 0.1496 ns | tt | met | routed gate netlist |
+| copper_tracking | at most 0.3 % | 0.1551 % | ff_hot | met | extracted layout |
+| copper_tracking_mismatch | at most 0.3 % | 0.2046 % | tt sample 2 | met | extracted layout |
+| copper_batch | at most 0.5 % | 0.4426 % | ff_hot | met (stretch) | extracted layout |
+| copper_batch_mismatch | at most 0.5 % | 1.5429 % | tt sample 2 | not met (stretch) | extracted layout |
+| vref_27c_mv | 90 to 110 mV | 104.92 mV | tt | met | extracted layout |
 | wake_sequence | 11 to 11.3 us | 11.245 us | ss_cold | met | extracted layout |
 | powerup_reset | at most 0 | 0 | tt | met | schematic |
 | powerup_first_strobe | 235 to 280 ns | 257.1 ns | ff_hot | met | schematic |
 | powerup_strobe_period | 193 to 198 ns | 195.31 ns | ss_hot | met | schematic |
-| ref_window_low | at least 0.2 V | 0.23967 V | ss_cold temp=125 | met | extracted layout |
-| ref_window_high | at most 0.5 V | 0.44494 V | ff_hot temp=-40 | met | extracted layout |
-| burst_drift_cm | +-40 mV | 32.145 mV | ff_hot temp=125 | met | extracted layout |
-| burst_drift_dm | +-2 mV | 0.5455 mV | ff_hot temp=125 | met | extracted layout |
+| ref_window_low | at least 0.2 V | 0.21163 V | ss_cold temp=125 | met | extracted layout |
+| ref_window_high | at most 0.5 V | 0.44417 V | ff_hot temp=-40 | met | extracted layout |
+| follower_vgs | at most 0.3 mV | 2.2894 mV | ff_hot temp=125 | not met | extracted layout |
+| burst_drift_cm | +-40 mV | 32.656 mV | ff_hot temp=125 | met | extracted layout |
+| burst_drift_dm | +-2 mV | 0.4086 mV | tt temp=125 | met | extracted layout |
 
 ### Drawn reference core (signoff/refcore.toml)
 
 | Row | Limit | Result | Where | Status | Source |
 |---|---|---|---|---|---|
-| ref_window_low | at least 0.2 V | 0.23967 V | ss_cold temp=125 | met | extracted layout |
-| ref_window_high | at most 0.5 V | 0.44494 V | ff_hot temp=-40 | met | extracted layout |
-| refcore_current | at most 150 uA | 146.03 uA | tt | met | extracted layout |
+| ref_window_low | at least 0.2 V | 0.21163 V | ss_cold temp=125 | met | extracted layout |
+| ref_window_high | at most 0.5 V | 0.44417 V | ff_hot temp=-40 | met | extracted layout |
+| refcore_current | at most 220 uA | 229.22 uA | tt | not met | extracted layout |
 
 Every row was run at all of its corners.
 
@@ -207,7 +213,8 @@ items of the design are listed in the same file.
 
 | Row | Limit | Result in this run | Reason |
 |---|---|---|---|
-| dac_step | at most 20 uV | 146.4 uV at ss_cold temp=-40, not met | unmet on the extracted core, driven through the drivers block: worst 146.4 uV at ss (1.62 V, res and cap high) and -40 C, 134.9 uV at 125 C, 33.3 uV at tt 125 C (limit 20 uV), after three recorded attempts on the rebuilt follower stage (doc/notes/refcore-dacstep.md) and a fourth on the drawn Miller capacitors (doc/notes/refcore-layout.md); X slews during the C_PTAT spike, and the loop crosses over at 31.6 MHz with 56.1 degrees at ss 125 C (low cell, reset state) against the 40 MHz and 60 degrees that the plan aims at |
+| refcore_current | at most 220 uA | 229.22 uA at tt, not met | 229.2 uA at tt on the drawn core (signoff run signoff/refcore.toml) against the plan's budget of 220 uA: the base lift carries 100 uA into 1.1 kohm so that T0 settles inside the DAC step's 40 ns at ss 125 C (doc/notes/refcore-dacstep.md); the macro's active current stays inside the specification's 650 uA at tt |
+| follower_vgs | at most 0.3 mV | 2.2894 mV at ff_hot temp=125, not met | unmet: the two followers' V_GS differ by 1.02 to 2.30 mV (limit 0.3 mV, refop on the extracted core, worst ff_hot at 125 C), because M1's drain-source voltage differs by VBEH - VBEL between the cells; a cascode with its gate on the emitter reached 0.10 to 0.23 mV but let dac_step rise to 470 uV; three recorded attempts (doc/notes/refcore-followers.md) |
 
 ## Curves
 
@@ -215,29 +222,29 @@ items of the design are listed in the same file.
 
 ![vref_temperature](plots/vref_temperature.png)
 
-*V_REF from 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN over temperature, for the lowest and highest TC codes and the mid code. Run: tc bench, tt, extracted layout, run of 2026-12-20, in build/signoff/ricochet.*
+*V_REF from 2 (VBEH - VBEL) + (C_C VCTP + C_F VCTN) / C_IN over temperature, for the lowest and highest TC codes and the mid code. Run: tc bench, tt, extracted layout, run of 2026-12-21, in build/signoff/ricochet.*
 
 ![tc_code](plots/tc_code.png)
 
-*TC of V_REF (line fit from -40 to 125 C over V_REF at 25 C) against the code, with the trim range of 0.36 to 0.42 %/C. Run: tc bench, tt, extracted layout, run of 2026-12-20, in build/signoff/ricochet.*
+*TC of V_REF (line fit from -40 to 125 C over V_REF at 25 C) against the code, with the trim range of 0.36 to 0.42 %/C. Run: tc bench, tt, extracted layout, run of 2026-12-21, in build/signoff/ricochet.*
 
 ### DAC step recovery
 
 ![dacstep](plots/dacstep.png)
 
-*Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the error at the 40 ns sampling point that the row judges. Run: dacstep bench, ss_cold temp=-40, extracted layout, run of 2026-12-20, in build/signoff/ricochet.*
+*Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the error at the 40 ns sampling point that the row judges. Run: dacstep bench, ss_cold temp=125, extracted layout, run of 2026-12-21, in build/signoff/ricochet.*
 
 ### Wake-up
 
 ![wake](plots/wake.png)
 
-*V_REF after pd falls in the slowest run, with the 0.1 % band around its final value. Run: wake bench, ss_cold temp=125, extracted layout, run of 2026-12-20, in build/signoff/ricochet.*
+*V_REF after pd falls in the slowest run, with the 0.1 % band around its final value. Run: wake bench, ss_cold temp=-40, extracted layout, run of 2026-12-21, in build/signoff/ricochet.*
 
 ### Noise spectrum
 
 ![spectrum](plots/spectrum.png)
 
-*Spectrum of the zero-input bitstream read as +-V_REF at the input, with the 10 kHz signal band shaded. Run: model bench, ss_hot, model, run of 2026-12-20, in build/signoff/ricochet.*
+*Spectrum of the zero-input bitstream read as +-V_REF at the input, with the 10 kHz signal band shaded. Run: model bench, ss_hot, model, run of 2026-12-21, in build/signoff/ricochet.*
 
 ### Layout of the reference core
 
