@@ -23,7 +23,7 @@ and its locked limits.
        and the other 1.41, x1 clipped, and the mean error was about -0.2.
      - blocks main rows
      - While RST is high the cdac holds a neutral state (C_IN on VSN, C_PTAT
-       on VBEL, CTAT plates on VSS), and the chop counter starts from zero
+       on VBEL, CTAT plates on VCTZ, the CTAT zero), and the chop counter starts from zero
        when rst falls.
      - whole (main_typical, main_corners)
    * - 2
