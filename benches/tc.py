@@ -17,7 +17,7 @@ TEMP_POINTS = 12
 MID_CODE = 68
 # The datasheet's batch code was chosen from a tt run of this bench as the
 # code with the lowest copper error there. Choose it again when the core changes.
-BATCH_CODE = 64
+BATCH_CODE = 67
 TC_LOW = 0.36
 TC_HIGH = 0.42
 TAPS = " ".join(f"tap{index}" for index in range(16))

@@ -166,10 +166,12 @@ xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The n-well bases of the whole array sit on T0, the foot of the divider.
 * The lift raises VBEH and VBEL into their window without a wide M1, whose
 * gate would load the emitters, and it cancels in V_REF because every CTAT
-* plate toggles between two taps of the divider. 100 uA into 1.1 kohm keeps
+* plate toggles between two taps of the divider. T0 takes the two divider
+* currents (about 15 uA each, which the followers would otherwise sink to
+* VSS) and 52 uA from this source, into 1.1 kohm; the low resistance keeps
 * T0 quick to settle after a DAC edge, which dac_step needs at ss 125 C.
-xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=0.975
-xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.6 ps=800.6
+xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=1.3
+xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=300 l=1 ad=87 as=87 pd=600.6 ps=600.6
 xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=19.5
 
 * follower sources, 20 uA each
@@ -196,52 +198,52 @@ xm2l VBEL GL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* lambda divider, about 31 kohm from VBEH to T0
+* lambda divider, about 16 kohm from VBEH to T0
 * Fifteen equal steps of 1/55 of VBEH - T0, so the taps stay within 0.12 V
 * of T0 and the selects can be NMOS alone.
-xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd5 T5 T4 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd6 T6 T5 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd7 T7 T6 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd8 T8 T7 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd9 T9 T8 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd10 T10 T9 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd11 T11 T10 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
+xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd5 T5 T4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd6 T6 T5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd7 T7 T6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd8 T8 T7 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd9 T9 T8 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd10 T10 T9 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd11 T11 T10 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 * top of the string as eight units in series, as drawn, because each
 * unit's contact heads add resistance that one long unit would not show
-xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 
 * dummy load on VBEL
 * It draws the divider's current from the low follower at 27 C, so both M2
 * carry nearly the same current.
-xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=9.1
-xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
-xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=45.44
+xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
 
 .ends refcore_open

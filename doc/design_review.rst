@@ -366,12 +366,13 @@ core.
    * - 40
      - dac_step missed for lack of follower current at the slow corner.
      - blocks dac_step
-     - The follower sources carry 20 uA at tt (twice the first build). Four
-       attempts on the rebuilt stage are recorded. The last gives the base
-       lift 100 uA into 1.1 kohm, so that T0, on which every sampled node
-       rides, settles inside 40 ns; the drawn core reads 16.6 uV at ss 125 C
-       (doc/notes/refcore-dacstep.md). refcore then draws 229 uA at tt,
-       above the plan's 220 uA (listed in signoff/pending).
+     - The follower sources carry 20 uA at tt (twice the first build). Five
+       attempts on the rebuilt stage are recorded. The base lift is
+       1.1 kohm, so that T0, on which every sampled node rides, settles
+       inside 40 ns. The divider and its dummy load carry about 15 uA each
+       into T0, so the lift's own source needs only about 52 uA and refcore
+       draws 218.2 uA at tt against the plan's 220 uA; the drawn core reads
+       16.3 uV at ss 125 C (doc/notes/refcore-dacstep.md, attempt 5).
      - dacstep at the lock corners at -40 and 125 C, drawn core
    * - 41
      - The followers were not matched: their V_GS differed by 2.5 to 5.1 mV,

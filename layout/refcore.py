@@ -13,7 +13,7 @@ FETS = {
     "xmx": (0.42, 0.15, 1),
     "xmc": (20, 0.35, 1),
     "xmpd": (40, 1, 1),
-    "xmpb": (400, 1, 5),
+    "xmpb": (300, 1, 5),
     "xmpe": (45, 1, 1),
     "xmpf": (80, 1, 2),
     "xmpoff": (0.84, 0.15, 1),
@@ -22,11 +22,11 @@ FETS = {
 }
 
 # res_high_po_0p35 lengths of the source degeneration
-DEGENERATION = {"xrpd": 9.75, "xrpe": 8.667, "xrpb": 0.975, "xrpf": 4.875}
+DEGENERATION = {"xrpd": 9.75, "xrpe": 8.667, "xrpb": 1.3, "xrpf": 4.875}
 
 # res_high_po_5p73 lengths of the divider, the dummy load and the base lift
-TAP_UNIT = 9.1
-TOP_UNIT = 45.44
+TAP_UNIT = 4.55
+TOP_UNIT = 22.72
 TAP_UNITS = 15
 LOAD_TAP_UNITS = 7
 TOP_UNITS = 8

@@ -2,7 +2,7 @@
 
 ## The rebuilt core
 
-The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W0p68 units at 11 uA a side, followers at 20 uA from their PMOS sources, the n-well bases lifted onto T0, the divider from VBEH to T0 at about 31 kohm, and identical follower cells with a dummy load on VBEL. Four attempts on the rebuilt stage are recorded below. Each figure is dacstep.err_40ns_uv, the worst of VBEH, VBEL, VCTP, VCTN and VCTZ 40 ns after each edge, at the mid code. Attempts 1 and 2 were run as copies of the dacstep deck with the schematic core swapped in (ss is 1.62 V with res and cap high), attempt 3 by `signoff sim signoff/ricochet.toml dacstep` on the schematic and on the drawn core.
+The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W0p68 units at 11 uA a side, followers at 20 uA from their PMOS sources, the n-well bases lifted onto T0, the divider from VBEH to T0 at about 31 kohm (16 kohm since attempt 5), and identical follower cells with a dummy load on VBEL. Five attempts on the rebuilt stage are recorded below. Each figure is dacstep.err_40ns_uv, the worst of VBEH, VBEL, VCTP, VCTN and VCTZ 40 ns after each edge, at the mid code. Attempts 1 and 2 were run as copies of the dacstep deck with the schematic core swapped in (ss is 1.62 V with res and cap high), attempt 3 by `signoff sim signoff/ricochet.toml dacstep` on the schematic and on the drawn core.
 
 | Attempt | Change | tt 125 C | ss -40 C | ss 125 C |
 |---|---|---|---|---|
@@ -10,6 +10,7 @@ The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W
 | 2 | M1 140/0.25, base lift of 0.14 V from 10 uA into T0, 2 pF emitter caps to VSS | 32.2 | 34 | 83.9 |
 | 3 | emitter caps returned to T0, 40 uA into 2.2 kohm for the lift, divider at 31 kohm | 1.3 (schematic), 7.3 (drawn) | 5.0 (schematic), 23.6 (drawn) | 4.7 to 16.2 (schematic), 56.6 (drawn) |
 | 4 | 100 uA into 1.1 kohm for the lift | 1.5 (drawn) | 3.8 (drawn) | 16.6 (drawn) |
+| 5 | divider and dummy load at half their resistance, lift source cut from 68 to 52 uA, same 1.1 kohm | 0.5 (drawn) | 9.4 (drawn) | 16.3 (drawn) |
 
 Attempt 1 failed because the wide M1's gate, nearly all of it to the output, bootstrapped the emitter: a probe at tt 125 C showed EH following VBEH by three quarters of the spike, so M1's V_GS hardly moved and the loop rang at about 25 MHz with 10 mV of overshoot at 20 ns. fvf_stab read 48.1 degrees at 16 MHz at ss_hot. A small M1 needs a higher emitter level for the window, which the base lift gives.
 
@@ -18,6 +19,10 @@ Attempt 2 left every sampled node 70 to 80 uV off at 40 ns at ss 125 C, all with
 Attempt 3 returned the emitter caps to T0 and lowered the lift resistor. The schematic then settles to 16.2 uV at worst (ss 125 C), and fvf_stab reads 49.4 to 54.7 degrees at 49 to 76 MHz. The drawn core adds about 0.4 pF of wiring and the well capacitance of the 40 dummy units on T0, and read 56.6 uV at ss 125 C and 23.6 uV at ss -40 C in CI. What remained is the same slow mode of T0, on which every sampled node rides. It cancels in V_REF, whose every term is a difference of two nodes on the lift, but dac_step takes each node on its own.
 
 Attempt 4 lowered the lift resistor to 1.1 kohm (19.5 um) and raised the lift current to 100 uA at tt, so the lift keeps its level and T0 settles faster. It was tried first on copies of the drawn core's extracted netlist with the two devices changed (ss 125 C: 30 uV at 1.6 kohm and 60 uA, 15.9 uV at 1.1 kohm and 100 uA), then drawn. On the drawn core `signoff sim signoff/ricochet.toml dacstep --corner ss_hot,tt` reads 16.6 uV at ss 125 C, 3.8 uV at ss -40 C, 1.5 uV at tt 125 C and 2.2 uV at tt -40 C. With M3 at 180 um to save current it read 21.9 uV at ss 125 C, so M3 stays at 200 um. The cost is current: refcore draws 229.2 uA at tt against the plan's 220 uA (refcore_current, listed in signoff/pending). The CI run's figures at every corner are in the README.
+
+Attempt 5 brought the current back inside the budget. A probe of each supply branch of the drawn core at tt (a copy of the refop deck with a 0 V source in each branch) read 10.3 uA in the bias diode, 11.4 uA in each emitter source, 67.6 uA in the lift source (the 100 uA above is the mirror's nominal ratio), 19.3 uA in each follower source and 45 uA in each M3. M3's current is its transconductance in moderate inversion, and cutting it costs dac_step (21.9 uV at 180 um); cutting the follower sources to 18 uA gave 49 uV at ss 125 C. Cutting the lift source alone keeps dac_step, because T0 settles with the lift resistor and not with the source's current, but it lowers T0 and with it VBEL: at 80 % of the source's width the core draws 219.8 uA at tt and ref_window_low falls to 0.198 V. Raising the lift resistor to hold the window gave 21.4 uV at ss 125 C, and 10 pF from T0 to VSS gave 25 uV, so T0 wants a low resistance and little capacitance.
+
+The two divider strings carry current from VBEH and VBEL into T0, and that current comes from M1 and M3, whose quiescent currents are set by V_GS; M2 would otherwise sink it to VSS. Halving both strings (units of 4.55 and 22.72 um in place of 9.1 and 45.44 um) doubles that current to about 15 uA a string, which lifts T0 as the source did, so the lift source was cut to 300/1 with 1.3 um of degeneration. These figures were taken first on copies of the extracted netlist (the same harness as attempt 4, then a copy of refop at every corner), then the core was drawn. On the drawn core `signoff run signoff/refcore.toml` reads 218.2 uA at tt and ref_window_low 0.2034 V at ss 125 C, and `signoff sim signoff/ricochet.toml dacstep --corner ss_hot,tt` reads 16.3 uV at ss 125 C, 9.4 uV at ss -40 C, 0.5 uV at tt 125 C and 1.0 uV at tt -40 C; `signoff sim signoff/ricochet.toml fvf_stab --corner ss_hot` reads 49.7 degrees. A third of the divider's resistance (attempt 5 at 10 kohm, lift source at 60 %) gave 19.8 uV at ss 125 C and was not kept. M2 now carries about 50 uA a cell in place of 57 uA.
 
 ## The first build
 

@@ -80,10 +80,10 @@ each fet row (LU.2.1 and LU.3).
 
 The divider is one row of res_high_po_5p73 units in a VSS guard ring, with a
 shorted dummy at each end: the lift resistor (l = 19.5 um) from VSS to T0, 15
-units of 9.1 um from T0 to T15, and 8 units of 45.44 um from T15 to VBEH.
+units of 4.55 um from T0 to T15, and 8 units of 22.72 um from T15 to VBEH.
 Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The
-dummy load (7 units of 9.1 um and 8 of 45.44 um from T0 to VBEL) is drawn the
+dummy load (7 units of 4.55 um and 8 of 22.72 um from T0 to VBEL) is drawn the
 same way in the upper row. The Miller capacitors (8 by 8 um) and the emitter
 capacitors (31 by 31 um, returned to T0) are drawn as pairs from one helper.
 
