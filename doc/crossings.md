@@ -127,6 +127,11 @@ break-before-make gap, before the bench drove the cdac through the drivers
 block, whose gap is about 0.2 ns; at tt 125 C the drivers give 33.4 uV where
 the source pair gave 93.4 uV.
 
+The table below was run on the first build's core. The rebuilt core's refop
+figures at every crossing are in doc/notes/refcore-window.md, and its dacstep
+figure at ff_hot_highrc (7.5 uV at 125 C) in doc/notes/refcore-dacstep.md;
+wake and fvf_stab were not run again at the crossings.
+
 | Crossing | t_wake_us | err_40ns_uv at -40 C | err_40ns_uv at 125 C | pm_deg | low_v | high_v |
 |---|---:|---:|---:|---:|---:|---:|
 | ff_cold | 0.44 | 0.5 | 12.7 | 63.5 | 0.277 | 0.446 |

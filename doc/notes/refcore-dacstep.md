@@ -24,6 +24,8 @@ Attempt 5 brought the current back inside the budget. A probe of each supply bra
 
 The two divider strings carry current from VBEH and VBEL into T0, and that current comes from M1 and M3, whose quiescent currents are set by V_GS; M2 would otherwise sink it to VSS. Halving both strings (units of 4.55 and 22.72 um in place of 9.1 and 45.44 um) doubles that current to about 15 uA a string, which lifts T0 as the source did, so the lift source was cut to 300/1 with 1.3 um of degeneration. These figures were taken first on copies of the extracted netlist (the same harness as attempt 4, then a copy of refop at every corner), then the core was drawn. On the drawn core `signoff run signoff/refcore.toml` reads 218.2 uA at tt and ref_window_low 0.2034 V at ss 125 C, and `signoff sim signoff/ricochet.toml dacstep --corner ss_hot,tt` reads 16.3 uV at ss 125 C, 9.4 uV at ss -40 C, 0.5 uV at tt 125 C and 1.0 uV at tt -40 C; `signoff sim signoff/ricochet.toml fvf_stab --corner ss_hot` reads 49.7 degrees. A third of the divider's resistance (attempt 5 at 10 kohm, lift source at 60 %) gave 19.8 uV at ss 125 C and was not kept. M2 now carries about 50 uA a cell in place of 57 uA.
 
+The crossing with fast devices and res and cap high, `signoff sim crossings/crossings.toml dacstep --corner ff_hot_highrc` on the drawn core, reads 1.5 uV at -40 C and 7.5 uV at 125 C. The slow crossing with res and cap high is the lock's ss_cold and ss_hot corners above.
+
 ## The first build
 
 The follower stage was rebuilt without output reservoirs. Each cell is a flipped voltage follower with a Miller capacitor from X to the output, and the emitters run at 28 uA in pnp_05v5_W0p68L0p68 units, so M1 (140/0.25, nfet_01v8_lvt) runs in moderate inversion and M1 and M3 hang about 0.5 pF on each emitter. The 1x emitter has 2 pF of MIM to VSS, a pole of 3.5 ns or less with the emitter's 1/gm. No capacitor on VBEH or VBEL forms a doublet.

@@ -2,18 +2,20 @@
 
 ## The rebuilt core
 
-The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction at the crossed corners, from `signoff sim crossings/crossings.toml refop --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,fs_cold -j 2`, at -40 and 125 C. The sf_hot and fs_hot crossings repeat sf_cold and fs_cold, because refop sets its own temperatures.
+The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction at the crossed corners, from `signoff sim crossings/crossings.toml refop` (every lock corner and crossing, at -40 and 125 C), run on the core with the halved divider (doc/notes/refcore-dacstep.md, attempt 5). The sf_hot and fs_hot crossings repeat sf_cold and fs_cold, because refop sets its own temperatures.
 
 | Corner | low_v at 125 C (V) | high_v at -40 C (V) |
 |---|---|---|
-| ss_cold_lowrc | 0.203 | 0.394 |
-| ff_cold, ff_hot | 0.250 | 0.444 |
-| ff_hot_lowv | 0.247 | 0.442 |
-| ff_hot_highrc | 0.260 | 0.451 |
-| sf_cold, sf_hot | 0.273 | 0.464 |
-| fs_cold, fs_hot | 0.187 | 0.378 |
+| tt | 0.225 | 0.435 |
+| ss_cold, ss_hot | 0.203 | 0.411 |
+| ff_cold, ff_hot | 0.245 | 0.458 |
+| ff_hot_lowv | 0.242 | 0.455 |
+| ss_cold_lowrc | 0.192 | 0.403 |
+| ff_hot_highrc | 0.257 | 0.465 |
+| sf_cold, sf_hot | 0.269 | 0.479 |
+| fs_cold, fs_hot | 0.177 | 0.387 |
 
-The lock corners are in the README, from the CI run. The window holds at every lock corner and at every crossing except fs at 125 C, where VBEL sits 13 mV below 0.2 V. It stands in signoff/pending as window_fs. A higher lift would cost either lift current or a larger lift resistor, and the resistor sets how fast T0 settles after a DAC edge (doc/notes/refcore-dacstep.md).
+The window holds at every lock corner. At two crossings VBEL falls below 0.2 V at 125 C: by 23 mV at fs and by 8 mV at ss with low resistors (ss_cold_lowrc). Both stand in signoff/pending as window_fs. The core before the divider was halved gave 0.187 V at fs and 0.203 V at ss_cold_lowrc, with 68 uA in the lift source against 52 uA now. A higher lift would cost either lift current or a larger lift resistor, and the resistor sets how fast T0 settles after a DAC edge (doc/notes/refcore-dacstep.md).
 
 ## The first build
 
