@@ -358,7 +358,7 @@ core.
      - The TC of a fixed code moved by up to 170 ppm/C with the resistor
        corner and 197 ppm/C over the mismatch samples, so no batch code held.
      - blocks the product's purpose
-     - As 38 and 41. The batch code (64) is chosen from the tt run and held
+     - As 38 and 41. The batch code (67) is chosen from the tt run and held
        in benches/tc.py. Under mismatch the best code still moves from 53 to
        87, mostly with the followers' V_GS mismatch.
      - tc at every corner and sample (copper_batch, copper_batch_mismatch,

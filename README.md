@@ -55,26 +55,26 @@ parts that are not built yet, stand in signoff/pending.
 | wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
-| wake | 10 us (stretch 5 us) | 0.89 us | extracted core | wake, every corner at -40 and 125 C |
-| dac_step | 20 uV | 16.6 uV (ss, 125 C) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
-| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3384 %/C, 0.4423 %/C, 8.92 ppm/C | extracted core | tc, tt |
-| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3471 %/C, 0.4221 %/C | extracted core | tc, tt, 8 samples |
-| copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.047 to 0.155 % (worst ff_hot) | extracted core | tc, every corner |
-| copper_tracking_mismatch (own row) | 0.3 % | 0.204 % | extracted core | tc, tt, 8 samples |
-| copper_batch, copper_batch_mismatch (own stretch rows, batch code 64) | 0.5 % | 0.106 to 0.443 % (met); 1.54 % in the samples (not met) | extracted core | tc, every corner and 8 samples |
-| vref_27c_mv (own row): V_REF at 27 C, mid code | 90 to 110 mV | 104.9 mV | extracted core | tc, tt |
-| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.212 V, 0.444 V | extracted core | refop, every corner at -40 and 125 C |
-| follower_vgs (own row): V_GS difference of the two followers | 0.3 mV | 2.29 mV (not met) | extracted core | refop, every corner at -40, 27 and 125 C |
-| refcore_current (own row, signoff/refcore.toml) | 220 uA | 229.2 uA (not met) | extracted core | refop, tt |
+| wake | 10 us (stretch 5 us) | 0.87 us | extracted core | wake, every corner at -40 and 125 C |
+| dac_step | 20 uV | 16.3 uV (ss, 125 C) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
+| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3378 %/C, 0.4494 %/C, 9.50 ppm/C | extracted core | tc, tt |
+| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3465 %/C, 0.4286 %/C | extracted core | tc, tt, 8 samples |
+| copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.058 to 0.200 % (worst ff_hot) | extracted core | tc, every corner |
+| copper_tracking_mismatch (own row) | 0.3 % | 0.205 % | extracted core | tc, tt, 8 samples |
+| copper_batch, copper_batch_mismatch (own stretch rows, batch code 67) | 0.5 % | 0.117 to 0.461 % (met); 1.57 % in the samples (not met) | extracted core | tc, every corner and 8 samples |
+| vref_27c_mv (own row): V_REF at 27 C, mid code | 90 to 110 mV | 104.5 mV | extracted core | tc, tt |
+| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.203 V, 0.458 V | extracted core | refop, every corner at -40 and 125 C |
+| follower_vgs (own row): V_GS difference of the two followers | 0.3 mV | 2.34 mV (not met) | extracted core | refop, every corner at -40, 27 and 125 C |
+| refcore_current (own row, signoff/refcore.toml) | 220 uA | 218.2 uA | extracted core | refop, tt |
 | refcore drc, lvs, pex | clean, match | no violation, match | layout | signoff/refcore.toml |
-| follower_loop | 45 deg | 48.7 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
+| follower_loop | 45 deg | 49.7 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
 | ota1_cmfb | 45 deg | 61.6 deg | schematic | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | schematic | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | schematic | bias_start, every corner |
-| burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.7 mV, 0.41 mV | extracted core | leak, every corner |
+| burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.5 mV, 0.39 mV | extracted core | leak, every corner |
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 11.9 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
 | ota_offset, ota_offset_chopped | reported | -343 to 365 uV, -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
-| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.10 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
+| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.49 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
 | model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 to +0.0078 (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns | routed gate netlist | flow, slow and fast corners in one ORFS run |
