@@ -45,25 +45,33 @@ def figures(text, names):
     return found
 
 
-def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
-    """Threshold and inverted band of the comparator, in INP - INN, from decisions on a rising ramp.
+def strobe_decisions(time, inp, inn, out, strobe, vdd, settle=2):
+    """INP - INN just before each strobe, and the decision that the strobe made.
 
-    Each decision is read just before the next strobe, against the input
-    just before its own strobe. The first decisions after power-up are
-    dropped while the latch leaves its initial state. The threshold is
-    placed after as many ramp steps as there are 0 decisions. Near it the
-    latch can decide against the input's sign, because on a slow ramp it
-    keeps some memory of its last decisions, and the band is the largest
-    distance from the threshold at which it did."""
+    Each decision is read just before the next strobe. The first decisions
+    after power-up are dropped while the latch leaves its initial state."""
     time = np.asarray(time, dtype=float)
     half = vdd / 2
     strobe = np.asarray(strobe, dtype=float)
+    for name, wave in (("time", time), ("INP", inp), ("INN", inn), ("OUT", out), ("STROBE", strobe)):
+        if not np.all(np.isfinite(np.asarray(wave, dtype=float))):
+            raise ValueError(f"{name} has a value that is not finite")
     rising = np.nonzero((strobe[:-1] <= half) & (strobe[1:] > half))[0] + 1
     if rising.size < settle + 3:
         raise ValueError(f"only {rising.size} strobes")
     starts = time[rising]
     difference = np.interp(starts - 2e-9, time, np.asarray(inp) - np.asarray(inn))[settle:-1]
     decisions = (np.interp(starts - 2e-9, time, np.asarray(out, dtype=float)) > half)[settle + 1:]
+    return difference, decisions
+
+
+def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
+    """Threshold and inverted band of the comparator, in INP - INN, from decisions on a rising ramp.
+
+    The threshold is placed after as many ramp steps as there are 0
+    decisions. The band is the largest distance from the threshold at which
+    the comparator decided against the input."""
+    difference, decisions = strobe_decisions(time, inp, inn, out, strobe, vdd, settle)
     if np.any(np.diff(difference) <= 0):
         raise ValueError("the input does not rise from strobe to strobe")
     if decisions[0] or not decisions[-1]:
@@ -75,6 +83,20 @@ def comparator_offset(time, inp, inn, out, strobe, vdd, settle=2):
     if band >= min(threshold - difference[0], difference[-1] - threshold):
         raise ValueError("the inverted band reaches the end of the ramp")
     return threshold, band
+
+
+def inverted_input(time, inp, inn, out, strobe, vdd, margin=1e-3, settle=2):
+    """Widest INP - INN beyond +-margin that the comparator decided against its sign, 0 when none.
+
+    The ramp must reach beyond twice the margin on both sides, so that
+    decisions of either sign are judged."""
+    difference, decisions = strobe_decisions(time, inp, inn, out, strobe, vdd, settle)
+    if difference.max() < 2 * margin or difference.min() > -2 * margin:
+        raise ValueError(f"the input spans {difference.min() * 1e3:.3g} to {difference.max() * 1e3:.3g} mV, "
+                         f"not beyond +-{2 * margin * 1e3:.3g} mV")
+    judged = np.abs(difference) > margin
+    wrong = judged & (decisions != (difference > 0))
+    return float(np.max(np.abs(difference[wrong]))) if np.any(wrong) else 0.0
 
 
 def fit(ota, ref, cmp_offset, vdd):

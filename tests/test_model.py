@@ -73,6 +73,79 @@ def test_comparator_offset_refuses_a_ramp_that_never_crosses():
         model.comparator_offset(*ramp(0.0, band=30e-3), 1.8)
 
 
+def stepped(differences, decisions):
+    """Comparator run that holds each INP - INN over one strobe period and makes the given decisions."""
+    period = 195.3125e-9
+    strobes = len(differences)
+    time = np.arange(0, strobes * period, 1e-9)
+    strobe = np.where((time % period) < period / 4, 1.8, 0.0)
+    strobe[time < 5e-9] = 0.0
+    index = np.minimum((time / period + 0.5).astype(int), strobes - 1)
+    difference = np.asarray(differences)[index]
+    out = np.zeros_like(time)
+    for number, decision in enumerate(decisions):
+        out[time >= number * period + 2e-9] = 1.8 if decision else 0.0
+    return time, 0.9 + difference / 2, 0.9 - difference / 2, out, strobe
+
+
+def up_and_down(threshold=0.0, step=0.5e-3, top=24.25e-3):
+    """INP - INN from -top to +top and back, decided about threshold."""
+    rising = np.arange(-top, top + step / 2, step)
+    differences = np.concatenate([rising, rising[::-1]])
+    return differences, differences > threshold
+
+
+def test_inverted_input_is_zero_for_a_clean_comparator():
+    print("ideal decisions on a ramp up and down")
+    assert model.inverted_input(*stepped(*up_and_down()), 1.8) == 0.0
+
+
+@pytest.mark.parametrize("threshold", [0.7e-3, -0.7e-3])
+def test_inverted_input_ignores_an_offset_inside_the_margin(threshold):
+    print(f"threshold at {threshold * 1e3:+.1f} mV, inside +-1 mV")
+    assert model.inverted_input(*stepped(*up_and_down(threshold)), 1.8) == 0.0
+
+
+@pytest.mark.parametrize("threshold", [3.1e-3, -3.1e-3])
+def test_inverted_input_reads_an_offset_beyond_the_margin(threshold):
+    print(f"threshold at {threshold * 1e3:+.1f} mV")
+    figure = model.inverted_input(*stepped(*up_and_down(threshold)), 1.8)
+    assert figure == pytest.approx(2.75e-3, abs=1e-6)
+
+
+def test_inverted_input_takes_the_widest_of_either_sign():
+    print("wrong decisions at -5.25 and +3.25 mV, in both orders")
+    differences, decisions = up_and_down()
+    for first, second in ((-5.25e-3, 3.25e-3), (3.25e-3, -5.25e-3)):
+        wrong = decisions.copy()
+        for level in (first, second):
+            wrong[np.argmin(np.abs(differences - level))] ^= True
+        assert model.inverted_input(*stepped(differences, wrong), 1.8) == pytest.approx(5.25e-3, abs=1e-6)
+
+
+def test_inverted_input_reads_a_swapped_comparator():
+    print("every decision against the input")
+    differences, decisions = up_and_down()
+    figure = model.inverted_input(*stepped(differences, ~decisions), 1.8)
+    assert figure == pytest.approx(24.25e-3, abs=1e-6)
+
+
+def test_inverted_input_refuses_short_garbled_or_one_sided_runs():
+    print("a ramp inside +-2 mV, a ramp of one sign, three strobes, a NaN")
+    differences, decisions = up_and_down(top=1.75e-3, step=0.25e-3)
+    with pytest.raises(ValueError):
+        model.inverted_input(*stepped(differences, decisions), 1.8)
+    differences, decisions = up_and_down()
+    with pytest.raises(ValueError):
+        model.inverted_input(*stepped(np.abs(differences) + 1e-3, np.ones(len(differences), bool)), 1.8)
+    with pytest.raises(ValueError):
+        model.inverted_input(*stepped(differences[:3], decisions[:3]), 1.8)
+    time, inp, inn, out, strobe = stepped(differences, decisions)
+    out[len(out) // 2] = np.nan
+    with pytest.raises(ValueError):
+        model.inverted_input(time, inp, inn, out, strobe, 1.8)
+
+
 # fit
 
 def block_figures(a_dc, tau, w_unity):
