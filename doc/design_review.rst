@@ -385,6 +385,18 @@ core.
        the row but spoiled the DAC step (doc/notes/refcore-followers.md).
        Listed in signoff/pending.
      - refop (follower_vgs), every corner at -40, 27 and 125 C
+   * - 42
+     - The comparator decided against its input for 3 to 14 mV of either
+       sign at ff_hot, with every node of the StrongARM precharged before
+       the strobe.
+     - blocks the modulator's function at ff_hot
+     - Not a fault of the circuit. With the default trtol of 7 one time step
+       spans the latch's regeneration and solves nearly static equations,
+       whose gain is inverted. The decks that judge the comparator's
+       decisions set trtol to 1, and the cell is unchanged
+       (doc/notes/comparator-inversion.md).
+     - cmp (cmp_inverted) at the lock corners and the crossed corners,
+       schematic
    * - 48
      - W3p40 units give no ideal dVBE, because their knee current is half
        that of W0p68 per um2.

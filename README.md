@@ -210,7 +210,7 @@ more give a steadier figure.
 | levels/ | int2, modulator and the top ricochet, included by the testbenches |
 | layout/ | refcore.py, the klayout.db script of the reference core, and picture.py |
 | rtl/ | ricochet_seq.sv and the Yosys script |
-| benches/ | ngspice testbenches and the whole, tc, powerup, model and flow command benches |
+| benches/ | ngspice testbenches and the whole, tc, powerup, model, cmp and flow command benches |
 | model/ | the real-number model of the modulator, the macro model around the sequencer, and the block decks that its fit runs |
 | flow/ | the sequencer's ORFS configuration, constraints, hooks and run script |
 | ricochet/ | Python measurement code that the benches call, the model's fit, the sinc3 decimator and the dynamic-range measurement, the shared steps of the command benches, and the writers of the gate netlist and of its event models |

@@ -74,6 +74,25 @@ ota2_stab.pm_cm_deg, at least 45 degrees.
 
     signoff sim crossings/crossings.toml ota2_stab --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
 
+## Comparator
+
+cmp_inverted is cmp.inverted_mv, at most 0 mV: the widest input beyond
++-1 mV that the comparator decides against its sign on a ramp about ota2's
+output common mode.
+
+| Crossing | Common mode (V) | inverted_mv | Meets cmp_inverted |
+|---|---:|---:|---|
+| ff_cold | 0.801 | 0 | yes |
+| ff_hot_lowv | 0.857 | 0 | yes |
+| ss_cold_lowrc | 0.819 | 0 | yes |
+| ff_hot_highrc | 0.808 | 0 | yes |
+| sf_cold | 0.765 | 0 | yes |
+| sf_hot | 0.819 | 0 | yes |
+| fs_cold | 0.815 | 0 | yes |
+| fs_hot | 0.869 | 0 | yes |
+
+    signoff sim crossings/crossings.toml cmp -j 1 --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+
 ## ota1 noise
 
 ota_noise_stretch is noise.vn_20k_nv, at most 40 nV/rtHz, a stretch row that

@@ -41,22 +41,22 @@ blocks are schematics):
 |---|---|---|
 | ota.sp | bias, cdac in its converting state, ota1, C_INT and int2 (held in reset, so its sampling caps load x1); operating point, AC at 1 Hz and 20 kHz, .noise at 20 kHz | C_IN, C_PTAT, C_C, C_F, C_S, C_I, C_D from the simulator; share; A0 and tau from the gain near DC and at 20 kHz (w_u = A0 / tau); v_os from the open-loop output; ota1's input-referred noise at 20 kHz; x2's common mode |
 | ref.sp | bias, refcore, refsel at the mid code (TRIMC = 8, TRIMF = 4) and the cdac load; operating point and .noise of VBEH - VBEL | VBEH, VBEL, VCTP, VCTN; the reference's noise at 2.56 MHz |
-| cmp.sp | comparator with a ramp of 0.19 mV a strobe about x2's common mode | v_cmp |
+| cmp.sp | comparator with a ramp of 0.5 mV a strobe about x2's common mode | v_cmp |
 
 The summing nodes float in the circuit. In ota.sp they are tied to VCM
 through 10 GOhm, whose noise is 1 % of ota1's at 20 kHz.
 
-The comparator does not toggle cleanly on a slow ramp, because the latch
-keeps some memory of its last decisions. On the ramp of cmp.sp (0.25 mV a
-strobe over +-24 mV) it decided against the input's sign up to 13.8 mV from
-its threshold at ff_hot (x2's common mode 0.862 V), and not at all at tt.
-The threshold is therefore placed after as many ramp steps as there are 0
-decisions, which gave -0.25 mV at both corners, and the band is printed but
-not modelled. In the loop, where x2 moves by tens of millivolts from one
-decision to the next, the band does not show: with the band modelled as an
-inverted comparator, the model read 0.1016 at ff_hot against the whole
-deck's 0.0859, and without it 0.0859 (model runs against the whole deck of
-the same sign-off run, not part of the bench).
+cmp.sp runs its ramp with trtol=1. With ngspice's default of 7, one time
+step spanned the latch's regeneration and the comparator decided against its
+input up to 13.8 mV from its threshold at ff_hot. That came from the
+simulator and not from a memory of the latch, whose nodes are all precharged
+before every strobe (doc/notes/comparator-inversion.md). With trtol=1 every
+decision on the ramp follows the input at the four lock corners, and the
+threshold is +0.25 mV at tt and -0.25 mV at ss_cold, ss_hot and ff_hot,
+within one ramp step of zero (cmp.sp alone at each corner, schematic). The
+threshold is placed after as many ramp steps as there are 0 decisions, and
+the band of decisions against the input is printed and not modelled. The
+thresholds in the results table below were fitted before trtol was set.
 
 ## Noise
 
