@@ -86,3 +86,11 @@ comparator read 0.1016 at ff_hot against the whole deck's 0.0859, and
 without it 0.0859 (model runs against the whole deck of one sign-off run),
 so the loop's mean shows no band. The whole deck's single decisions near
 zero input were not checked, and it was not run with trtol 1.
+
+## Planted fault
+
+tests/faults/cmp_pair_mismatch.patch draws the INP device of the input pair
+10 % narrower than the INN device. The cmp bench then read inverted_mv of
+9.26 mV at tt (`signoff sim signoff/ricochet.toml cmp --corner tt` with the
+patch applied), and the same ramp deck outside the bench read 12.76 mV at
+ff_hot.
