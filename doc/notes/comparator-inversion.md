@@ -74,7 +74,10 @@ Every deck that judges the comparator's decisions sets trtol to 1: the cmp
 bench's ramp (benches/cmp_ramp.sp) and the model's comparator ramp
 (model/cmp.sp). The cmp ramp then took 28 s at ff_hot against 25 s before.
 The model's fitted thresholds moved to +0.25 mV at tt and -0.25 mV at the
-other lock corners, within one ramp step of zero.
+other lock corners, within one ramp step of zero. The model bench at ss_hot
+(`signoff sim signoff/ricochet.toml model --corner ss_hot`, extracted core
+with the other blocks as schematics) then fitted -0.253 mV with no decision
+against the input, and read dr_db of 75.73 dB against the limit of 74 dB.
 
 ## Open
 
