@@ -39,15 +39,19 @@ The decision therefore follows the step size, not the input:
 | Integration | tt | ss_cold | ss_hot | ff_hot |
 |---|---:|---:|---:|---:|
 | trtol 7, 1 ns cap, as model/cmp.sp was | 2.26 | 1.74 | 0 | 13.76 |
-| trtol 7, 20 ns cap, as the whole deck | 20.7 | 0 | 23.7 | 23.3 |
+| trtol 7, 20 ns cap, as the whole deck | 20.7 | 0 | 23.7 | 19.7 |
 | trtol 1, 1 ns cap, the cmp bench | 0 | 0 | 0 | 0 |
 | trtol 1, 50 ps cap | 0 | 0 | 0 | 0 (20 ps cap) |
 
 The table gives inverted_mv in mV. The first and third rows are the cmp
 bench before and after trtol was set
 (`signoff sim signoff/ricochet.toml cmp --corner CORNER`). The other rows
-are the same ramp deck with only the integration changed, outside the bench;
-the runs with a 20 or 50 ps cap took 6 to 11 minutes each.
+are the same ramp deck with only the integration changed, run outside the
+bench; the runs with a 20 or 50 ps cap took 6 to 11 minutes each. The second
+row was run with signoff's ngspice settings (ngbehavior=hsa), and the last
+row and the held inputs above without them, which moved the second row's
+ff_hot figure from 19.7 to 23.3 mV and changed no other figure that was
+run both ways.
 
 ## Attempts on the cell
 
@@ -70,25 +74,27 @@ trtol 1 decided correctly.
 
 ## Fix
 
-Every deck that judges the comparator's decisions sets trtol to 1: the cmp
-bench's ramp (benches/cmp_ramp.sp) and the model's comparator ramp
-(model/cmp.sp). The cmp ramp then took 28 s at ff_hot against 25 s before.
+Both comparator ramps set trtol to 1: the cmp bench's ramp
+(benches/cmp_ramp.sp) and the model's comparator ramp (model/cmp.sp). The cmp ramp then took 28 s at ff_hot against 25 s before.
 The model's fitted thresholds moved to +0.25 mV at tt and -0.25 mV at the
 other lock corners, within one ramp step of zero. The model bench at ss_hot
 (`signoff sim signoff/ricochet.toml model --corner ss_hot`, extracted core
 with the other blocks as schematics) then fitted -0.253 mV with no decision
 against the input, and read dr_db of 75.73 dB against the limit of 74 dB.
 
-## Open
+## The whole deck
 
 The whole deck runs with trtol 7 (through xtrtol) and a 20 ns cap, the
-setting of the second row of the table. There the strobe comes through the
-drivers from the sequencer's event models, so its steps differ from the
-ramp's. Before this change the model with the band modelled as an inverted
-comparator read 0.1016 at ff_hot against the whole deck's 0.0859, and
-without it 0.0859 (model runs against the whole deck of one sign-off run),
-so the loop's mean shows no band. The whole deck's single decisions near
-zero input were not checked, and it was not run with trtol 1.
+setting of the second row of the table, but there the strobe comes through
+the drivers from the sequencer's event models, and the steps differ from
+the ramp's. A copy of the whole deck at ff_hot, cut at 32 us and saving x2,
+STROBE and CMP, made 102 decisions after READY with x2 at 21.7 mV rms. Of
+the 100 beyond +-1 mV, none was against the sign of x2. It ran with the
+whole deck's own integration settings and signoff's ngspice settings, on
+the extracted core with the other blocks as schematics, outside the bench.
+At ff_hot the loop on the transistors therefore showed no band, and x2
+stayed near the 22 mV rms that the model gives without one. The other
+corners were not run this way.
 
 ## Planted fault
 
