@@ -392,8 +392,9 @@ core.
      - blocks the modulator's function at ff_hot
      - Not a fault of the circuit. With the default trtol of 7 one time step
        spans the latch's regeneration and solves nearly static equations,
-       whose gain is inverted. The decks that judge the comparator's
-       decisions set trtol to 1, and the cell is unchanged
+       whose gain is inverted. Both comparator ramps set trtol to 1, and
+       the cell is unchanged. A cut of the whole deck at ff_hot, with its
+       own settings, made no decision against x2 beyond 1 mV
        (doc/notes/comparator-inversion.md).
      - cmp (cmp_inverted) at the lock corners and the crossed corners,
        schematic
