@@ -49,9 +49,9 @@ bench before and after trtol was set
 are the same ramp deck with only the integration changed, run outside the
 bench; the runs with a 20 or 50 ps cap took 6 to 11 minutes each. The second
 row was run with signoff's ngspice settings (ngbehavior=hsa), and the last
-row and the held inputs above without them, which moved the second row's
-ff_hot figure from 19.7 to 23.3 mV and changed no other figure that was
-run both ways.
+row and the held inputs above without them. Run both ways, the second row's
+ff_hot figure moved from 19.7 to 23.3 mV without them, and the last row read
+0 at tt and ff_hot with them, as without.
 
 ## Attempts on the cell
 
