@@ -70,12 +70,14 @@ cap, where the unchanged cell inverts most, at the corners listed.
 
 No sizing made the coarse steps decide correctly at every corner, because
 the outcome is set by the integration error, and every variant run with
-trtol 1 decided correctly.
+trtol 1 decided correctly. These runs were made without signoff's ngspice
+settings.
 
 ## Fix
 
 Both comparator ramps set trtol to 1: the cmp bench's ramp
-(benches/cmp_ramp.sp) and the model's comparator ramp (model/cmp.sp). The cmp ramp then took 28 s at ff_hot against 25 s before.
+(benches/cmp_ramp.sp) and the model's comparator ramp (model/cmp.sp). The
+cmp ramp then took 28 s at ff_hot against 25 s before.
 The model's fitted thresholds moved to +0.25 mV at tt and -0.25 mV at the
 other lock corners, within one ramp step of zero. The model bench at ss_hot
 (`signoff sim signoff/ricochet.toml model --corner ss_hot`, extracted core
