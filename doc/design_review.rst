@@ -396,7 +396,7 @@ core.
        the cell is unchanged. A cut of the whole deck at ff_hot, with its
        own settings, made no decision against x2 beyond 1 mV
        (doc/notes/comparator-inversion.md).
-     - cmp (cmp_inverted) at the lock corners and the crossed corners,
+     - cmp (inverted_mv) at the lock corners and the crossed corners,
        schematic
    * - 48
      - W3p40 units give no ideal dVBE, because their knee current is half

@@ -76,11 +76,11 @@ ota2_stab.pm_cm_deg, at least 45 degrees.
 
 ## Comparator
 
-cmp_inverted is cmp.inverted_mv, at most 0 mV: the widest input beyond
+The row inverted_mv reads cmp.inverted_mv, at most 0 mV: the widest input beyond
 +-1 mV that the comparator decides against its sign on a ramp about ota2's
 output common mode.
 
-| Crossing | Common mode (V) | inverted_mv | Meets cmp_inverted |
+| Crossing | Common mode (V) | inverted_mv | Meets inverted_mv |
 |---|---:|---:|---|
 | ff_cold | 0.801 | 0 | yes |
 | ff_hot_lowv | 0.857 | 0 | yes |
