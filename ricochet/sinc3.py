@@ -21,6 +21,31 @@ def kernel():
     return np.concatenate([np.zeros(2, dtype=np.int64), taps]).reshape(SETTLE, RATIO)
 
 
+def window(span):
+    """Integer sinc3 weights of three cascaded boxcars whose 3 L - 2 taps span exactly span bits."""
+    length, rest = divmod(span + 2, SETTLE)
+    if rest or length < 1:
+        raise ValueError(f"{span} bits are not 3 L - 2 for a whole boxcar length L")
+    box = np.ones(length, dtype=np.int64)
+    return np.convolve(np.convolve(box, box), box)
+
+
+def weighted_mean(bits, span=RATIO):
+    """Sinc3-weighted mean of exactly span bits, with a 1 as +1 and a 0 as -1.
+
+    The weights fall to zero at both ends, so the integrators' states at the
+    window's edges barely reach the mean. On an ideal second-order loop 256
+    bits give the input within 1e-3 of itself, where a plain mean is only
+    good to a step of 2/256."""
+    data = np.asarray(bits)
+    if data.ndim != 1 or data.size != span:
+        raise ValueError(f"the weighted mean takes exactly {span} bits, not {data.size}")
+    if not np.all((data == 0) | (data == 1)):
+        raise ValueError("the bitstream holds a value other than 0 and 1")
+    weights = window(span)
+    return float(np.dot(weights, 2 * data.astype(np.int64) - 1) / weights.sum())
+
+
 def decimate(bits):
     """Settled sinc3 codes of a 0/1 bitstream, one for every RATIO bits (20 kHz at 5.12 MHz).
 

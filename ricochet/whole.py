@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from ricochet import measure, wrdata
+from ricochet import measure, sinc3, wrdata
 
 SLOT = 48.828125e-9
 COLUMNS = ["v(dout)", "v(dstb)", "v(ready)", "v(vsp)", "v(vsn)",
@@ -76,7 +76,14 @@ def analyse(table, vdd, caps, cycles=256):
     v_ref = float(np.mean(vref))
     mean = float(np.mean(np.where(bits, 1.0, -1.0)))
     return {"bit_mean": mean, "v_s_mv": vs * 1e3, "v_ref_mv": v_ref * 1e3,
-            "mean_error": mean - vs / v_ref}
+            "mean_error": mean - vs / v_ref, "weighted_gain": weighted_gain(bits, vs / v_ref, cycles)}
+
+
+def weighted_gain(bits, ratio, span=sinc3.RATIO):
+    """Sinc3-weighted mean of span bits over V_S/V_REF."""
+    if not math.isfinite(ratio) or abs(ratio) < 1e-3:
+        raise ValueError(f"V_S/V_REF = {ratio:.4g} is too small to give a gain")
+    return sinc3.weighted_mean(bits, span) / ratio
 
 
 def read_caps(log_path):

@@ -116,3 +116,20 @@ def test_command_line_run_and_missing_file(tmp_path):
     assert missing.returncode == 1
     assert missing.stdout == ""
     assert "No such file" in missing.stderr
+
+
+def test_weighted_window_spans_exactly_its_bits():
+    print("sinc3 window of three 86-bit boxcars over 256 bits")
+    weights = sinc3.window(256)
+    assert weights.size == 256
+    assert weights.sum() == 86**3
+    assert np.array_equal(weights, weights[::-1])
+    assert weights[0] == 1 and weights[128] == weights.max()
+    with pytest.raises(ValueError):
+        sinc3.window(255)
+
+
+def test_weighted_mean_of_known_density():
+    print("a 3-of-4 pattern and its complement over 256 bits")
+    assert sinc3.weighted_mean(density([1, 1, 1, 0], 1)) == pytest.approx(0.5, abs=2e-4)
+    assert sinc3.weighted_mean(density([0, 0, 0, 1], 1)) == pytest.approx(-0.5, abs=2e-4)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ricochet import whole
+from ricochet import sinc3, whole
 
 CAPS = {"c_in": 2e-12, "c_c": 200e-15, "c_f": 50e-15}
 VREF = 2 * (0.40 - 0.35) - (200e-15 * 0.20 + 50e-15 * 0.10) / 2e-12
@@ -154,3 +154,57 @@ def test_model_gap_is_model_minus_transistors():
     assert gap["model_mean"] == 0.140625
     assert gap["transistor_mean"] == 0.1328125
     assert gap["mean_gap"] == pytest.approx(0.0078125, abs=1e-12)
+
+
+def second_order(u, cycles=256, gain=1.0):
+    """Bitstream of an ideal second-order loop with one cycle of delay, from rest."""
+    x1 = x2 = 0.0
+    feedback = 1.0
+    bits = []
+    for _ in range(cycles):
+        x1 += gain * u - feedback
+        x2 += x1 - feedback
+        feedback = 1.0 if x2 > 0 else -1.0
+        bits.append(feedback > 0)
+    return np.array(bits)
+
+
+@pytest.mark.parametrize("u", [0.19, -0.2])
+def test_weighted_gain_of_an_ideal_loop(u):
+    print(f"ideal loop at {u}, 256 cycles")
+    bits = second_order(u)
+    assert whole.weighted_gain(bits, u) == pytest.approx(1.0, abs=1e-3)
+
+    # the plain mean is a step of 2/256 coarse
+    assert abs(np.mean(2.0 * bits - 1) / u - 1) > 5e-3
+
+
+def test_weighted_gain_recovers_a_short_loop():
+    print("loop gain 0.98 at 0.19")
+    assert whole.weighted_gain(second_order(0.19, gain=0.98), 0.19) == pytest.approx(0.98, abs=1e-3)
+    assert whole.weighted_gain(second_order(0.19, gain=0.98), 0.19 * 0.98) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_weighted_gain_from_the_deck_waveforms():
+    bits = second_order(0.02 / VREF, cycles=300)
+    result = whole.analyse(synthetic(bits), 1.8, CAPS)
+    print(f"weighted gain {result['weighted_gain']:.5f} through the waveform table")
+    assert result["weighted_gain"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bits", [np.ones(255, dtype=bool), np.ones(257, dtype=bool),
+                                  np.r_[np.ones(255), 2.0], np.array([])])
+def test_weighted_gain_of_a_bad_record_fails(bits):
+    with pytest.raises(ValueError):
+        sinc3.weighted_mean(bits)
+
+
+def test_weighted_gain_at_no_input_fails():
+    with pytest.raises(ValueError):
+        whole.weighted_gain(second_order(0.19), 0.0)
+
+
+def test_weighted_gain_of_a_truncated_record_fails():
+    print("253 bits, which a 3 L - 2 window would also fit")
+    with pytest.raises(ValueError):
+        whole.weighted_gain(second_order(0.19, cycles=253), 0.19)
