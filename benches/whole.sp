@@ -47,6 +47,7 @@ option klu
 save v(vdd) v(en) v(dout) v(dstb) v(ready) v(vsp) v(vsn) i(vdd)
 + v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn) v(xdut.tap1)
 + v(xdut.dac) v(xdut.dacb) v(xdut.ch) v(xdut.chb)
++ v(xdut.phi1) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n)
 * Cap the step at 20 ns, not at the 1 ns output step that sets the sampling
 * grid. The switching edges set the steps inside every slot; against a 10 ns
 * cap the mean error moved by less than 1e-5 at every corner.
@@ -88,10 +89,12 @@ echo "gap_dac_rise_ns = $&gap_dac_rise_ns"
 echo "gap_dac_fall_ns = $&gap_dac_fall_ns"
 echo "gap_ch_rise_ns = $&gap_ch_rise_ns"
 
-* sampled waveforms for the bitstream and reference
+* sampled waveforms for the bitstream, the reference and the integrator states
 linearize v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn) v(xdut.tap1)
++ v(xdut.phi1) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(dout) v(dstb) v(ready) v(vsp) v(vsn) v(xdut.vbeh) v(xdut.vbel) v(xdut.vctp) v(xdut.vctn) v(xdut.tap1)
++ v(xdut.phi1) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n)
 .endc
 .end

@@ -40,6 +40,10 @@ module ricochet_model (
     logic reset, was_ch, was_dac, was_bit, was_phi1, was_phi2;
     longint unsigned state;
 
+    // recorded decisions in place of the comparator, and the states per cycle
+    string replay_file, states_file;
+    int replay_in = 0, states_out = 0, decision;
+
     // xorshift64* draws, so that Icarus and Verilator give the same sequence
     function automatic real uniform();
         state ^= state >> 12;
@@ -84,6 +88,14 @@ module ricochet_model (
         void'($value$plusargs("ref_density=%f", ref_density));
         void'($value$plusargs("seed=%d", seed));
         state = 64'h9E3779B97F4A7C15 ^ longint'(unsigned'(seed));
+        if ($value$plusargs("replay=%s", replay_file)) begin
+            replay_in = $fopen(replay_file, "r");
+            if (replay_in == 0) $fatal(1, "ricochet_model: cannot read %s", replay_file);
+        end
+        if ($value$plusargs("states=%s", states_file)) begin
+            states_out = $fopen(states_file, "w");
+            if (states_out == 0) $fatal(1, "ricochet_model: cannot write %s", states_file);
+        end
     end
 
     // hold the controls of the running slot
@@ -99,8 +111,23 @@ module ricochet_model (
     end
 
     // comparator decides in the middle of s3, where x2 is steady
+    // A replay opens the loop: from the first strobe after release the
+    // decisions come from the file, and 0 once it runs out.
     always @(negedge clk) begin
-        if (strobe) cmp <= (x2 > cmp_offset);
+        if (strobe) begin
+            if (replay_in != 0 && reset === 1'b0) begin
+                if ($fscanf(replay_in, "%d", decision) != 1) decision = 0;
+                cmp <= (decision != 0);
+            end else begin
+                cmp <= (x2 > cmp_offset);
+            end
+
+            // x1 as int2 sampled it at the end of phi1, and x2 at the strobe
+            if (states_out != 0 && reset === 1'b0) begin
+                $fwrite(states_out, "%.9e %.9e\n", held, x2);
+                $fflush(states_out);
+            end
+        end
     end
 
     // integrate the slot that ends here

@@ -136,6 +136,34 @@ def run_model(image, params, folder, name, v_s, cycles, seed=1, extra=None):
     return data
 
 
+def replay(image, params, folder, name, v_s, bits):
+    """Run the noise-free model on recorded decisions with its loop open.
+
+    Returns x1 at the end of phi1 and x2 at the strobe in each cycle whose
+    DOUT the record holds. The first decision after release is the first bit
+    that the host reads, one cycle later, so the model runs one cycle past
+    the record and its own DOUT must repeat the record."""
+    record = np.asarray(bits)
+    if record.ndim != 1 or record.size == 0 or not np.all((record == 0) | (record == 1)):
+        raise ValueError("the record must be a non-empty string of 0 and 1")
+    decisions = os.path.join(folder, f"{name}_record.txt")
+    states = os.path.join(folder, f"{name}_states.txt")
+    with open(decisions, "w") as handle:
+        handle.write("".join(f"{int(bit)}\n" for bit in record))
+    quiet = dict(params, ota_density=0.0, ref_density=0.0)
+    played = run_model(image, quiet, folder, name, v_s, record.size + 1,
+                       extra={"replay": decisions, "states": states})
+    if not np.array_equal(played[:record.size], record.astype(played.dtype)):
+        first = int(np.argmax(played[:record.size] != record))
+        raise ValueError(f"the replayed DOUT leaves the record at cycle {first}")
+
+    # one line a cycle from release, the first before READY
+    table = np.loadtxt(states, ndmin=2)
+    if table.shape[1] != 2 or table.shape[0] < record.size + 1:
+        raise ValueError(f"{states}: {table.shape[0]} cycles where {record.size + 1} are expected")
+    return table[1:record.size + 1, 0], table[1:record.size + 1, 1]
+
+
 def read_bits(path):
     """Bits of a model run, one 0 or 1 a line."""
     with open(path) as handle:

@@ -10,6 +10,7 @@ from ricochet import measure, sinc3, wrdata
 SLOT = 48.828125e-9
 COLUMNS = ["v(dout)", "v(dstb)", "v(ready)", "v(vsp)", "v(vsn)",
            "v(xdut.vbeh)", "v(xdut.vbel)", "v(xdut.vctp)", "v(xdut.vctn)", "v(xdut.tap1)"]
+STATE_COLUMNS = ["v(xdut.phi1)", "v(xdut.xmod.x1p)", "v(xdut.xmod.x1n)", "v(xdut.xmod.x2p)", "v(xdut.xmod.x2n)"]
 
 
 def read_table(path):
@@ -34,13 +35,8 @@ def falling_edges(time, wave, threshold):
     return rising_edges(time, -np.asarray(wave), -threshold)
 
 
-def analyse(table, vdd, caps, cycles=256):
-    """Bitstream mean, V_S and V_REF over the first cycles after READY rises.
-
-    DOUT is read in the middle of slot s1, while DSTB is high, and the
-    reference nodes in the middle of slot s3, long after the DAC step of s0.
-    Sampling later runs into the next DAC step at ss_cold, where DSTB comes
-    some 10 ns behind the clock."""
+def cycle_strobes(table, vdd, cycles=256):
+    """DSTB rising edges of the first cycles after READY rises, and the end of the last cycle."""
     time = table["time"]
     half = vdd / 2
     ready = rising_edges(time, table["v(ready)"], half)
@@ -61,6 +57,19 @@ def analyse(table, vdd, caps, cycles=256):
     if drops.size and drops[0] < end:
         raise ValueError(f"READY falls at {drops[0] * 1e6:.3f} us, inside the {cycles}-cycle window "
                          f"from {ready[0] * 1e6:.3f} to {end * 1e6:.3f} us")
+    return strobes, end
+
+
+def analyse(table, vdd, caps, cycles=256):
+    """Bitstream mean, V_S and V_REF over the first cycles after READY rises.
+
+    DOUT is read in the middle of slot s1, while DSTB is high, and the
+    reference nodes in the middle of slot s3, long after the DAC step of s0.
+    Sampling later runs into the next DAC step at ss_cold, where DSTB comes
+    some 10 ns behind the clock."""
+    time = table["time"]
+    half = vdd / 2
+    strobes, end = cycle_strobes(table, vdd, cycles)
 
     def sample(name, times):
         return np.interp(times, time, table[name])
@@ -84,6 +93,42 @@ def weighted_gain(bits, ratio, span=sinc3.RATIO):
     if not math.isfinite(ratio) or abs(ratio) < 1e-3:
         raise ValueError(f"V_S/V_REF = {ratio:.4g} is too small to give a gain")
     return sinc3.weighted_mean(bits, span) / ratio
+
+
+def read_bits(table, vdd, cycles=256):
+    """DOUT of the first cycles after READY, read in the middle of s1."""
+    strobes, _ = cycle_strobes(table, vdd, cycles)
+    return (np.interp(strobes + 0.5 * SLOT, table["time"], table["v(dout)"]) > vdd / 2).astype(np.int8)
+
+
+def cycle_states(table, vdd, cycles=256):
+    """x1 where phi1 falls and x2 in the middle of s3, in each of the first cycles after READY.
+
+    phi1 is the driver's output at int2's switches, so its falling edge is
+    the moment int2 holds x1, a few ns after the clock edge that ends s1."""
+    missing = [name for name in STATE_COLUMNS if name not in table]
+    if missing:
+        raise ValueError(f"the table holds no {', '.join(missing)}")
+    time = table["time"]
+    strobes, _ = cycle_strobes(table, vdd, cycles)
+    falls = falling_edges(time, table["v(xdut.phi1)"], vdd / 2)
+
+    # the first phi1 fall after each DSTB rise, within two slots
+    index = np.searchsorted(falls, strobes)
+    if np.any(index >= falls.size):
+        raise ValueError("phi1 does not fall after the last DSTB pulse")
+    ends = falls[index]
+    late = ends - strobes
+    if np.any(late > 2 * SLOT):
+        cycle = int(np.argmax(late > 2 * SLOT))
+        raise ValueError(f"phi1 falls {late[cycle] * 1e9:.1f} ns after DSTB rises in cycle {cycle}")
+
+    def differential(plus, minus, times):
+        return np.interp(times, time, table[plus] - table[minus])
+
+    x1 = differential("v(xdut.xmod.x1p)", "v(xdut.xmod.x1n)", ends)
+    x2 = differential("v(xdut.xmod.x2p)", "v(xdut.xmod.x2n)", strobes + 2.5 * SLOT)
+    return x1, x2
 
 
 def read_caps(log_path):
