@@ -13,7 +13,7 @@ BUILD := build/rtl
 
 GDS := build/gds/refcore.gds
 
-.PHONY: all build rtl typ wake ref core model fullscale flow logic test datasheet clean
+.PHONY: all build rtl typ wake ref core model fullscale shortfall flow logic test datasheet clean
 
 all: build
 
@@ -57,6 +57,9 @@ model: build
 
 fullscale: build
 	signoff sim records/fullscale.toml fullscale --corner ss_cold --out build/fullscale
+
+shortfall: build
+	signoff sim records/shortfall.toml shortfall --corner ss_cold --out build/shortfall
 
 core: $(GDS)
 	$(PYTHON) layout/picture.py $(GDS) doc/refcore_layout.png

@@ -330,10 +330,13 @@ core.
      - At -35 mV, ss_cold and the highest-TC code the 256-cycle windows read
        a steady 2 to 3 % gain shortfall.
      - costs margin
-     - Rerun after findings 16, 18 and 22 were repaired: nine of ten windows
-       are still one step (2 %) short. The cause is not found
-       (doc/notes/gain_shortfall.md); listed in signoff/pending.
-     - whole deck at ss_cold with -35 mV and the highest-TC code, extracted
+     - Those windows started on consecutive strobes and were one
+       observation. On the current design the sinc3-weighted gain reads
+       0.9845 and the replay puts the loop gain 1.74 % below the model's,
+       while 256 disjoint model windows read 0.9987 to 0.9998: the shortfall
+       is real and is the gain error of 55 (doc/notes/gain_shortfall.md).
+     - make shortfall (whole deck at ss_cold with -35 mV and the highest-TC
+       code, its replay and disjoint model windows), extracted
        core; make fullscale, where +50 mV reads 3.2 % and -50 mV 1.6 % short
        (doc/notes/fullscale.md)
    * - 37

@@ -131,6 +131,16 @@ def cycle_states(table, vdd, cycles=256):
     return x1, x2
 
 
+def windows(bits, span=sinc3.RATIO):
+    """Plain and sinc3-weighted means of the disjoint span-bit windows of a long record."""
+    data = np.asarray(bits)
+    if data.ndim != 1 or data.size < span or data.size % span:
+        raise ValueError(f"{data.size} bits are not a whole number of {span}-bit windows")
+    rows = data.reshape(-1, span)
+    weighted = np.array([sinc3.weighted_mean(row, span) for row in rows])
+    return np.mean(2.0 * rows - 1, axis=1), weighted
+
+
 def read_caps(log_path):
     """Capacitor values that the deck printed into its log."""
     caps = {}

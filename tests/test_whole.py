@@ -208,3 +208,17 @@ def test_weighted_gain_of_a_truncated_record_fails():
     print("253 bits, which a 3 L - 2 window would also fit")
     with pytest.raises(ValueError):
         whole.weighted_gain(second_order(0.19, cycles=253), 0.19)
+
+
+def test_disjoint_windows_of_a_long_record():
+    print("four windows of an ideal loop at 0.19, then a pattern of 3 in 4")
+    bits = second_order(0.19, cycles=1024)
+    plain, weighted = whole.windows(bits)
+    assert plain.size == weighted.size == 4
+    assert np.all(np.abs(weighted / 0.19 - 1) < 2e-3)
+    assert np.all(np.abs(plain - 0.19) <= 3 * 2 / 256)
+    plain, weighted = whole.windows(np.tile([1, 1, 1, 0], 128))
+    assert plain.tolist() == [0.5, 0.5]
+    for bad in (bits[:-1], bits[:100]):
+        with pytest.raises(ValueError):
+            whole.windows(bad)

@@ -163,6 +163,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
 | `make model CORNER=ss_hot` | fits the real-number model from that corner's block runs, runs it, and prints dr_db, the dynamic range from the undecimated bitstream (doc/notes/model.md); it runs no whole deck, so it takes a few minutes, and mean_gap comes from the whole bench |
 | `make fullscale` | the full-scale record: +50 mV and -50 mV at ss_cold with the highest-TC code on the whole deck and on the model, and a 50 mV sine on the model (doc/notes/fullscale.md) |
+| `make shortfall` | the loop gain at -35 mV, ss_cold and the highest-TC code: the whole deck's weighted gain, its replay through the model, and 256 disjoint windows of the model (doc/notes/gain_shortfall.md) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd in build/flow and prints its violations and worst slacks (doc/notes/flow.md) |
 | `make logic` | runs the sequencer in Icarus around the modulator model and the drivers, then its reset test, and prints failures and x_outputs (doc/notes/logic_bench.md) |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, printing the CPU time of each |

@@ -49,4 +49,5 @@ model's fit), about 1.2 mV at V_S, 0.012 of full scale, for one sigma.
 
 The transistor mean at +50 mV sits 3.2 % short of V_S / V_REF, and at
 -50 mV 1.6 % short. This is the gain shortfall of
-doc/notes/gain_shortfall.md, which is still not explained.
+doc/notes/gain_shortfall.md, since found to be the loop gain error that
+ota1's compressing Gm causes on the transistors and not on the model.
