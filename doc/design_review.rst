@@ -388,6 +388,25 @@ core.
        the row but spoiled the DAC step (doc/notes/refcore-followers.md).
        Listed in signoff/pending.
      - refop (follower_vgs), every corner at -40, 27 and 125 C
+   * - 44
+     - model_match compares two 256-cycle means, whose step is 0.0078
+       against a bound of 0.01, so it cannot see a 5 % gain error or a 1 mV
+       offset in the model.
+     - costs honesty of the model's rows
+     - The whole bench replays the deck's own DOUT through the noise-free
+       model with its loop open and fits the model's input weight, DAC
+       weight and ota1 offset to the transistors' x1 at the end of phi1 on
+       every cycle (doc/notes/model.md). At tt the transistors' loop gain
+       is 1.20 % below the model's and their chopped offset is -121 uV at
+       V_S, both listed in signoff/pending.
+     - whole (model_gain, model_offset) at every corner; tests/test_replay.py
+   * - 45
+     - The gain shortfall at -35 mV was read from ten windows that shared at
+       least 247 bits, so it was not shown.
+     - cosmetic
+     - Settled by the weighted gain, the replay and 256 disjoint model
+       windows, as in 36: the shortfall is the gain error of 55.
+     - make shortfall (recorded); doc/notes/gain_shortfall.md
    * - 48
      - W3p40 units give no ideal dVBE, because their knee current is half
        that of W0p68 per um2.
@@ -415,3 +434,14 @@ core.
      - blocks CI on two cores
      - As 50, so the model's planted fault reruns only the model bench.
      - the README's recorded run times
+   * - 55
+     - The transistor loop's gain is short by 1 to 2 %, which no 256-cycle
+       mean and no comparison of means with the model can see.
+     - blocks the product's accuracy
+     - The whole bench prints weighted_gain, the sinc3-weighted mean of its
+       256 cycles over V_S/V_REF, which reads an ideal second-order loop
+       within 0.1 %. It reads 0.989 at tt against the model's 0.999, and the
+       replay of 44 puts the loop gain 1.20 % below the model's. The cause,
+       ota1's compressing Gm on the DAC's swing, is not fixed yet, so the
+       row is listed in signoff/pending.
+     - whole (weighted_gain) at every corner; tests/test_whole.py

@@ -132,6 +132,59 @@ ramp of cmp.sp) gave 74.02 to 74.35 dB, because the threshold changes the
 bit sequence and so the noise's draw. The 2^18-cycle spectrum averages
 about 510 bins in band, which leaves roughly 0.2 dB of spread on its own.
 
+## Replay of the whole deck
+
+A comparison of bitstream means cannot see a gain error of a few percent
+in 256 cycles, so the whole bench also replays the deck's own DOUT through
+the model. With `+replay=FILE` the model takes its decisions from the file,
+from the first strobe after release, in place of its comparator, and with
+`+states=FILE` it writes x1 as int2 held it at the end of phi1 and x2 at the
+strobe, one line a cycle. ricochet/model.py checks that the model's own DOUT
+repeats the record, which fixes the cycle alignment.
+
+The open-loop model is linear in V_S, the cdac's reference charge and ota1's
+offset, so ricochet/replay.py runs it three times, with each of them alone,
+and fits the transistors' x1 (v(xdut.xmod.x1p) - v(xdut.xmod.x1n) where
+phi1 falls) as a weighted sum of the three responses. A constant, the
+cycle's own DOUT sign and the chopper's sign are fitted beside them, because
+they take up when the cycle's DAC charge reaches x1 and a level of x1 that
+turns with the chopper, neither of which is a weight error. The parts run
+without the output limits, which their sum never reaches but each part
+alone does.
+
+| Figure | Meaning |
+|---|---|
+| model_gain_pct | fitted input weight over fitted DAC weight, less 1, in %: the transistors' loop gain against the model's |
+| input_weight_pct, dac_weight_pct | each weight alone against the model's, in % |
+| model_offset_uv | fitted ota1 offset less the model's, referred to V_S through the share, in uV |
+| x1_residual_mv | rms of x1 left after the fit |
+| int2_gain_pct, int2_dac_pct | int2's steps fitted to the transistors' own x1 and x2, against k2 and k_dac |
+
+The open loop's x2 leaves the transistors' within a few cycles, so x2 is
+compared through its steps, not its level. An offset at V_S that the
+chopper does not turn cannot be told from a gain error with a DC input, so
+model_offset sees ota1's offset and what else is chopped with it.
+
+From `signoff sim signoff/ricochet.toml whole --corner tt` (extracted core,
+the deck's output analysed again with the final code of the bench), and
+from the -35 mV record of doc/notes/gain_shortfall.md:
+
+| Figure | tt, +20 mV | ss_cold, -35 mV, highest-TC code |
+|---|---|---|
+| model_gain_pct | -1.20 | -1.74 |
+| input_weight_pct, dac_weight_pct | -1.45, -0.26 | -2.07, -0.33 |
+| model_offset_uv | -121 | -0.1 |
+| x1_residual_mv (x1 rms) | 0.31 (26.5) | 0.15 (43.3) |
+| int2_gain_pct, int2_dac_pct | -2.30, -1.47 | -2.32, -1.45 |
+| weighted_gain, transistors | 0.9893 | 0.9845 |
+| model_weighted_gain | 0.9992 | 0.9993 |
+
+The replay and the two weighted means agree: at tt 0.9893 / 0.9992 is 1.0 %
+short, against 1.2 % from the fit. The same tt record fitted on its even
+and its odd cycles alone gives -1.23 and -1.18 %, and on each chop half
+alone, without the offset and chopper columns, -1.8 and -0.6 %, so 128
+cycles are too few for this fit.
+
 ## Planted fault
 
 tests/faults/cdac_input_1pf.patch draws C_IN at 1 pF in place of 2 pF.
