@@ -1,4 +1,4 @@
-"""Loop gain at -35 mV with the highest-TC code, on the whole deck and the model"""
+"""Loop gain at -35 mV with the highest-TC code"""
 
 import os
 

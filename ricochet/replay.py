@@ -1,4 +1,4 @@
-"""Replay of the whole run's DOUT through the model, and the weights fitted to it"""
+"""Replay of the whole deck's DOUT through the model"""
 
 import math
 
