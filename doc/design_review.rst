@@ -396,9 +396,10 @@ core.
      - The whole bench replays the deck's own DOUT through the noise-free
        model with its loop open and fits the model's input weight, DAC
        weight and ota1 offset to the transistors' x1 at the end of phi1 on
-       every cycle (doc/notes/model.md). At tt the transistors' loop gain
-       is 1.20 % below the model's and their chopped offset is -121 uV at
-       V_S, both listed in signoff/pending.
+       every cycle (doc/notes/model.md). The transistors' loop gain is
+       1.20 % below the model's at tt and 0.96 % at ff_hot, and their
+       chopped offset is -121 and -151 uV at V_S, both listed in
+       signoff/pending.
      - whole (model_gain, model_offset) at every corner; tests/test_replay.py
    * - 45
      - The gain shortfall at -35 mV was read from ten windows that shared at
@@ -440,8 +441,9 @@ core.
      - blocks the product's accuracy
      - The whole bench prints weighted_gain, the sinc3-weighted mean of its
        256 cycles over V_S/V_REF, which reads an ideal second-order loop
-       within 0.1 %. It reads 0.989 at tt against the model's 0.999, and the
-       replay of 44 puts the loop gain 1.20 % below the model's. The cause,
+       within 0.1 %. It reads 0.9893 at tt and 0.9906 at ff_hot against the
+       model's 0.9992 and 0.9994, and the replay of 44 puts the loop gain
+       1.20 and 0.96 % below the model's. The cause,
        ota1's compressing Gm on the DAC's swing, is not fixed yet, so the
        row is listed in signoff/pending.
      - whole (weighted_gain) at every corner; tests/test_whole.py

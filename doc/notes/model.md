@@ -165,25 +165,39 @@ compared through its steps, not its level. An offset at V_S that the
 chopper does not turn cannot be told from a gain error with a DC input, so
 model_offset sees ota1's offset and what else is chopped with it.
 
-From `signoff sim signoff/ricochet.toml whole --corner tt` (extracted core,
-the deck's output analysed again with the final code of the bench), and
-from the -35 mV record of doc/notes/gain_shortfall.md:
+The figures below were printed by the whole bench in
+`signoff sim signoff/ricochet.toml whole --corner tt` and in the same
+command at ff_hot (through a configuration that only includes
+signoff/ricochet.toml under another name, so that both ran side by side),
+on the extracted core. The -35 mV case is the record of
+doc/notes/gain_shortfall.md. ss_cold and ss_hot at +20 mV were not run with
+the replay.
 
-| Figure | tt, +20 mV | ss_cold, -35 mV, highest-TC code |
-|---|---|---|
-| model_gain_pct | -1.20 | -1.74 |
-| input_weight_pct, dac_weight_pct | -1.45, -0.26 | -2.07, -0.33 |
-| model_offset_uv | -121 | -0.1 |
-| x1_residual_mv (x1 rms) | 0.31 (26.5) | 0.15 (43.3) |
-| int2_gain_pct, int2_dac_pct | -2.30, -1.47 | -2.32, -1.45 |
-| weighted_gain, transistors | 0.9893 | 0.9845 |
-| model_weighted_gain | 0.9992 | 0.9993 |
+| Figure | tt, +20 mV | ff_hot, +20 mV | ss_cold, -35 mV, highest-TC code |
+|---|---|---|---|
+| model_gain_pct | -1.20 | -0.96 | -1.74 |
+| input_weight_pct, dac_weight_pct | -1.45, -0.26 | -0.99, -0.03 | -2.07, -0.33 |
+| model_offset_uv | -121 | -151 | -0.1 |
+| x1_residual_mv (x1 rms) | 0.31 (26.5) | 0.23 (42.6) | 0.15 (43.3) |
+| int2_gain_pct, int2_dac_pct | -2.30, -1.47 | -11.27, +4.88 | -2.32, -1.45 |
+| weighted_gain, transistors | 0.9893 | 0.9906 | 0.9845 |
+| model_weighted_gain | 0.9992 | 0.9994 | 0.9993 |
 
 The replay and the two weighted means agree: at tt 0.9893 / 0.9992 is 1.0 %
-short, against 1.2 % from the fit. The same tt record fitted on its even
+short, against 1.2 % from the fit, and at ff_hot 0.9906 / 0.9994 is 0.9 %
+short, against 0.96 %. The same tt record fitted on its even
 and its odd cycles alone gives -1.23 and -1.18 %, and on each chop half
 alone, without the offset and chopper columns, -1.8 and -0.6 %, so 128
 cycles are too few for this fit.
+
+The chopped offset of -121 and -151 uV at V_S (27 and 33 uV at ota1's
+input) is not in ota1's own offset run, which reads zero without mismatch.
+Charge that the cdac's DAC switches inject into the summing nodes on every
+cycle reaches ota1 unchopped and is chopped at its output, so it looks the
+same on x1, but this is not yet checked. int2's steps at ff_hot differ from
+k2 and k_dac by -11 and +5 %, with a residual of 0.89 mV, where tt and
+ss_cold agree within 2.3 %. No row judges int2, and the cause is not
+looked into.
 
 ## Planted fault
 
