@@ -100,3 +100,14 @@ the deck now caps its step at 20 ns. It also stops at 62.5 us in place of
 ## The rebuilt reference core
 
 In the clean-clone CI run on the rebuilt core the whole deck took 2,047 to 2,534 s of wall time a corner, with the other benches running beside it. A 16 us cut of the deck (the reset count and the first converting cycles at tt, `tran 1n 16u`) took 598 s of one thread on the rebuilt core and 554 s on the previous core on the same day, with a similar load on the machine. The extracted core now holds 121 pnp units, about 8 % more time, and the rest of the rise against the 689 to 1,108 s recorded earlier is the machine's speed that day. The 15-minute bound and the 10-minute aim are not met (whole_runtime in signoff/pending).
+
+## Integrator states for the replay
+
+The deck now also saves phi1 and both integrators' outputs (x1p, x1n, x2p,
+x2n) and writes them with the other sampled waveforms, with no added time
+points. `/usr/bin/time -v signoff sim signoff/ricochet.toml whole --corner tt`
+took 2,110 s of user time (36.6 minutes of wall time) and the same command at
+ff_hot 2,165 s, each beside one other whole run and the machine's other
+simulations. The tt run made before the change on the same day, beside one
+other whole run, took 2,300 s, so the saved vectors cost no time that these
+runs can resolve.
