@@ -106,8 +106,9 @@ In the clean-clone CI run on the rebuilt core the whole deck took 2,047 to 2,534
 The deck now also saves phi1 and both integrators' outputs (x1p, x1n, x2p,
 x2n) and writes them with the other sampled waveforms, with no added time
 points. `/usr/bin/time -v signoff sim signoff/ricochet.toml whole --corner tt`
-took 2,110 s of user time (36.6 minutes of wall time) and the same command at
-ff_hot 2,165 s, each beside one other whole run and the machine's other
-simulations. The tt run made before the change on the same day, beside one
-other whole run, took 2,300 s, so the saved vectors cost no time that these
-runs can resolve.
+took 2,110 s of user time and 2,199 s of wall time, and the same command at
+ff_hot 2,165 s and 2,219 s, each beside one other whole run and the
+machine's other simulations. The wall times lie within the 2,047 to 2,534 s
+a corner of the last clean-clone run. No
+run without the saved vectors was made beside them, so their own cost is
+not measured.
