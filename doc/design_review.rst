@@ -397,8 +397,8 @@ core.
        model with its loop open and fits the model's input weight, DAC
        weight and ota1 offset to the transistors' x1 at the end of phi1 on
        every cycle (doc/notes/model.md). The transistors' loop gain is
-       1.20 % below the model's at tt and 0.96 % at ff_hot, and their
-       chopped offset is -121 and -151 uV at V_S, both listed in
+       0.96 to 1.53 % below the model's over the four corners, and their
+       chopped offset is -107 to -151 uV at V_S, both listed in
        signoff/pending.
      - whole (model_gain, model_offset) at every corner; tests/test_replay.py
    * - 45
@@ -441,9 +441,9 @@ core.
      - blocks the product's accuracy
      - The whole bench prints weighted_gain, the sinc3-weighted mean of its
        256 cycles over V_S/V_REF, which reads an ideal second-order loop
-       within 0.1 %. It reads 0.9893 at tt and 0.9906 at ff_hot against the
-       model's 0.9992 and 0.9994, and the replay of 44 puts the loop gain
-       1.20 and 0.96 % below the model's. The cause,
+       within 0.1 %. It reads 0.9820 to 0.9906 over the four corners against
+       the model's 0.9992 to 0.9995, and the replay of 44 puts the loop gain
+       0.96 to 1.53 % below the model's. The cause,
        ota1's compressing Gm on the DAC's swing, is not fixed yet, so the
        row is listed in signoff/pending.
      - whole (weighted_gain) at every corner; tests/test_whole.py

@@ -167,36 +167,39 @@ model_offset sees ota1's offset and what else is chopped with it.
 
 The figures below were printed by the whole bench in
 `signoff sim signoff/ricochet.toml whole --corner tt` and in the same
-command at ff_hot (through a configuration that only includes
-signoff/ricochet.toml under another name, so that both ran side by side),
+command at the other corners (through configurations that only include
+signoff/ricochet.toml under another name, so that two ran side by side),
 on the extracted core. The -35 mV case is the record of
-doc/notes/gain_shortfall.md. ss_cold and ss_hot at +20 mV were not run with
-the replay.
+doc/notes/gain_shortfall.md.
 
-| Figure | tt, +20 mV | ff_hot, +20 mV | ss_cold, -35 mV, highest-TC code |
-|---|---|---|---|
-| model_gain_pct | -1.20 | -0.96 | -1.74 |
-| input_weight_pct, dac_weight_pct | -1.45, -0.26 | -0.99, -0.03 | -2.07, -0.33 |
-| model_offset_uv | -121 | -151 | -0.1 |
-| x1_residual_mv (x1 rms) | 0.31 (26.5) | 0.23 (42.6) | 0.15 (43.3) |
-| int2_gain_pct, int2_dac_pct | -2.30, -1.47 | -11.27, +4.88 | -2.32, -1.45 |
-| weighted_gain, transistors | 0.9893 | 0.9906 | 0.9845 |
-| model_weighted_gain | 0.9992 | 0.9994 | 0.9993 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, -35 mV, highest-TC code |
+|---|---|---|---|---|---|
+| model_gain_pct | -1.20 | -1.53 | -1.28 | -0.96 | -1.74 |
+| input_weight_pct | -1.45 | -1.90 | -1.41 | -0.99 | -2.07 |
+| dac_weight_pct | -0.26 | -0.37 | -0.13 | -0.03 | -0.33 |
+| model_offset_uv | -121 | -107 | -123 | -151 | -0.1 |
+| x1_residual_mv (x1 rms) | 0.31 (26.5) | 0.22 (28.1) | 0.14 (26.1) | 0.23 (42.6) | 0.15 (43.3) |
+| int2_gain_pct, int2_dac_pct | -2.30, -1.47 | -2.29, -1.42 | -1.40, -1.58 | -11.27, +4.88 | -2.32, -1.45 |
+| weighted_gain, transistors | 0.9893 | 0.9870 | 0.9820 | 0.9906 | 0.9845 |
+| model_weighted_gain | 0.9992 | 0.9992 | 0.9995 | 0.9994 | 0.9993 |
 
-The replay and the two weighted means agree: at tt 0.9893 / 0.9992 is 1.0 %
-short, against 1.2 % from the fit, and at ff_hot 0.9906 / 0.9994 is 0.9 %
-short, against 0.96 %. The same tt record fitted on its even
+The replay and the ratio of the two weighted means agree within 0.5 %: the
+ratio reads 1.0, 1.2, 1.7 and 0.9 % short at tt, ss_cold, ss_hot and
+ff_hot, against 1.20, 1.53, 1.28 and 0.96 % from the fit. The ratio also
+carries the difference between the model's V_REF and the transistors' and
+each weighted mean's own error, which the fit does not, and the rest of the
+difference is not traced. The same tt record fitted on its even
 and its odd cycles alone gives -1.23 and -1.18 %, and on each chop half
 alone, without the offset and chopper columns, -1.8 and -0.6 %, so 128
 cycles are too few for this fit.
 
-The chopped offset of -121 and -151 uV at V_S (27 and 33 uV at ota1's
+The chopped offset of -107 to -151 uV at V_S (24 to 33 uV at ota1's
 input) is not in ota1's own offset run, which reads zero without mismatch.
 Charge that the cdac's DAC switches inject into the summing nodes on every
 cycle reaches ota1 unchopped and is chopped at its output, so it looks the
 same on x1, but this is not yet checked. int2's steps at ff_hot differ from
-k2 and k_dac by -11 and +5 %, with a residual of 0.89 mV, where tt and
-ss_cold agree within 2.3 %. No row judges int2, and the cause is not
+k2 and k_dac by -11 and +5 %, with a residual of 0.89 mV, where the other
+corners agree within 2.3 %. No row judges int2, and the cause is not
 looked into.
 
 ## Planted fault
