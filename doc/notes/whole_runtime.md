@@ -110,7 +110,7 @@ took 2,110 s of user time and 2,199 s of wall time, and the same command at
 ff_hot 2,165 s and 2,219 s, each beside one other whole run and the
 machine's other simulations. The wall times lie within the 2,047 to 2,534 s
 a corner of the last clean-clone run. ss_cold and ss_hot, run side by side
-afterwards on a lighter machine, took 1,472 and 1,376 s of user time (1,473
+afterwards, took 1,472 and 1,376 s of user time (1,473
 and 1,378 s of wall time). No
 run without the saved vectors was made beside them, so their own cost is
 not measured.
