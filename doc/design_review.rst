@@ -330,10 +330,13 @@ core.
      - At -35 mV, ss_cold and the highest-TC code the 256-cycle windows read
        a steady 2 to 3 % gain shortfall.
      - costs margin
-     - Rerun after findings 16, 18 and 22 were repaired: nine of ten windows
-       are still one step (2 %) short. The cause is not found
-       (doc/notes/gain_shortfall.md); listed in signoff/pending.
-     - whole deck at ss_cold with -35 mV and the highest-TC code, extracted
+     - Those windows started on consecutive strobes and were one
+       observation. On the current design the sinc3-weighted gain reads
+       0.9845 and the replay puts the loop gain 1.74 % below the model's,
+       while 256 disjoint model windows read 0.9987 to 0.9998: the shortfall
+       is real and is the gain error of 55 (doc/notes/gain_shortfall.md).
+     - make shortfall (whole deck at ss_cold with -35 mV and the highest-TC
+       code, its replay and disjoint model windows), extracted
        core; make fullscale, where +50 mV reads 3.2 % and -50 mV 1.6 % short
        (doc/notes/fullscale.md)
    * - 37
@@ -398,6 +401,26 @@ core.
        (doc/notes/comparator-inversion.md).
      - cmp (inverted_mv) at the lock corners and the crossed corners,
        schematic
+   * - 44
+     - model_match compares two 256-cycle means, whose step is 0.0078
+       against a bound of 0.01, so it cannot see a 5 % gain error or a 1 mV
+       offset in the model.
+     - costs honesty of the model's rows
+     - The whole bench replays the deck's own DOUT through the noise-free
+       model with its loop open and fits the model's input weight, DAC
+       weight and ota1 offset to the transistors' x1 at the end of phi1 on
+       every cycle (doc/notes/model.md). The transistors' loop gain is
+       0.96 to 1.53 % below the model's over the four corners, and their
+       chopped offset is -107 to -151 uV at V_S, both listed in
+       signoff/pending.
+     - whole (model_gain, model_offset) at every corner; tests/test_replay.py
+   * - 45
+     - The gain shortfall at -35 mV was read from ten windows that shared at
+       least 247 bits, so it was not shown.
+     - cosmetic
+     - Settled by the weighted gain, the replay and 256 disjoint model
+       windows, as in 36: the shortfall is the gain error of 55.
+     - make shortfall (recorded); doc/notes/gain_shortfall.md
    * - 48
      - W3p40 units give no ideal dVBE, because their knee current is half
        that of W0p68 per um2.
@@ -425,3 +448,15 @@ core.
      - blocks CI on two cores
      - As 50, so the model's planted fault reruns only the model bench.
      - the README's recorded run times
+   * - 55
+     - The transistor loop's gain is short by 1 to 2 %, which no 256-cycle
+       mean and no comparison of means with the model can see.
+     - blocks the product's accuracy
+     - The whole bench prints weighted_gain, the sinc3-weighted mean of its
+       256 cycles over V_S/V_REF, which reads an ideal second-order loop
+       within 0.1 %. It reads 0.9820 to 0.9906 over the four corners against
+       the model's 0.9992 to 0.9995, and the replay of 44 puts the loop gain
+       0.96 to 1.53 % below the model's. The cause,
+       ota1's compressing Gm on the DAC's swing, is not fixed yet, so the
+       row is listed in signoff/pending.
+     - whole (weighted_gain) at every corner; tests/test_whole.py

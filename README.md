@@ -76,6 +76,9 @@ parts that are not built yet, stand in signoff/pending.
 | ota_offset, ota_offset_chopped | reported | -343 to 365 uV, -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
 | dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.49 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
 | model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 to +0.0078 (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
+| weighted_gain (own row): sinc3-weighted mean of the 256 cycles over V_S/V_REF | 0.995 to 1.005 | 0.9820 (worst ss_hot, not met) | extracted core | whole, every corner |
+| model_gain (own row): transistors' input over DAC weight against the model's, from the replay | +-1 % | -1.53 % (worst ss_cold, not met) | model against the whole deck on the extracted core | whole, every corner |
+| model_offset (own row): ota1 offset fitted in the replay less the model's, at V_S | +-100 uV | -151 uV (worst ff_hot, not met) | model against the whole deck on the extracted core | whole, every corner |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns | routed gate netlist | flow, slow and fast corners in one ORFS run |
 
@@ -85,6 +88,9 @@ configurations were run by `.ci/run` on a clean clone and end in SIGNOFF OPEN:
 signoff/refcore.toml with refcore_current open and signoff/ricochet.toml with
 follower_vgs open, both listed in signoff/pending with their reasons. The
 crossed corners are in doc/crossings.md and doc/notes/refcore-window.md.
+The rows weighted_gain, model_gain and model_offset are newer than that run.
+Their figures come from `signoff sim signoff/ricochet.toml whole` at each
+corner, not from a CI run.
 
 ## Run time
 
@@ -163,6 +169,7 @@ SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 | `make core` | draws the reference core, redraws doc/refcore_layout.png from it (layout/picture.py), runs `signoff run signoff/refcore.toml` (DRC, LVS, extraction and its rows), then reruns wake, dacstep and tc on the extracted netlist |
 | `make model CORNER=ss_hot` | fits the real-number model from that corner's block runs, runs it, and prints dr_db, the dynamic range from the undecimated bitstream (doc/notes/model.md); it runs no whole deck, so it takes a few minutes, and mean_gap comes from the whole bench |
 | `make fullscale` | the full-scale record: +50 mV and -50 mV at ss_cold with the highest-TC code on the whole deck and on the model, and a 50 mV sine on the model (doc/notes/fullscale.md) |
+| `make shortfall` | the loop gain at -35 mV, ss_cold and the highest-TC code: the whole deck's weighted gain, its replay through the model, and 256 disjoint windows of the model (doc/notes/gain_shortfall.md) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd in build/flow and prints its violations and worst slacks (doc/notes/flow.md) |
 | `make logic` | runs the sequencer in Icarus around the modulator model and the drivers, then its reset test, and prints failures and x_outputs (doc/notes/logic_bench.md) |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, printing the CPU time of each |

@@ -132,6 +132,76 @@ ramp of cmp.sp) gave 74.02 to 74.35 dB, because the threshold changes the
 bit sequence and so the noise's draw. The 2^18-cycle spectrum averages
 about 510 bins in band, which leaves roughly 0.2 dB of spread on its own.
 
+## Replay of the whole deck
+
+A comparison of bitstream means cannot see a gain error of a few percent
+in 256 cycles, so the whole bench also replays the deck's own DOUT through
+the model. With `+replay=FILE` the model takes its decisions from the file,
+from the first strobe after release, in place of its comparator, and with
+`+states=FILE` it writes x1 as int2 held it at the end of phi1 and x2 at the
+strobe, one line a cycle. ricochet/model.py checks that the model's own DOUT
+repeats the record, which fixes the cycle alignment.
+
+The open-loop model is linear in V_S, the cdac's reference charge and ota1's
+offset, so ricochet/replay.py runs it three times, with each of them alone,
+and fits the transistors' x1 (v(xdut.xmod.x1p) - v(xdut.xmod.x1n) where
+phi1 falls) as a weighted sum of the three responses. A constant, the
+cycle's own DOUT sign and the chopper's sign are fitted beside them, because
+they take up when the cycle's DAC charge reaches x1 and a level of x1 that
+turns with the chopper, neither of which is a weight error. The parts run
+without the output limits, which their sum never reaches but each part
+alone does.
+
+| Figure | Meaning |
+|---|---|
+| model_gain_pct | fitted input weight over fitted DAC weight, less 1, in %: the transistors' loop gain against the model's |
+| input_weight_pct, dac_weight_pct | each weight alone against the model's, in % |
+| model_offset_uv | fitted ota1 offset less the model's, referred to V_S through the share, in uV |
+| x1_residual_mv | rms of x1 left after the fit |
+| int2_gain_pct, int2_dac_pct | int2's steps fitted to the transistors' own x1 and x2, against k2 and k_dac |
+
+The open loop's x2 leaves the transistors' within a few cycles, so x2 is
+compared through its steps, not its level. An offset at V_S that the
+chopper does not turn cannot be told from a gain error with a DC input, so
+model_offset sees ota1's offset and what else is chopped with it.
+
+The figures below were printed by the whole bench in
+`signoff sim signoff/ricochet.toml whole --corner tt` and in the same
+command at the other corners (through configurations that only include
+signoff/ricochet.toml under another name, so that two ran side by side),
+on the extracted core. The -35 mV case is the record of
+doc/notes/gain_shortfall.md.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, -35 mV, highest-TC code |
+|---|---|---|---|---|---|
+| model_gain_pct | -1.20 | -1.53 | -1.28 | -0.96 | -1.74 |
+| input_weight_pct | -1.45 | -1.90 | -1.41 | -0.99 | -2.07 |
+| dac_weight_pct | -0.26 | -0.37 | -0.13 | -0.03 | -0.33 |
+| model_offset_uv | -121 | -107 | -123 | -151 | -0.1 |
+| x1_residual_mv (x1 rms) | 0.31 (26.5) | 0.22 (28.1) | 0.14 (26.1) | 0.23 (42.6) | 0.15 (43.3) |
+| int2_gain_pct, int2_dac_pct | -2.30, -1.47 | -2.29, -1.42 | -1.40, -1.58 | -11.27, +4.88 | -2.32, -1.45 |
+| weighted_gain, transistors | 0.9893 | 0.9870 | 0.9820 | 0.9906 | 0.9845 |
+| model_weighted_gain | 0.9992 | 0.9992 | 0.9995 | 0.9994 | 0.9993 |
+
+The replay and the ratio of the two weighted means agree within 0.5 %: the
+ratio reads 1.0, 1.2, 1.7 and 0.9 % short at tt, ss_cold, ss_hot and
+ff_hot, against 1.20, 1.53, 1.28 and 0.96 % from the fit. The ratio also
+carries the difference between the model's V_REF and the transistors' and
+each weighted mean's own error, which the fit does not, and the rest of the
+difference is not traced. The same tt record fitted on its even
+and its odd cycles alone gives -1.23 and -1.18 %, and on each chop half
+alone, without the offset and chopper columns, -1.8 and -0.6 %, so 128
+cycles are too few for this fit.
+
+The chopped offset of -107 to -151 uV at V_S (24 to 33 uV at ota1's
+input) is not in ota1's own offset run, which reads zero without mismatch.
+Charge that the cdac's DAC switches inject into the summing nodes on every
+cycle reaches ota1 unchopped and is chopped at its output, so it looks the
+same on x1, but this is not yet checked. int2's steps at ff_hot differ from
+k2 and k_dac by -11 and +5 %, with a residual of 0.89 mV, where the other
+corners agree within 2.3 %. No row judges int2, and the cause is not
+looked into.
+
 ## Planted fault
 
 tests/faults/cdac_input_1pf.patch draws C_IN at 1 pF in place of 2 pF.
