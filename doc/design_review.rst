@@ -413,7 +413,7 @@ core.
        0.96 to 1.53 % below the model's over the four corners, and their
        chopped offset is -107 to -151 uV at V_S, both listed in
        signoff/pending.
-     - whole (model_gain, model_offset) at every corner; tests/test_replay.py
+     - whole (model_gain_pct, model_offset_uv) at every corner; tests/test_replay.py
    * - 45
      - The gain shortfall at -35 mV was read from ten windows that shared at
        least 247 bits, so it was not shown.

@@ -77,8 +77,8 @@ parts that are not built yet, stand in signoff/pending.
 | dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.49 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
 | model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 to +0.0078 (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
 | weighted_gain (own row): sinc3-weighted mean of the 256 cycles over V_S/V_REF | 0.995 to 1.005 | 0.9820 (worst ss_hot, not met) | extracted core | whole, every corner |
-| model_gain (own row): transistors' input over DAC weight against the model's, from the replay | +-1 % | -1.53 % (worst ss_cold, not met) | model against the whole deck on the extracted core | whole, every corner |
-| model_offset (own row): ota1 offset fitted in the replay less the model's, at V_S | +-100 uV | -151 uV (worst ff_hot, not met) | model against the whole deck on the extracted core | whole, every corner |
+| model_gain_pct (own row): transistors' input over DAC weight against the model's, from the replay | +-1 % | -1.53 % (worst ss_cold, not met) | model against the whole deck on the extracted core | whole, every corner |
+| model_offset_uv (own row): ota1 offset fitted in the replay less the model's, at V_S | +-100 uV | -151 uV (worst ff_hot, not met) | model against the whole deck on the extracted core | whole, every corner |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns | routed gate netlist | flow, slow and fast corners in one ORFS run |
 
@@ -88,7 +88,7 @@ configurations were run by `.ci/run` on a clean clone and end in SIGNOFF OPEN:
 signoff/refcore.toml with refcore_current open and signoff/ricochet.toml with
 follower_vgs open, both listed in signoff/pending with their reasons. The
 crossed corners are in doc/crossings.md and doc/notes/refcore-window.md.
-The rows weighted_gain, model_gain and model_offset are newer than that run.
+The rows weighted_gain, model_gain_pct and model_offset_uv are newer than that run.
 Their figures come from `signoff sim signoff/ricochet.toml whole` at each
 corner, not from a CI run.
 

@@ -3,7 +3,7 @@
 At -35 mV, ss_cold and the highest-TC code (TRIMC = 15, TRIMF = 7) the
 transistor loop reads about 1.5 % short of V_S/V_REF, and the model reads
 0.1 % short. The shortfall is real and is the loop gain error of the whole
-bench at every corner, which the weighted_gain and model_gain rows now judge
+bench at every corner, which the weighted_gain and model_gain_pct rows now judge
 (signoff/pending). The earlier records below could not show it, because they
 compared single 256-cycle means.
 
@@ -50,7 +50,7 @@ V_REF values differ and the weighted mean's own error.
 The cause is the one given in the design review for the whole runs at every
 corner: ota1 integrates the DAC's swing on a transconductance that
 compresses, while the model's ota1 is linear. The fix belongs to ota1 and to
-the model, and the rows weighted_gain and model_gain stay open until then.
+the model, and the rows weighted_gain and model_gain_pct stay open until then.
 
 ## Earlier records
 

@@ -163,7 +163,7 @@ alone does.
 The open loop's x2 leaves the transistors' within a few cycles, so x2 is
 compared through its steps, not its level. An offset at V_S that the
 chopper does not turn cannot be told from a gain error with a DC input, so
-model_offset sees ota1's offset and what else is chopped with it.
+model_offset_uv sees ota1's offset and what else is chopped with it.
 
 The figures below were printed by the whole bench in
 `signoff sim signoff/ricochet.toml whole --corner tt` and in the same
