@@ -48,11 +48,11 @@ parts that are not built yet, stand in signoff/pending.
 
 | Row | Limit | Result | Source | Bench and corners |
 |---|---|---|---|---|
-| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0047 | extracted core | whole, tt |
-| main_corners | +-0.03 | -0.0040 to +0.0047 | extracted core | whole, every corner |
-| active_current | 650 uA | 570.5 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
+| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0039 | extracted core | whole, tt |
+| main_corners | +-0.03 | +0.0015 to +0.0039 | extracted core | whole, every corner |
+| active_current | 650 uA | 559.7 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
 | pd_current, 125 C | 5 uA | 0.048 to 0.95 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
-| wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
+| wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.246 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
 | wake | 10 us (stretch 5 us) | 0.87 us | extracted core | wake, every corner at -40 and 125 C |
@@ -74,40 +74,37 @@ parts that are not built yet, stand in signoff/pending.
 | burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.5 mV, 0.39 mV | extracted core | leak, every corner |
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 11.9 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
 | ota_offset, ota_offset_chopped | reported | -343 to 365 uV, -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
-| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.49 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
-| model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 to +0.0078 (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
+| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.73 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
+| model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 at every corner (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
 | weighted_gain (own row): sinc3-weighted mean of the 256 cycles over V_S/V_REF | 0.995 to 1.005 | 0.9820 (worst ss_hot, not met) | extracted core | whole, every corner |
 | model_gain_pct (own row): transistors' input over DAC weight against the model's, from the replay | +-1 % | -1.53 % (worst ss_cold, not met) | model against the whole deck on the extracted core | whole, every corner |
 | model_offset_uv (own row): ota1 offset fitted in the replay less the model's, at V_S | +-100 uV | -151 uV (worst ff_hot, not met) | model against the whole deck on the extracted core | whole, every corner |
+| inverted_mv (own row): widest input beyond +-1 mV decided against its sign | 0 mV | 0 mV | schematic | cmp, every corner |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns | routed gate netlist | flow, slow and fast corners in one ORFS run |
 
 "Extracted core" means the drawn reference core as extracted by signoff
 (capacitance only), with every other block as its schematic. Both
-configurations were run by `.ci/run` on a clean clone and end in SIGNOFF OPEN:
-signoff/refcore.toml with refcore_current open and signoff/ricochet.toml with
-follower_vgs open, both listed in signoff/pending with their reasons. The
-crossed corners are in doc/crossings.md and doc/notes/refcore-window.md.
-The rows weighted_gain, model_gain_pct and model_offset_uv are newer than that run.
-Their figures come from `signoff sim signoff/ricochet.toml whole` at each
-corner, not from a CI run.
+configurations were run by `.ci/run` on a clean clone. signoff/refcore.toml
+ends in SIGNOFF PASS. signoff/ricochet.toml ends in SIGNOFF OPEN with
+follower_vgs, weighted_gain, model_gain_pct and model_offset_uv open, each
+listed in signoff/pending with its reason. The crossed corners are in
+doc/crossings.md and doc/notes/refcore-window.md.
 
 ## Run time
 
 `make test` prints the CPU time of each `signoff run`. In the clean-clone CI
-run on 8 cores, signoff/ricochet.toml took 14,247 s of user time (237 minutes
-of one thread) and 50 minutes of wall time, and signoff/refcore.toml 138 s,
+run on 8 cores, signoff/ricochet.toml took 12,498 s of user time (208 minutes
+of one thread) and 41 minutes of wall time, and signoff/refcore.toml 140 s,
 against the plan's 120 minutes of one thread with the model. The budget is not
-met and stands in signoff/pending. Split over two cores, 237 minutes of user
-time is about two hours of wall time.
+met and stands in signoff/pending. Split over two cores, 208 minutes of user
+time is about 105 minutes of wall time.
 
 The whole deck now runs once a corner, in the whole bench, which also fits the
 model at that corner and prints mean_gap, so neither the model bench nor its
-planted fault runs the whole deck. It is still the largest part: 2,047 to
-2,534 s a corner in that run. On the same day a 16 us cut of the deck took
-598 s of one thread on the rebuilt core and 554 s on the previous core, so the
-machine ran the deck at about half the speed of the earlier recorded runs
-(689 to 1,108 s a corner). doc/notes/whole_runtime.md and
+planted fault runs the whole deck. It is still the largest part: 1,669 to
+2,076 s of wall time a corner in that run, each deck on a core of its own,
+against the 15-minute bound of the plan. doc/notes/whole_runtime.md and
 doc/notes/signoff_runtime.md give the history.
 
 ## Ports

@@ -132,8 +132,8 @@ these codes but from the spectrum of the undecimated bitstream
 
 The figures below were read from these runs:
 
-- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-21 06:30 UTC, benches bias_start, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
-- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF OPEN, dated 2026-12-21 06:30 UTC, benches refop
+- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-21 11:38 UTC, benches bias_start, cmp, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
+- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF PASS, dated 2026-12-21 10:57 UTC, benches refop
 
 Each result is the worst over the corners, temperatures and mismatch samples
 that the run holds for the row, and Where names the run that gave it. A
@@ -153,25 +153,25 @@ its result is the range over the runs. The source says what was simulated:
 
 | Row | Limit | Result | Where | Status | Source |
 |---|---|---|---|---|---|
-| wake | at most 10 us | 0.88874 us | ss_cold temp=-40 | met | extracted layout |
-| wake_stretch | at most 5 us | 0.88874 us | ss_cold temp=-40 | met (stretch) | extracted layout |
-| dac_step | at most 20 uV | 16.6 uV | ss_cold temp=125 | met | extracted layout |
-| tc_low | at most 0.36 %/C | 0.33841 %/C | tt | met | extracted layout |
-| tc_high | at least 0.42 %/C | 0.44233 %/C | tt | met | extracted layout |
-| tc_gap | at most 10 ppm/C | 8.917 ppm/C | tt | met | extracted layout |
-| tc_low_mismatch | at most 0.36 %/C | 0.34708 %/C | tt sample 4 | met | extracted layout |
-| tc_high_mismatch | at least 0.42 %/C | 0.4221 %/C | tt sample 2 | met | extracted layout |
-| main_typical | +-0.03 | 0.0046895 | tt | met | extracted layout |
-| main_corners | +-0.03 | 0.0046895 | tt | met | extracted layout |
-| active_current | at most 650 uA | 570.51 uA | tt | met | extracted layout |
-| pd_current | at most 5 uA | 0.94866 uA | ff_hot temp=125 | met | extracted layout |
+| wake | at most 10 us | 0.87106 us | ss_cold temp=-40 | met | extracted layout |
+| wake_stretch | at most 5 us | 0.87106 us | ss_cold temp=-40 | met (stretch) | extracted layout |
+| dac_step | at most 20 uV | 16.3 uV | ss_cold temp=125 | met | extracted layout |
+| tc_low | at most 0.36 %/C | 0.33781 %/C | tt | met | extracted layout |
+| tc_high | at least 0.42 %/C | 0.44938 %/C | tt | met | extracted layout |
+| tc_gap | at most 10 ppm/C | 9.501 ppm/C | tt | met | extracted layout |
+| tc_low_mismatch | at most 0.36 %/C | 0.34652 %/C | tt sample 4 | met | extracted layout |
+| tc_high_mismatch | at least 0.42 %/C | 0.42864 %/C | tt sample 2 | met | extracted layout |
+| main_typical | +-0.03 | 0.0038918 | tt | met | extracted layout |
+| main_corners | +-0.03 | 0.0038918 | tt | met | extracted layout |
+| active_current | at most 650 uA | 559.73 uA | tt | met | extracted layout |
+| pd_current | at most 5 uA | 0.94851 uA | ff_hot temp=125 | met | extracted layout |
 | ota1_cmfb | at least 45 deg | 61.55 deg | ff_hot | met | schematic |
 | ota2_loop | at least 60 deg | 71 deg | ff_hot | met | schematic |
 | ota2_cmfb | at least 45 deg | 80.57 deg | ss_cold | met | schematic |
-| follower_loop | at least 45 deg | 48.71 deg | ss_hot | met | schematic |
+| follower_loop | at least 45 deg | 49.69 deg | ss_hot | met | schematic |
 | bias_startup | at most 5 us | 2.6256 us | ss_cold | met | schematic |
-| dynamic_range | at least 74 dB | 75.099 dB | ss_hot | met | model |
-| model_match | +-0.01 | 0.0078125 | ss_cold | met | extracted layout |
+| dynamic_range | at least 74 dB | 75.734 dB | ss_hot | met | model |
+| model_match | +-0.01 | 0 | tt | met | extracted layout |
 | ota_noise_stretch | at most 40 nV/rtHz | 11.915 nV/rtHz | ss_hot | met (stretch) | schematic |
 | ota_offset | reported | -342.85 to 364.83 uV | 8 runs at tt | reported | schematic |
 | ota_offset_chopped | reported | -6.8373 to 7.9595 uV | 8 runs at tt | reported | schematic |
@@ -180,28 +180,32 @@ its result is the range over the runs. The source says what was simulated:
 | flow_violations | at most 0 | 0 | tt | met | routed gate netlist |
 | flow_setup | at least 0 ns | 21.15 ns | tt | met | routed gate netlist |
 | flow_hold | at least 0 ns | 0.1496 ns | tt | met | routed gate netlist |
-| copper_tracking | at most 0.3 % | 0.1551 % | ff_hot | met | extracted layout |
-| copper_tracking_mismatch | at most 0.3 % | 0.2046 % | tt sample 2 | met | extracted layout |
-| copper_batch | at most 0.5 % | 0.4426 % | ff_hot | met (stretch) | extracted layout |
-| copper_batch_mismatch | at most 0.5 % | 1.5429 % | tt sample 2 | not met (stretch) | extracted layout |
-| vref_27c_mv | 90 to 110 mV | 104.92 mV | tt | met | extracted layout |
+| copper_tracking | at most 0.3 % | 0.1999 % | ff_hot | met | extracted layout |
+| copper_tracking_mismatch | at most 0.3 % | 0.2052 % | tt sample 2 | met | extracted layout |
+| copper_batch | at most 0.5 % | 0.4608 % | ff_hot | met (stretch) | extracted layout |
+| copper_batch_mismatch | at most 0.5 % | 1.565 % | tt sample 2 | not met (stretch) | extracted layout |
+| vref_27c_mv | 90 to 110 mV | 104.48 mV | tt | met | extracted layout |
+| inverted_mv | at most 0 mV | 0 mV | tt | met | schematic |
 | wake_sequence | 11 to 11.3 us | 11.245 us | ss_cold | met | extracted layout |
+| weighted_gain | 0.995 to 1.005 | 0.98203 | ss_hot | not met | extracted layout |
+| model_gain_pct | +-1 % | -1.5304 % | ss_cold | not met | extracted layout |
+| model_offset_uv | +-100 uV | -150.82 uV | ff_hot | not met | extracted layout |
 | powerup_reset | at most 0 | 0 | tt | met | schematic |
 | powerup_first_strobe | 235 to 280 ns | 257.1 ns | ff_hot | met | schematic |
 | powerup_strobe_period | 193 to 198 ns | 195.31 ns | ss_hot | met | schematic |
-| ref_window_low | at least 0.2 V | 0.21163 V | ss_cold temp=125 | met | extracted layout |
-| ref_window_high | at most 0.5 V | 0.44417 V | ff_hot temp=-40 | met | extracted layout |
-| follower_vgs | at most 0.3 mV | 2.2894 mV | ff_hot temp=125 | not met | extracted layout |
-| burst_drift_cm | +-40 mV | 32.656 mV | ff_hot temp=125 | met | extracted layout |
-| burst_drift_dm | +-2 mV | 0.4086 mV | tt temp=125 | met | extracted layout |
+| ref_window_low | at least 0.2 V | 0.20345 V | ss_cold temp=125 | met | extracted layout |
+| ref_window_high | at most 0.5 V | 0.45763 V | ff_hot temp=-40 | met | extracted layout |
+| follower_vgs | at most 0.3 mV | 2.338 mV | ff_hot temp=125 | not met | extracted layout |
+| burst_drift_cm | +-40 mV | 32.532 mV | ff_hot temp=125 | met | extracted layout |
+| burst_drift_dm | +-2 mV | 0.3937 mV | ff_hot temp=125 | met | extracted layout |
 
 ### Drawn reference core (signoff/refcore.toml)
 
 | Row | Limit | Result | Where | Status | Source |
 |---|---|---|---|---|---|
-| ref_window_low | at least 0.2 V | 0.21163 V | ss_cold temp=125 | met | extracted layout |
-| ref_window_high | at most 0.5 V | 0.44417 V | ff_hot temp=-40 | met | extracted layout |
-| refcore_current | at most 220 uA | 229.22 uA | tt | not met | extracted layout |
+| ref_window_low | at least 0.2 V | 0.20345 V | ss_cold temp=125 | met | extracted layout |
+| ref_window_high | at most 0.5 V | 0.45763 V | ff_hot temp=-40 | met | extracted layout |
+| refcore_current | at most 220 uA | 218.19 uA | tt | met | extracted layout |
 
 Every row was run at all of its corners.
 
@@ -213,8 +217,10 @@ items of the design are listed in the same file.
 
 | Row | Limit | Result in this run | Reason |
 |---|---|---|---|
-| refcore_current | at most 220 uA | 229.22 uA at tt, not met | 229.2 uA at tt on the drawn core (signoff run signoff/refcore.toml) against the plan's budget of 220 uA: the base lift carries 100 uA into 1.1 kohm so that T0 settles inside the DAC step's 40 ns at ss 125 C (doc/notes/refcore-dacstep.md); the macro's active current stays inside the specification's 650 uA at tt |
-| follower_vgs | at most 0.3 mV | 2.2894 mV at ff_hot temp=125, not met | unmet: the two followers' V_GS differ by 1.02 to 2.30 mV (limit 0.3 mV, refop on the extracted core, worst ff_hot at 125 C), because M1's drain-source voltage differs by VBEH - VBEL between the cells; a cascode with its gate on the emitter reached 0.10 to 0.23 mV but let dac_step rise to 470 uV; three recorded attempts (doc/notes/refcore-followers.md) |
+| follower_vgs | at most 0.3 mV | 2.338 mV at ff_hot temp=125, not met | unmet: the two followers' V_GS differ by 1.00 to 2.34 mV (limit 0.3 mV, refop on the extracted core, worst ff_hot at 125 C), because M1's drain-source voltage differs by VBEH - VBEL between the cells; a cascode with its gate on the emitter reached 0.10 to 0.23 mV but let dac_step rise to 470 uV; three recorded attempts (doc/notes/refcore-followers.md) |
+| weighted_gain | 0.995 to 1.005 | 0.98203 at ss_hot, not met | unmet: the sinc3-weighted mean of the whole run reads 0.9820 to 0.9906 of V_S/V_REF (tt 0.9893, ss_cold 0.9870, ss_hot 0.9820, ff_hot 0.9906; signoff sim whole at each corner, extracted core) against 0.995 to 1.005, while the model reads 0.9992 to 0.9995, because ota1 integrates the DAC's swing on a compressing Gm (design review, finding 55) |
+| model_gain_pct | +-1 % | -1.5304 % at ss_cold, not met | unmet: the whole run's DOUT replayed through the model puts the transistors' input weight over their DAC weight 0.96 to 1.53 % below the model's (tt -1.20, ss_cold -1.53, ss_hot -1.28, ff_hot -0.96, met only at ff_hot), because the model's ota1 is linear and the transistors' Gm compresses on the DAC's swing (finding 55) |
+| model_offset_uv | +-100 uV | -150.82 uV at ff_hot, not met | unmet: the same replay finds a chopped offset on the transistors' x1 of -107 to -151 uV referred to V_S (tt -121, ss_cold -107, ss_hot -123, ff_hot -151), which the model, fitted with no ota1 offset, lacks; the cause is not found (doc/notes/model.md) |
 
 ## Curves
 

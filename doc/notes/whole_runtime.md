@@ -114,3 +114,7 @@ afterwards, took 1,472 and 1,376 s of user time (1,473
 and 1,378 s of wall time). No
 run without the saved vectors was made beside them, so their own cost is
 not measured.
+
+## The core with the halved divider
+
+In the clean-clone CI run of the core with the halved divider, with the integrator states saved, the four whole decks ran side by side, each on a core of its own, with the other benches on the remaining cores. From the deck's start to its output file they took 2,044 s at tt, 1,815 s at ss_cold, 1,669 s at ss_hot and 2,076 s at ff_hot. signoff/ricochet.toml took 12,498 s of user time in all. An earlier CI run of the same core, with three more whole decks from other work on the machine, ran two of its decks past the bench's 60-minute limit, so the whole bench needs a core of its own to finish in time.
