@@ -95,8 +95,23 @@ the 100 beyond +-1 mV, none was against the sign of x2. It ran with the
 whole deck's own integration settings and signoff's ngspice settings, on
 the extracted core with the other blocks as schematics, outside the bench.
 At ff_hot the loop on the transistors therefore showed no band, and x2
-stayed near the 22 mV rms that the model gives without one. The other
-corners were not run this way.
+stayed near the 22 mV rms that the model gives without one.
+
+The whole bench now saves x2, so every corner can be read from its own run.
+In the clean-clone CI run of signoff/ricochet.toml, x2 in the middle of s3
+(ricochet/whole.py, cycle_states) was set against the bit that DOUT shows in
+the next cycle (read_bits), over the 255 cycle pairs after READY:
+
+| Corner | x2 rms (mV) | Decisions beyond +-1 mV | Against the sign of x2 |
+|---|---:|---:|---:|
+| tt | 17.5 | 245 | 0 |
+| ss_cold | 16.8 | 250 | 0 |
+| ss_hot | 17.7 | 246 | 0 |
+| ff_hot | 21.7 | 249 | 0 |
+
+So the loop on the transistors decides with the sign of x2 at every lock
+corner, although its deck keeps trtol 7. This was read from the saved
+waveforms, not judged by a row.
 
 ## Planted fault
 
