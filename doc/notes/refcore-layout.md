@@ -85,7 +85,7 @@ Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The
 dummy load (7 units of 4.55 um and 8 of 22.72 um from T0 to VBEL) is drawn the
 same way in the upper row. The Miller capacitors (8 by 8 um) and the emitter
-capacitors (31 by 31 um, returned to T0) are drawn as pairs from one helper.
+capacitors (31 by 31 um, returned to T0) are drawn as pairs by one function.
 
 ## Extraction
 
