@@ -102,3 +102,30 @@ block runs and its 2^18-cycle noise run and no longer runs the whole deck,
 and neither does the model's planted fault. A sign-off run therefore holds
 four whole runs in place of nine. The clean-clone total has not been
 measured again since this change.
+
+## Where the time goes
+
+The clean-clone CI run of the core with the halved divider took 12,498 s of
+user time for signoff/ricochet.toml. Each bench's share below is the time
+from the first to the last file written in each of its run folders, summed
+over the folders. Every run is one ngspice thread, so wall time on a core of
+its own is close to its user time. The sum is 12,317 s, within 2 % of the
+user time. The planted faults (about 120 s of wall time) are not in it.
+
+| Bench | Run folders | Sum (s) | Longest (s) |
+|---|---:|---:|---:|
+| whole | 4 | 7,698 | 2,093 |
+| dacstep | 8 | 1,483 | 192 |
+| ipd | 4 | 946 | 350 |
+| powerup | 4 | 704 | 186 |
+| wake | 8 | 359 | 51 |
+| tc | 12 | 233 | 50 |
+| offset | 8 | 189 | 32 |
+| flow | 1 | 187 | 187 |
+| cmp | 4 | 142 | 45 |
+| model | 1 | 118 | 118 |
+| refop, leak and the stability, startup, noise and logic benches | 41 | 259 | 28 |
+
+The four whole decks take 62 % of the run. The 120 minutes of the plan
+(7,200 s) would need the whole deck near the plan's 10-minute aim at every
+corner and the other benches trimmed by about 10 %.
