@@ -124,8 +124,9 @@ user time. The planted faults (about 120 s of wall time) are not in it.
 | flow | 1 | 187 | 187 |
 | cmp | 4 | 142 | 45 |
 | model | 1 | 118 | 118 |
-| refop, leak and the stability, startup, noise and logic benches | 41 | 259 | 28 |
+| refop, leak and the stability, startup, noise and logic benches | 37 | 259 | 28 |
 
-The four whole decks take 62 % of the run. The 120 minutes of the plan
-(7,200 s) would need the whole deck near the plan's 10-minute aim at every
-corner and the other benches trimmed by about 10 %.
+The four whole decks take 62 % of the run, and the other benches 4,619 s.
+With those as they are, the plan's 120 minutes (7,200 s) needs the whole
+deck within its 10-minute aim at every corner (4 x 600 s + 4,619 s =
+7,019 s).
