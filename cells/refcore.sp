@@ -167,8 +167,8 @@ xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The lift raises VBEH and VBEL into their window without a wide M1, whose
 * gate would load the emitters, and it cancels in V_REF because every CTAT
 * plate toggles between two taps of the divider. T0 takes the two divider
-* currents (about 15 uA each, which the followers would otherwise sink to
-* VSS) and 52 uA from this source, into 1.1 kohm; the low resistance keeps
+* currents (about 17 uA each, which the followers would otherwise sink to
+* VSS) and 56 uA from this source, into 1.1 kohm; the low resistance keeps
 * T0 quick to settle after a DAC edge, which dac_step needs at ss 125 C.
 xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=1.3
 xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=300 l=1 ad=87 as=87 pd=600.6 ps=600.6

@@ -372,8 +372,8 @@ core.
      - The follower sources carry 20 uA at tt (twice the first build). Five
        attempts on the rebuilt stage are recorded. The base lift is
        1.1 kohm, so that T0, on which every sampled node rides, settles
-       inside 40 ns. The divider and its dummy load carry about 15 uA each
-       into T0, so the lift's own source needs only about 52 uA and refcore
+       inside 40 ns. The divider and its dummy load carry about 17 uA each
+       into T0, so the lift's own source needs only about 56 uA and refcore
        draws 218.2 uA at tt against the plan's 220 uA; the drawn core reads
        16.3 uV at ss 125 C (doc/notes/refcore-dacstep.md, attempt 5).
      - dacstep at the lock corners at -40 and 125 C, drawn core

@@ -10,7 +10,7 @@ The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W
 | 2 | M1 140/0.25, base lift of 0.14 V from 10 uA into T0, 2 pF emitter caps to VSS | 32.2 | 34 | 83.9 |
 | 3 | emitter caps returned to T0, 40 uA into 2.2 kohm for the lift, divider at 31 kohm | 1.3 (schematic), 7.3 (drawn) | 5.0 (schematic), 23.6 (drawn) | 4.7 to 16.2 (schematic), 56.6 (drawn) |
 | 4 | 100 uA into 1.1 kohm for the lift | 1.5 (drawn) | 3.8 (drawn) | 16.6 (drawn) |
-| 5 | divider and dummy load at half their resistance, lift source cut from 68 to 52 uA, same 1.1 kohm | 0.5 (drawn) | 9.4 (drawn) | 16.3 (drawn) |
+| 5 | divider and dummy load at half their resistance, lift source cut from 68 to 56 uA, same 1.1 kohm | 0.5 (drawn) | 9.4 (drawn) | 16.3 (drawn) |
 
 Attempt 1 failed because the wide M1's gate, nearly all of it to the output, bootstrapped the emitter: a probe at tt 125 C showed EH following VBEH by three quarters of the spike, so M1's V_GS hardly moved and the loop rang at about 25 MHz with 10 mV of overshoot at 20 ns. fvf_stab read 48.1 degrees at 16 MHz at ss_hot. A small M1 needs a higher emitter level for the window, which the base lift gives.
 
@@ -22,7 +22,7 @@ Attempt 4 lowered the lift resistor to 1.1 kohm (19.5 um) and raised the lift cu
 
 Attempt 5 brought the current back inside the budget. A probe of each supply branch of the drawn core at tt (a copy of the refop deck with a 0 V source in each branch) read 10.3 uA in the bias diode, 11.4 uA in each emitter source, 67.6 uA in the lift source (the 100 uA above is the mirror's nominal ratio), 19.3 uA in each follower source and 45 uA in each M3. M3's current is its transconductance in moderate inversion, and cutting it costs dac_step (21.9 uV at 180 um); cutting the follower sources to 18 uA gave 49 uV at ss 125 C. Cutting the lift source alone keeps dac_step, because T0 settles with the lift resistor and not with the source's current, but it lowers T0 and with it VBEL: at 80 % of the source's width the core draws 219.8 uA at tt and ref_window_low falls to 0.198 V. Raising the lift resistor to hold the window gave 21.4 uV at ss 125 C, and 10 pF from T0 to VSS gave 25 uV, so T0 wants a low resistance and little capacitance.
 
-The two divider strings carry current from VBEH and VBEL into T0, and that current comes from M1 and M3, whose quiescent currents are set by V_GS; M2 would otherwise sink it to VSS. Halving both strings (units of 4.55 and 22.72 um in place of 9.1 and 45.44 um) doubles that current to about 15 uA a string, which lifts T0 as the source did, so the lift source was cut to 300/1 with 1.3 um of degeneration. These figures were taken first on copies of the extracted netlist (the same harness as attempt 4, then a copy of refop at every corner), then the core was drawn. On the drawn core `signoff run signoff/refcore.toml` reads 218.2 uA at tt and ref_window_low 0.2034 V at ss 125 C, and `signoff sim signoff/ricochet.toml dacstep --corner ss_hot,tt` reads 16.3 uV at ss 125 C, 9.4 uV at ss -40 C, 0.5 uV at tt 125 C and 1.0 uV at tt -40 C; `signoff sim signoff/ricochet.toml fvf_stab --corner ss_hot` reads 49.7 degrees. A third of the divider's resistance (attempt 5 at 10 kohm, lift source at 60 %) gave 19.8 uV at ss 125 C and was not kept. M2 now carries about 50 uA a cell in place of 57 uA.
+The two divider strings carry current from VBEH and VBEL into T0, and that current comes from M1 and M3, whose quiescent currents are set by V_GS; M2 would otherwise sink it to VSS. Halving both strings (units of 4.55 and 22.72 um in place of 9.1 and 45.44 um) doubles that current to about 17 uA a string, which lifts T0 as the source did, so the lift source was cut to 300/1 with 1.3 um of degeneration. These figures were taken first on copies of the extracted netlist (the same harness as attempt 4, then a copy of refop at every corner), then the core was drawn. On the drawn core `signoff run signoff/refcore.toml` reads 218.2 uA at tt and ref_window_low 0.2034 V at ss 125 C, and `signoff sim signoff/ricochet.toml dacstep --corner ss_hot,tt` reads 16.3 uV at ss 125 C, 9.4 uV at ss -40 C, 0.5 uV at tt 125 C and 1.0 uV at tt -40 C; `signoff sim signoff/ricochet.toml fvf_stab --corner ss_hot` reads 49.7 degrees. A third of the divider's resistance (attempt 5 at 10 kohm, lift source at 60 %) gave 19.8 uV at ss 125 C and was not kept. M2 now carries about 50 uA a cell in place of 57 uA. The same branch probe on the drawn core with the halved divider, at tt, reads 55.8 uA in the lift source and 17.6 and 16.9 uA in the divider and the dummy load where they enter T0.
 
 The crossing with fast devices and res and cap high, `signoff sim crossings/crossings.toml dacstep --corner ff_hot_highrc` on the drawn core, reads 1.5 uV at -40 C and 7.5 uV at 125 C. The slow crossing with res and cap high is the lock's ss_cold and ss_hot corners above.
 

@@ -15,7 +15,7 @@ The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the 
 | sf_cold, sf_hot | 0.269 | 0.479 |
 | fs_cold, fs_hot | 0.177 | 0.387 |
 
-The window holds at every lock corner. At two crossings VBEL falls below 0.2 V at 125 C: by 23 mV at fs and by 8 mV at ss with low resistors (ss_cold_lowrc). Both stand in signoff/pending as window_fs. The core before the divider was halved gave 0.187 V at fs and 0.203 V at ss_cold_lowrc, with 68 uA in the lift source against 52 uA now. A higher lift would cost either lift current or a larger lift resistor, and the resistor sets how fast T0 settles after a DAC edge (doc/notes/refcore-dacstep.md).
+The window holds at every lock corner. At two crossings VBEL falls below 0.2 V at 125 C: by 23 mV at fs and by 8 mV at ss with low resistors (ss_cold_lowrc). Both stand in signoff/pending as window_fs. The core before the divider was halved gave 0.187 V at fs and 0.203 V at ss_cold_lowrc, with 68 uA in the lift source against 56 uA now. A higher lift would cost either lift current or a larger lift resistor, and the resistor sets how fast T0 settles after a DAC edge (doc/notes/refcore-dacstep.md).
 
 ## The first build
 
