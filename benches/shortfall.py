@@ -46,7 +46,7 @@ def main():
     # the deck's DOUT through the model with its loop open
     record = whole.read_bits(table, vdd)
     x1, x2 = whole.cycle_states(table, vdd)
-    parts, _ = replay.split_runs(image, params, folder, result["v_s_mv"] * 1e-3, record)
+    parts = replay.split_runs(image, params, folder, result["v_s_mv"] * 1e-3, record)
     for name, value in replay.figures(replay.fit(x1, parts, record), params).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -39,7 +39,7 @@ def main():
     bits = whole.read_bits(table, vdd)
     x1, x2 = whole.cycle_states(table, vdd)
     print(f"whole: replay of {bits.size} cycles of DOUT, x1 at the end of phi1 and x2 at the strobe")
-    parts, _ = replay.split_runs(image, params, folder, result["v_s_mv"] * 1e-3, bits)
+    parts = replay.split_runs(image, params, folder, result["v_s_mv"] * 1e-3, bits)
     weights = replay.fit(x1, parts, bits)
     for name, value in replay.figures(weights, params).items():
         print(f"{name} = {value:.6g}")

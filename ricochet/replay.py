@@ -11,7 +11,7 @@ UNIT_OFFSET = 1e-3
 
 
 def split_runs(image, params, folder, v_s, bits):
-    """x1 of the open-loop model for the input, the DAC and a unit offset alone, and x1 and x2 of all together."""
+    """x1 of the open-loop model for the input, the DAC and a unit offset alone."""
     # Each part alone drifts far past the swing that the loop keeps, so the
     # parts run without the output limits that would bend their sum.
     linear = dict(params, x1_limit=1e6, x2_limit=1e6)
@@ -20,14 +20,12 @@ def split_runs(image, params, folder, v_s, bits):
         "input": (dict(linear, ota_offset=0.0, **silent_dac), v_s),
         "dac": (dict(linear, ota_offset=0.0), 0.0),
         "offset": (dict(linear, ota_offset=UNIT_OFFSET, **silent_dac), 0.0),
-        "model": (params, v_s),
     }
-    parts = {}
+    x1 = {}
     for name, (setting, level) in runs.items():
         print(f"replay: model with the loop open, {name}")
-        parts[name] = model.replay(image, setting, folder, f"replay_{name}", level, bits)
-    x1 = {name: parts[name][0] for name in ("input", "dac", "offset")}
-    return x1, parts["model"]
+        x1[name], _ = model.replay(image, setting, folder, f"replay_{name}", level, bits)
+    return x1
 
 
 def fit(x1, parts, bits):

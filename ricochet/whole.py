@@ -74,7 +74,7 @@ def analyse(table, vdd, caps, cycles=256):
     def sample(name, times):
         return np.interp(times, time, table[name])
 
-    bits = sample("v(dout)", strobes + 0.5 * SLOT) > half
+    bits = dout_bits(table, strobes, vdd)
     late = strobes + 2.5 * SLOT
     zero = sample("v(xdut.tap1)", late)
     vref = measure.vref(sample("v(xdut.vbeh)", late), sample("v(xdut.vbel)", late),
@@ -95,10 +95,15 @@ def weighted_gain(bits, ratio, span=sinc3.RATIO):
     return sinc3.weighted_mean(bits, span) / ratio
 
 
+def dout_bits(table, strobes, vdd):
+    """DOUT in the middle of s1 of each cycle, 1 for high."""
+    return (np.interp(strobes + 0.5 * SLOT, table["time"], table["v(dout)"]) > vdd / 2).astype(np.int8)
+
+
 def read_bits(table, vdd, cycles=256):
     """DOUT of the first cycles after READY, read in the middle of s1."""
     strobes, _ = cycle_strobes(table, vdd, cycles)
-    return (np.interp(strobes + 0.5 * SLOT, table["time"], table["v(dout)"]) > vdd / 2).astype(np.int8)
+    return dout_bits(table, strobes, vdd)
 
 
 def cycle_states(table, vdd, cycles=256):

@@ -145,11 +145,12 @@ def test_split_runs_fit_the_model_itself(image, scale, offset):
 
     # a model with its input scaled and its offset moved stands in for the transistors
     x1, _ = model.replay(path, dict(params, ota_offset=offset), folder, "scaled", 0.02 * scale, bits)
-    parts, (model_x1, _) = replay.split_runs(path, params, folder, 0.02, bits)
+    parts = replay.split_runs(path, params, folder, 0.02, bits)
     figures = replay.figures(replay.fit(x1, parts, bits), params)
     print(f"input scaled by {scale}, offset {offset * 1e3} mV: gain error {figures['model_gain_pct']:.4f} %, "
           f"offset error {figures['model_offset_uv']:.3f} uV")
     assert figures["model_gain_pct"] == pytest.approx((scale - 1) * 100, abs=0.01)
     assert figures["model_offset_uv"] == pytest.approx((offset - 0.4e-3) / params["share"] * 1e6, abs=1.0)
     if scale == 1.0 and offset == 0.4e-3:
+        model_x1, _ = model.replay(path, params, folder, "whole_model", 0.02, bits)
         assert np.allclose(parts["input"] + parts["dac"] + 0.4 * parts["offset"], model_x1, atol=1e-9)
