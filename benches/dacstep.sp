@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 
 * bias and reference core, mid trim code (TRIMC = 8, TRIMF = 4)
 vpd pd 0 0
-xbias vdd 0 pd ibref vdd vdd bias
+xbias vdd 0 pd ibref ibota1 vdd bias
 rc3 vdd tc3 1k
 rc2 0 tc2 1k
 rc1 0 tc1 1k
@@ -22,11 +22,12 @@ vsn sn_src 0 0.1
 rsp sp_src vsp 100
 rsn sn_src vsn 100
 
-* ota1 input side: its common-mode output and estimated gate load
-vcm vcm_src 0 0.45
-rcm vcm_src vcm 1k
-cgp sp 0 1p
-cgn sn 0 1p
+* first integrator on the summing nodes, as in the modulator
+xota1 vdd 0 pd ibota1 sp sn x1p x1n ch chb vcm ota1
+xcinta x1p x1n sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcintb x1n x1p sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xmrstn x1p rst x1n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrstp x1p rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cdac controls from the drivers block, as in the macro
 * EN is high from the start and a few CLK periods let the synchroniser
@@ -75,15 +76,18 @@ meas tran t_fall when v(dac)=$&half fall=1
 let rise40 = t_rise + 40n
 let fall40 = t_fall + 40n
 
-* sample each node 40 ns after each edge and just before the next
+* take each node's widest excursion from 40 ns after the edge until 50 ns
+* before the next one, against its level at that point
 let worst = 0
 foreach node vbeh vbel vctp vctn tap1
-  meas tran a_$node find v($node) at=$&rise40
   meas tran b_$node find v($node) at=2.95u
-  meas tran c_$node find v($node) at=$&fall40
+  meas tran rmax_$node max v($node) from=$&rise40 to=2.95u
+  meas tran rmin_$node min v($node) from=$&rise40 to=2.95u
   meas tran d_$node find v($node) at=3.95u
-  let err_r = abs(a_$node - b_$node)
-  let err_f = abs(c_$node - d_$node)
+  meas tran fmax_$node max v($node) from=$&fall40 to=3.95u
+  meas tran fmin_$node min v($node) from=$&fall40 to=3.95u
+  let err_r = max(rmax_$node - b_$node, b_$node - rmin_$node)
+  let err_f = max(fmax_$node - d_$node, d_$node - fmin_$node)
   let worst = max(worst, max(err_r, err_f))
   echo "$node: rise $&err_r V, fall $&err_f V"
 end

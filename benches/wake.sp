@@ -9,7 +9,7 @@ rpd pd_src pd_a 1k
 xbpd pd_a 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
 * bias and reference core, mid trim code (TRIMC = 8, TRIMF = 4)
-xbias vdd 0 pd ibref vdd vdd bias
+xbias vdd 0 pd ibref ibota1 vdd bias
 rc3 vdd tc3 1k
 rc2 0 tc2 1k
 rc1 0 tc1 1k
@@ -20,16 +20,18 @@ rf0 0 tf0 1k
 xref vdd 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 eh el refcore
 xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
-* shunt inputs and ota1 input side
+* shunt inputs at 0.1 V common mode through the sense lines
 vsp sp_src 0 0.1
 vsn sn_src 0 0.1
 rsp sp_src vsp 100
 rsn sn_src vsn 100
-vcm vcm_src 0 0.45
-rcm vcm_src vcm 1k
-* estimated ota1 gate load
-cgp sp 0 1p
-cgn sn 0 1p
+
+* first integrator on the summing nodes, as in the modulator
+xota1 vdd 0 pd ibota1 sp sn x1p x1n ch chb vcm ota1
+xcinta x1p x1n sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcintb x1n x1p sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xmrstn x1p rst x1n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrstp x1p rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * neutral state: RST held, CH and DAC low, all through kit buffers
 vrst rst_src 0 pwl(0 {vdd} 1u {vdd})

@@ -548,8 +548,13 @@ def plot_dacstep(pyplot, figures, folder):
             error = np.abs(wave[node][window] - final) * 1e6
             line, = axes.semilogy(1e9 * (time[window] - start), np.maximum(error, 1e-3), linewidth=0.8,
                                   label=node[2:-1].upper())
-            sampled = abs(np.interp(start + 40e-9, time, wave[node]) - final) * 1e6
-            axes.plot([40], [max(sampled, 1e-3)], marker="o", markersize=4, color=line.get_color())
+            judged = (time >= start + 40e-9) & (time <= settled)
+            if not judged.any():
+                raise DatasheetError(f"{path}: no samples from 40 ns after the {title} to its settled level")
+            excursion = np.abs(wave[node][judged] - final) * 1e6
+            widest = np.argmax(excursion)
+            axes.plot([1e9 * (time[judged][widest] - start)], [max(excursion[widest], 1e-3)],
+                      marker="o", markersize=4, color=line.get_color())
         axes.axvline(40, color="grey", linestyle="--", linewidth=0.8)
         if figure.row.max is not None:
             axes.axhline(figure.row.max, color="red", linestyle=":", linewidth=0.8, label="limit")
@@ -629,7 +634,7 @@ PLOTS_DRAWN = [
     ("tc_code", "tc_low", None,
      "TC of V_REF (line fit from -40 to 125 C over V_REF at 25 C) against the code, with the trim range of 0.36 to 0.42 %/C."),
     ("dacstep", "dac_step", plot_dacstep,
-     "Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the error at the 40 ns sampling point that the row judges."),
+     "Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges."),
     ("wake", "wake", plot_wake,
      "V_REF after pd falls in the slowest run, with the 0.1 % band around its final value."),
     ("spectrum", "dynamic_range", plot_spectrum,
