@@ -73,9 +73,7 @@ and its locked limits.
        reached 20 uV only after 62 ns.
      - blocks dac_step
      - One divider of 16 kOhm or less, and dac_step takes the worst of the
-       four sampled nodes. The row is still missed by the follower loops
-       themselves (about 0.4 mV at 40 ns after three recorded attempts), and
-       it stands in signoff/pending.
+       sampled nodes.
      - dacstep (dac_step) at -40 and 125 C
    * - 8
      - With the output chopper only at the NMOS folding nodes, the PMOS
@@ -374,8 +372,8 @@ core.
        1.1 kohm, so that T0, on which every sampled node rides, settles
        inside 40 ns. The divider and its dummy load carry about 17 uA each
        into T0, so the lift's own source needs only about 56 uA and refcore
-       draws 218.2 uA at tt against the plan's 220 uA; the drawn core reads
-       16.3 uV at ss 125 C (doc/notes/refcore-dacstep.md, attempt 5).
+       draws 218.2 uA at tt against the plan's 220 uA
+       (doc/notes/refcore-dacstep.md, attempt 5).
      - dacstep at the lock corners at -40 and 125 C, drawn core
    * - 41
      - The followers were not matched: their V_GS differed by 2.5 to 5.1 mV,
@@ -460,3 +458,10 @@ core.
        ota1's compressing Gm on the DAC's swing, is not fixed yet, so the
        row is listed in signoff/pending.
      - whole (weighted_gain) at every corner; tests/test_whole.py
+   * - 56
+     - With ota1's 2.8 pF gate on each summing node, VBEH was 33 uV off
+       40 ns after a DAC edge at ss 125 C.
+     - blocks dac_step
+     - 5.9 pF emitter capacitors hold the followers' gates
+       (doc/notes/refcore-dacstep.md).
+     - dacstep, drawn core

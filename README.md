@@ -55,8 +55,8 @@ parts that are not built yet, stand in signoff/pending.
 | wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.246 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
-| wake | 10 us (stretch 5 us) | 0.87 us | extracted core | wake, every corner at -40 and 125 C |
-| dac_step | 20 uV | 16.3 uV (ss, 125 C) | extracted core | dacstep through the drivers, every corner at -40 and 125 C |
+| wake | 10 us (stretch 5 us) | 3.47 us (ss, -40 C) | extracted core | wake into ota1 and C_INT, every corner at -40 and 125 C |
+| dac_step | 20 uV | 13.5 uV (ss, 125 C) | extracted core | dacstep through the drivers into ota1 and C_INT, every corner at -40 and 125 C |
 | tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3378 %/C, 0.4494 %/C, 9.50 ppm/C | extracted core | tc, tt |
 | tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3465 %/C, 0.4286 %/C | extracted core | tc, tt, 8 samples |
 | copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.058 to 0.200 % (worst ff_hot) | extracted core | tc, every corner |
@@ -67,7 +67,7 @@ parts that are not built yet, stand in signoff/pending.
 | follower_vgs (own row): V_GS difference of the two followers | 0.3 mV | 2.34 mV (not met) | extracted core | refop, every corner at -40, 27 and 125 C |
 | refcore_current (own row, signoff/refcore.toml) | 220 uA | 218.2 uA | extracted core | refop, tt |
 | refcore drc, lvs, pex | clean, match | no violation, match | layout | signoff/refcore.toml |
-| follower_loop | 45 deg | 49.7 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
+| follower_loop | 45 deg | 50.7 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
 | ota1_cmfb | 45 deg | 61.6 deg | schematic | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | schematic | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | schematic | bias_start, every corner |

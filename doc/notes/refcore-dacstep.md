@@ -1,5 +1,79 @@
 # refcore: DAC step recovery
 
+## ota1 on the summing nodes
+
+dacstep loads the summing nodes with ota1, the two C_INT halves and the
+C_INT reset switches, as the modulator wires them, with VCM from ota1's VCMI.
+For each of VBEH, VBEL, VCTP, VCTN and VCTZ it takes the largest excursion
+from 40 ns after the first driver edge until 50 ns before the next edge,
+against the level there. Before this, the deck stood in for ota1 with 1 pF
+on each summing node and an ideal 0.45 V VCM, and read each node at one
+instant 40 ns after the edge. Every figure in the later sections of this
+note comes from that earlier deck.
+
+### The failure
+
+With ota1 in place, `signoff sim signoff/ricochet.toml dacstep --corner
+tt,ss_cold,ss_hot,ff_hot` on the drawn core read 33.1 uV at ss 125 C (VBEH,
+falling step; 24.9 uV after the rising step) and 15.7 uV at ss -40 C,
+against 16.3 and 9.4 uV from the earlier deck. tt read 4.6 and 9.4 uV, ff
+3.8 and 5.8 uV, at -40 and 125 C.
+
+ota1's input pair puts about 2.8 pF on each summing node, so more of
+C_PTAT's step reaches the follower. At ss 125 C the rising step pulls VBEH
+down by 29 mV within 1 ns, and VBEH then rings at about 55 MHz: +12.5 mV at
+7 ns, -2.1 mV at 17 ns, +0.23 mV at 27 ns and -39 uV at 37 ns. EH, the
+follower's gate, moves with it. It sits on about 3 kohm (the 1x emitter at
+11 uA), and M1 and M3 couple about 0.5 pF of gate from the output onto its
+2 pF capacitor, so EH dipped by 4.5 mV at the edge and was still 18 to 21 uV
+off at 35 to 37 ns, half of VBEH's error there. Each output rides on its
+emitter, so the ring ended late.
+
+### Attempts
+
+Each variant below was first simulated as a copy of the ss 125 C dacstep run
+with the drawn core's extracted netlist edited in place (ngspice -b, the same
+deck and corner files). The phase margins come from copies of the fvf_stab
+run with the schematic edited the same way, read with ricochet.stability,
+once with the bench's 1 pF on each summing node and once with 2.8 pF; the
+worst state is the low cell in reset, where both C_PTAT sit on VBEL.
+
+| Variant | dac_step at ss 125 C (uV) | worst phase margin, 1 pF / 2.8 pF (deg) |
+|---|---|---|
+| as drawn: Miller capacitors 8 by 8 um, emitter capacitors 31 by 31 um | 33.1 | 49.7 / 45.9 |
+| Miller capacitors 11.4 um | 26.3 | not run |
+| Miller capacitors 6.7 um | 15.2 | not run |
+| Miller capacitors 5.6 um | 11.7 | 46.2 / 42.9 |
+| Miller capacitors 4.4 um | 12.6 | 44.9 / 41.8 |
+| M2 40/0.5 | 29.3 | not run |
+| emitter capacitors 44 um | 19.8 | not run / 46.9 |
+| emitter capacitors 44 um, Miller capacitors 6.7 um | 11.2 | not run / 45.0 |
+| emitter capacitors 54 um | 13.7 | 50.7 (fvf_stab, schematic) / 47.1 |
+| emitter capacitors 62 um | 12.1 | not run |
+| emitter capacitors 54 um, 1 or 3 kohm in series with each Miller capacitor | 12.8, 13.6 | not run |
+
+A smaller Miller capacitor lets X recover sooner from the slew that M1's
+extra current drives, but it costs the low cell its margin in reset, which
+falls below 45 degrees with the real summing-node load. A larger emitter
+capacitor holds the gate and raises the margin a little. A series resistor
+added nothing worth a device.
+
+### The fix
+
+Each emitter capacitor is 54 by 54 um (about 5.9 pF), still returned to T0.
+With the core redrawn, `signoff run signoff/refcore.toml` passes (drc, lvs,
+pex, the window rows and refcore_current at 218.19 uA), and on the new
+extraction `signoff sim signoff/ricochet.toml dacstep --corner
+tt,ss_cold,ss_hot,ff_hot` reads 13.5 uV at ss 125 C, 7.6 uV at ss -40 C, 9.4
+and 4.6 uV at tt 125 and -40 C, and 6.0 and 4.1 uV at ff 125 and -40 C. At
+ss 125 C VBEH is 20.9 uV off at 37 ns and 6.8 uV at 40 ns, and its largest
+error from 40 ns on is 13.5 uV, after the falling step. In the edited copy
+of the old extraction with 54 um capacitors, EH was 5.3 uV off at 35 ns,
+against 20.6 uV as drawn before. `signoff sim signoff/ricochet.toml fvf_stab` reads 50.72
+degrees at worst (ss_hot), against 49.69 before, and `signoff sim
+signoff/ricochet.toml wake` reads 1.75 to 3.47 us (ss -40 C), against 3.44
+us before.
+
 ## The rebuilt core
 
 The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W0p68 units at 11 uA a side, followers at 20 uA from their PMOS sources, the n-well bases lifted onto T0, the divider from VBEH to T0 at about 31 kohm (16 kohm since attempt 5), and identical follower cells with a dummy load on VBEL. Five attempts on the rebuilt stage are recorded below. Each figure is dacstep.err_40ns_uv, the worst of VBEH, VBEL, VCTP, VCTN and VCTZ 40 ns after each edge, at the mid code. Attempts 1 and 2 were run as copies of the dacstep deck with the schematic core swapped in (ss is 1.62 V with res and cap high), attempt 3 by `signoff sim signoff/ricochet.toml dacstep` on the schematic and on the drawn core.

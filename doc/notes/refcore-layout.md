@@ -16,7 +16,7 @@ LVS compares the two within 1 %.
 
 ## Floorplan
 
-The core is 304 by 159 um. A channel of met3 rails, one a net, runs across
+The core is 349 by 179 um. A channel of met3 rails, one a net, runs across
 its middle. Each pin reaches its net's rail on a straight stub, met2 from
 below and met4 from above, so no two wires of one layer cross. The script
 stops with an error when two stubs on one side come closer than 0.7 um. The
@@ -66,7 +66,7 @@ body ring that joins the sources of M1 and M3 along its lower side.
 | emitter sources (xmpe1, xmpe8) | 45/1 | 1 x 45 |
 | follower sources (xmpfh, xmpfl) | 80/1 | 2 x 40 |
 | bias diode (xmpd) | 40/1 | 1 x 40 |
-| lift source (xmpb) | 400/1 | 5 x 80 |
+| lift source (xmpb) | 300/1 | 5 x 60 |
 | M3 supply switches (xmch, xmcl) | 20/0.35 | 1 x 20 |
 | power-down switches and the inverter | 0.42 or 0.84/0.15 | 1 |
 
@@ -85,7 +85,7 @@ Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The
 dummy load (7 units of 4.55 um and 8 of 22.72 um from T0 to VBEL) is drawn the
 same way in the upper row. The Miller capacitors (8 by 8 um) and the emitter
-capacitors (31 by 31 um, returned to T0) are drawn as pairs by one function.
+capacitors (54 by 54 um, returned to T0) are drawn as pairs by one function.
 
 ## Extraction
 
