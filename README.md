@@ -6,8 +6,9 @@ automotive battery monitor, drawn at transistor level on SKY130 for 1.62 to
 converts the shunt voltage V_S (up to +-50 mV) against a near-PTAT reference
 V_REF. The reference's temperature coefficient is trimmed to follow
 copper's, so the bitstream mean V_S / V_REF follows the current and not the
-shunt's temperature. Between bursts the macro is powered down and draws less
-than a microampere (0.94 uA at ff, 1.98 V and 125 C).
+shunt's temperature. Between bursts the macro is powered down and draws
+about a microampere (0.94 uA at ff, 1.98 V and 125 C with the mid trim code,
+and more than a microampere there with most trim pins high).
 
 The reference is the part that sets the design apart. A 1:8 common-centroid
 array of pnp_05v5_W0p68L0p68 units (9 on the 1x side, 72 on the 8x side, at
@@ -51,7 +52,7 @@ parts that are not built yet, stand in signoff/pending.
 | main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0039 | extracted core | whole, tt |
 | main_corners | +-0.03 | +0.0015 to +0.0039 | extracted core | whole, every corner |
 | active_current | 650 uA | 559.7 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
-| pd_current, 125 C | 5 uA | 0.048 to 0.95 uA (worst at ff_hot) | extracted core | ipd, EN low, every corner (logic at transistor level) |
+| pd_current, 125 C | 5 uA | 0.048 to 0.95 uA (worst at ff_hot) | extracted core | ipd, EN low, mid trim code (68), every corner (logic at transistor level) |
 | wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.246 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |

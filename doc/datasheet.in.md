@@ -41,6 +41,9 @@ cdac in its neutral state. At the end of the count the integrators leave
 reset, and READY rises one cycle later, 11.23 to 11.29 us after EN. The
 first bit that you read while READY is high is the first valid one.
 
+Hold EN low until VDD is within 1.62 to 1.98 V, because a wake that starts
+during the supply ramp can raise READY before the reference is in range.
+
 ### Reading DOUT
 
 The comparator decides once a modulator cycle. The new bit appears on DOUT,
@@ -68,7 +71,7 @@ Lowering EN gates CLK, cuts the logic supply and holds pd and the integrator
 reset high through always-on drivers, whatever state the logic is in. Only
 the EN buffer, the clock gate, the reset synchroniser and the pd, rst and
 READY drivers stay on VDD. READY falls and the supply current drops to the
-pd_current figure below.
+pd_current figure below, taken with the mid trim code (68).
 
 A burst must not last longer than 50 ms. The summing nodes float during a
 burst and drift slowly through junction leakage (burst_drift_cm and
@@ -80,14 +83,15 @@ it again, and allow for the 11.3 us wake-up.
 TRIMC[3:0] and TRIMF[2:0] select the coarse and fine taps. The code is
 8 TRIMC + TRIMF, from 0 to 127, and VCTP is tap 15 - TRIMC and VCTN tap
 7 - TRIMF. One coarse step equals eight fine steps, so the 128 codes form
-one monotonic scale. The TC rises with the code and V_REF falls with it,
-because a higher code takes a lower tap into the CTAT term. The step between
-neighbouring TC values is at most the tc_gap figure below.
+one monotonic scale. The TC falls with the code and V_REF rises with it,
+because a higher code takes a lower tap, so less of the CTAT term is
+subtracted. The step between neighbouring TC values is at most the tc_gap
+figure below.
 
 To trim a part, you measure the bitstream mean at a known current at two
 temperatures and compute the residual TC of the mean. A positive residual
-means that the shunt's TC is above that of V_REF, so you raise the code, and
-a negative one means that you lower it. The TC against code curve below
+means that the shunt's TC is above that of V_REF, so you lower the code, and
+a negative one means that you raise it. The TC against code curve below
 gives the step size. Because V_REF moves with the code, calibrate the gain
 after the trim, not before. Keep the trim pins static during a burst and
 change them only while EN is low, because a new code moves V_REF under a
