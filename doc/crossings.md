@@ -17,7 +17,8 @@ table, from the project's root (add `-j` and `--out` as you like).
 | fs_cold | fs | 1.62 | -40 | typical |
 | fs_hot | fs | 1.62 | 125 | typical |
 
-Every row that applies is met at every crossing.
+Every row that applies is met at every crossing, except two of the reference
+rows named under Reference benches.
 
 ## Bias start-up
 
@@ -137,36 +138,31 @@ from the same run instead.
 
 These run on the drawn core: signoff/ricochet.toml gives refcore its layout,
 so each deck simulates the extracted netlist (capacitance only), with the
-bias, refsel and cdac as schematics. fvf_stab is the exception, because it
-breaks the follower loops inside refcore_open, which only the schematic has.
-The wake, dacstep and refop rows run at -40 and 125 C at each crossing, so
-the table gives the worse of the two for wake and both for dacstep. These
-dacstep runs drove dac and dacb from a source pair with a 3 ns
-break-before-make gap, before the bench drove the cdac through the drivers
-block, whose gap is about 0.2 ns; at tt 125 C the drivers give 33.4 uV where
-the source pair gave 93.4 uV.
+bias, refsel, cdac, ota1 and drivers as schematics. fvf_stab is the
+exception, because it breaks the follower loops inside refcore_open, which
+only the schematic has. The wake, dacstep and refop rows run at -40 and
+125 C at each crossing, so the table gives the worse of the two. fvf_stab
+runs at the crossing's own temperature, so sf_cold and sf_hot, and fs_cold
+and fs_hot, differ only in that column.
 
-The table below was run on the first build's core. The rebuilt core's refop
-figures at every crossing are in doc/notes/refcore-window.md, and its dacstep
-figure at ff_hot_highrc (7.5 uV at 125 C) in doc/notes/refcore-dacstep.md;
-wake and fvf_stab were not run again at the crossings.
+| Crossing | t_wake_us | err_40ns_uv | pm_deg | low_v | high_v |
+|---|---:|---:|---:|---:|---:|
+| ff_cold | 2.13 | 6.0 | 57.8 | 0.245 | 0.458 |
+| ff_hot_lowv | 2.28 | 7.1 | 53.0 | 0.242 | 0.455 |
+| ss_cold_lowrc | 2.22 | 9.2 | 53.3 | 0.192 | 0.403 |
+| ff_hot_highrc | 3.19 | 11.2 | 53.9 | 0.257 | 0.465 |
+| sf_cold | 3.09 | 8.8 | 57.3 | 0.269 | 0.479 |
+| sf_hot | 3.09 | 8.8 | 51.6 | 0.269 | 0.479 |
+| fs_cold | 2.83 | 9.6 | 52.0 | 0.177 | 0.387 |
+| fs_hot | 2.83 | 9.6 | 51.6 | 0.177 | 0.387 |
 
-| Crossing | t_wake_us | err_40ns_uv at -40 C | err_40ns_uv at 125 C | pm_deg | low_v | high_v |
-|---|---:|---:|---:|---:|---:|---:|
-| ff_cold | 0.44 | 0.5 | 12.7 | 63.5 | 0.277 | 0.446 |
-| ff_hot_lowv | 0.60 | 1.8 | 12.0 | 57.1 | 0.277 | 0.445 |
-| ss_cold_lowrc | 0.67 | 6.4 | 21.7 | 56.6 | 0.225 | 0.396 |
-| ff_hot_highrc | 0.53 | 39.4 | 57.7 | 62.2 | 0.291 | 0.451 |
-| sf_cold | 0.65 | 22.2 | 108.2 | 59.8 | 0.299 | 0.462 |
-| sf_hot | 0.65 | 22.2 | 108.2 | 56.9 | 0.299 | 0.462 |
-| fs_cold | 0.64 | 32.1 | 172.4 | 56.7 | 0.218 | 0.383 |
-| fs_hot | 0.64 | 32.1 | 172.4 | 55.6 | 0.218 | 0.383 |
+wake (at most 10 us, stretch 5 us), dac_step (at most 20 uV),
+follower_loop (at least 45 degrees) and ref_window_high (at most 0.5 V) hold
+at every crossing. ref_window_low (at least 0.2 V) is missed at 125 C at fs
+and at ss with low resistors and capacitors, and is listed in signoff/pending
+as window_fs (doc/notes/refcore-window.md). follower_vgs (at most 0.3 mV)
+reads 0.99 to 2.40 mV in the same refop runs and is missed here as at the
+lock corners (doc/notes/refcore-followers.md).
 
-wake (at most 10 us, stretch 5 us), follower_loop (at least 45 degrees) and
-the window rows (0.2 to 0.5 V) hold at every crossing. dac_step (at most
-20 uV) is missed at every crossing except ff_cold, ff_hot_lowv and the cold
-end of ss_cold_lowrc, as it is at the lock's slow and typical corners; the
-worst is 172.4 uV at fs and 125 C. It stands in signoff/pending.
-
-    signoff sim crossings/crossings.toml wake refop fvf_stab --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
-    signoff sim crossings/crossings.toml dacstep --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+    signoff sim crossings/crossings.toml wake dacstep --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+    signoff sim crossings/crossings.toml refop fvf_stab --corner ff_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot

@@ -2,7 +2,7 @@
 
 ## The rebuilt core
 
-The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction at the crossed corners, from `signoff sim crossings/crossings.toml refop` (every lock corner and crossing, at -40 and 125 C), run on the core with the halved divider (doc/notes/refcore-dacstep.md, attempt 5). The sf_hot and fs_hot crossings repeat sf_cold and fs_cold, because refop sets its own temperatures.
+The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction at the crossed corners, from `signoff sim crossings/crossings.toml refop` (every lock corner and crossing, at -40 and 125 C), run on the core with the halved divider (doc/notes/refcore-dacstep.md, attempt 5). The same command on the core with 5.9 pF emitter capacitors gives the same figures. The sf_hot and fs_hot crossings repeat sf_cold and fs_cold, because refop sets its own temperatures.
 
 | Corner | low_v at 125 C (V) | high_v at -40 C (V) |
 |---|---|---|
