@@ -15,8 +15,11 @@ xmnipd PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * bias diode and degenerated mirror
 * The pfet_01v8 needs about 1.15 V of gate drive at 10 uA when cold, so
-* degeneration is held to 0.1 V to leave the bias sink its 0.3 V.
-xrpd VDD SPD VSS sky130_fd_pr__res_high_po_0p35 l=9.75
+* degeneration is held to 0.1 V to leave the bias sink its 0.3 V. Every
+* degeneration resistor is 1.41 um wide, because the mismatch of the
+* emitter and follower sources moves VBEH - VBEL, and 0.35 um strips added
+* about 0.7 mV of spread to it.
+xrpd VDD SPD VSS sky130_fd_pr__res_high_po_1p41 l=45.09
 xmpd IBREF IBREF SPD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpoff IBREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -24,9 +27,9 @@ xmpoff IBREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * 1.25 uA a 1x unit. High injection there bends dVBE upwards when hot and
 * cancels most of the downward bend of the kit's emission coefficient,
 * which sets the copper tracking at the best code (doc/notes/refcore-dvbe.md).
-xrpe1 VDD SPE1 VSS sky130_fd_pr__res_high_po_0p35 l=8.667
+xrpe1 VDD SPE1 VSS sky130_fd_pr__res_high_po_1p41 l=40.42
 xmpe1 EH IBREF SPE1 VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xrpe8 VDD SPE8 VSS sky130_fd_pr__res_high_po_0p35 l=8.667
+xrpe8 VDD SPE8 VSS sky130_fd_pr__res_high_po_1p41 l=40.42
 xmpe8 EL IBREF SPE8 VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * pnp array, 9 units on EH and 72 on EL
@@ -173,14 +176,14 @@ xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * currents (about 17 uA each, which the followers would otherwise sink to
 * VSS) and 56 uA from this source, into 1.1 kohm; the low resistance keeps
 * T0 quick to settle after a DAC edge, which dac_step needs at ss 125 C.
-xrpb VDD SPB VSS sky130_fd_pr__res_high_po_0p35 l=1.3
+xrpb VDD SPB VSS sky130_fd_pr__res_high_po_1p41 l=8.6
 xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=300 l=1 ad=87 as=87 pd=600.6 ps=600.6
 xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=19.5
 
 * follower sources, 20 uA each
-xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_0p35 l=4.875
+xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_1p41 l=24.04
 xmpfh XH IBREF SPFH VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xrpfl VDD SPFL VSS sky130_fd_pr__res_high_po_0p35 l=4.875
+xrpfl VDD SPFL VSS sky130_fd_pr__res_high_po_1p41 l=24.04
 xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * follower cells, identical

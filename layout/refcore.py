@@ -21,8 +21,9 @@ FETS = {
     "xmnipd": (0.42, 0.15, 1),
 }
 
-# res_high_po_0p35 lengths of the source degeneration
-DEGENERATION = {"xrpd": 9.75, "xrpe": 8.667, "xrpb": 1.3, "xrpf": 4.875}
+# res_high_po_1p41 lengths of the source degeneration
+DEGENERATION_WIDTH = 1.41
+DEGENERATION = {"xrpd": 45.09, "xrpe": 40.42, "xrpb": 8.6, "xrpf": 24.04}
 
 # res_high_po_5p73 lengths of the divider, the dummy load and the base lift
 TAP_UNIT = 4.55
@@ -501,15 +502,17 @@ def string(d, route, x, y, chain, nets):
 
 
 def resistors(d, ch, x, y, units):
-    """Vertical res_high_po_0p35 units; each head reaches its stub on a met1 tab."""
-    pitch = 3.0
+    """Vertical res_high_po_1p41 units; each head reaches its stub on a met1 tab."""
+    half = DEGENERATION_WIDTH / 2
+    tab = half + 0.6
+    pitch = DEGENERATION_WIDTH + 2.6
     for k, (low, high, length) in enumerate(units):
-        cx = x + k * pitch + 0.175
-        r = d.res_high_po(cx - 0.175, y, 0.35, length)
-        d.wire("met1", cx, r["A"][1], cx - 0.8, r["A"][1], 0.3)
-        d.wire("met1", cx, r["B"][1], cx + 0.8, r["B"][1], 0.3)
-        ch.down(low, (cx - 0.8, r["A"][1]))
-        ch.down(high, (cx + 0.8, r["B"][1]))
+        cx = x + k * pitch + half
+        r = d.res_high_po(cx - half, y, DEGENERATION_WIDTH, length)
+        d.wire("met1", cx, r["A"][1], cx - tab, r["A"][1], 0.3)
+        d.wire("met1", cx, r["B"][1], cx + tab, r["B"][1], 0.3)
+        ch.down(low, (cx - tab, r["A"][1]))
+        ch.down(high, (cx + tab, r["B"][1]))
     return x + len(units) * pitch
 
 

@@ -74,6 +74,12 @@ degrees at worst (ss_hot), against 49.69 before, and `signoff sim
 signoff/ricochet.toml wake` reads 1.75 to 3.47 us (ss -40 C), against 3.44
 us before.
 
+The degeneration resistors were then widened to 1.41 um at the same
+resistance (doc/notes/refcore-trim.md) and the core redrawn again. On that
+extraction `signoff sim signoff/ricochet.toml dacstep wake --corner
+tt,ss_cold,ss_hot,ff_hot` reads 14.1 uV at ss 125 C, 7.6 uV at ss -40 C, 9.4
+and 4.6 uV at tt, 6.1 and 4.1 uV at ff, and wake 1.75 to 3.47 us.
+
 ## The rebuilt core
 
 The core was rebuilt for copper tracking (doc/notes/refcore-dvbe.md): 9 and 72 W0p68 units at 11 uA a side, followers at 20 uA from their PMOS sources, the n-well bases lifted onto T0, the divider from VBEH to T0 at about 31 kohm (16 kohm since attempt 5), and identical follower cells with a dummy load on VBEL. Five attempts on the rebuilt stage are recorded below. Each figure is dacstep.err_40ns_uv, the worst of VBEH, VBEL, VCTP, VCTN and VCTZ 40 ns after each edge, at the mid code. Attempts 1 and 2 were run as copies of the dacstep deck with the schematic core swapped in (ss is 1.62 V with res and cap high), attempt 3 by `signoff sim signoff/ricochet.toml dacstep` on the schematic and on the drawn core.

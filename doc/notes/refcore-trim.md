@@ -35,6 +35,38 @@ From the clean-clone CI run on the drawn core with the halved divider (`signoff 
 
 The fine step gives 9.5 ppm/C at the top of the range, above the 8.6 ppm/C that the plan aims at and inside the 10 ppm/C of tc_gap. It was 8.9 ppm/C before the divider was halved, because each unit's contact heads now take a larger share of its resistance and the tap fractions moved. The high end has the least margin under mismatch (0.4286 %/C in sample 2). V_REF of every code at 25 C is in each run's tc_codes.txt.
 
+## Spread of the trim range under mismatch
+
+Under mismatch the whole range scales with V_REF, because an offset between
+the followers moves VBEH - VBEL by a constant and the TC is taken over V_REF
+at 25 C. The rows hold while the eight samples keep V_REF within about -6.5
+to +6.5 % of nominal (0.36 / 0.3378 and 0.42 / 0.4494).
+
+Each redraw of the core reorders the extracted devices, so the fixed-seed
+samples draw anew. After the emitter capacitors were redrawn at 54 um, the
+clean-clone CI run read tc_low_mismatch 0.36302 %/C in sample 6, whose
+VBEH - VBEL sat 3.5 mV below nominal at the same slope (V_REF 97.5 mV), an
+offset rather than a ratio error. A mismatch run of the refop deck's
+operating point on that extraction (24 seeds at tt, 27 C, ngspice -b on
+edited copies) gave a sigma of 1.39 mV on VBEH - VBEL. Taken as a normal
+spread, that misses a TC row in about one 8-sample draw in nine.
+
+| Variant, on edited copies of that extraction | sigma of VBEH - VBEL (mV) | dac_step at ss 125 C (uV) |
+|---|---|---|
+| as drawn (M1 140/0.25, degeneration 0.35 um wide) | 1.39 | 13.5 |
+| degeneration resistors 1.41 um wide, same resistance | 1.14 | 14.0 |
+| the same with M1 140/0.5 | 0.83 | 123.4 |
+| the same with M1 140/0.5 and M3 300/0.25 | not run | 36.9 |
+
+M1's own threshold mismatch is the largest part. A longer M1 halves it but
+adds gate on the emitter and lowers V_GS by 21 mV, which starves M3, and the
+DAC step fails. The degeneration resistors of the emitter and follower
+sources are now 1.41 um wide at the same resistance, and those of the bias
+diode and the lift source match them, so each mirror keeps one resistor
+type. On the redrawn core the same mismatch run gives 1.07 mV, and `signoff
+sim signoff/ricochet.toml tc --corner tt` reads 0.3309 to 0.3452 %/C for
+tc_low_mismatch and 0.4384 to 0.4612 %/C for tc_high_mismatch.
+
 ## Batch code
 
 The tt run of tc on the drawn core gives 67 as the best copper code (TC 0.3862 %/C), and benches/tc.py holds it as BATCH_CODE. It was 64 before the divider was halved. On the schematic the best code moved from 53 to 87 over the eight mismatch samples, because the followers' V_GS mismatch moves the TC of a fixed code with a sigma of about 0.008 %/C, so one batch code is not expected to hold copper_batch (0.5 %) under mismatch. copper_batch is a stretch row and gates nothing. In the CI run it reads 0.117 to 0.461 % over the corners and up to 1.57 % in the samples.
