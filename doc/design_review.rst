@@ -175,19 +175,16 @@ core.
      - blocks dac_step
      - Rebuilt stage: W0p68 emitters at 28 uA, M1 140/0.25 in moderate
        inversion (about 0.4 pF on an emitter), a Miller capacitor from X to
-       the output, no reservoir. dac_step is still missed (slew of X during
-       the spike, doc/notes/refcore-dacstep.md) and stands in
-       signoff/pending after three recorded attempts.
-     - dacstep on the extracted core through the drivers: worst 146.4 uV at
-       ss -40 C; fvf_stab 56.1 to 60.1 degrees
+       the output, no reservoir (doc/notes/refcore-dacstep.md).
+     - dacstep on the extracted core through the drivers; fvf_stab
    * - 17
      - VBEL fell below the 0.2 V floor when hot (0.156 V at fs 125 C).
      - blocks the follower window
      - The denser emitters lift V_EB. Rows of the project's own,
        ref_window_low and ref_window_high, hold VBEH and VBEL in 0.2 to
        0.5 V.
-     - refop at every corner on the extracted core (0.239 to 0.446 V) and
-       at every crossing (0.218 to 0.462 V, doc/crossings.md)
+     - refop at every corner on the extracted core and at every crossing
+       (doc/crossings.md)
    * - 18
      - dacb was made from dac through one inverter, so both were high for
        an inverter delay and shorted VBEH to VBEL through the cdac.
@@ -372,7 +369,7 @@ core.
        1.1 kohm, so that T0, on which every sampled node rides, settles
        inside 40 ns. The divider and its dummy load carry about 17 uA each
        into T0, so the lift's own source needs only about 56 uA and refcore
-       draws 218.2 uA at tt against the plan's 220 uA
+       draws 218.1 uA at tt against the plan's 220 uA
        (doc/notes/refcore-dacstep.md, attempt 5).
      - dacstep at the lock corners at -40 and 125 C, drawn core
    * - 41
@@ -408,8 +405,8 @@ core.
        model with its loop open and fits the model's input weight, DAC
        weight and ota1 offset to the transistors' x1 at the end of phi1 on
        every cycle (doc/notes/model.md). The transistors' loop gain is
-       0.96 to 1.53 % below the model's over the four corners, and their
-       chopped offset is -107 to -151 uV at V_S, both listed in
+       0.95 to 1.53 % below the model's over the four corners, and their
+       chopped offset is -106 to -153 uV at V_S, both listed in
        signoff/pending.
      - whole (model_gain_pct, model_offset_uv) at every corner; tests/test_replay.py
    * - 45
@@ -452,9 +449,9 @@ core.
      - blocks the product's accuracy
      - The whole bench prints weighted_gain, the sinc3-weighted mean of its
        256 cycles over V_S/V_REF, which reads an ideal second-order loop
-       within 0.1 %. It reads 0.9820 to 0.9906 over the four corners against
-       the model's 0.9992 to 0.9995, and the replay of 44 puts the loop gain
-       0.96 to 1.53 % below the model's. The cause,
+       within 0.1 %. It reads 0.9820 to 0.9907 over the four corners against
+       the model's 0.9990 to 0.9995, and the replay of 44 puts the loop gain
+       0.95 to 1.53 % below the model's. The cause,
        ota1's compressing Gm on the DAC's swing, is not fixed yet, so the
        row is listed in signoff/pending.
      - whole (weighted_gain) at every corner; tests/test_whole.py

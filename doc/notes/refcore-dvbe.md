@@ -19,4 +19,4 @@ The 0.1 % aim for the ratio itself is not met and stands in signoff/pending as d
 
 ## Copper tracking
 
-tc prints copper_pct, the largest deviation of (V_REF(T) / V_REF(25 C)) / (R_Cu(T) / R_Cu(25 C)) from 1 over -40 to 125 C at the code that minimises it, with R_Cu proportional to 1 + 0.00393 (T - 20 C). In the clean-clone CI run on the drawn core it is 0.047 to 0.155 % over the four corners (worst ff_hot) and at most 0.205 % over the eight mismatch samples at tt, against the row's 0.3 % and the plan's aim of 0.2 %. At tt the best code is 64 (0.106 %, TC 0.3861 %/C).
+tc prints copper_pct, the largest deviation of (V_REF(T) / V_REF(25 C)) / (R_Cu(T) / R_Cu(25 C)) from 1 over -40 to 125 C at the code that minimises it, with R_Cu proportional to 1 + 0.00393 (T - 20 C). In the clean-clone CI run on the drawn core it is 0.059 to 0.199 % over the four corners (worst ff_hot) and at most 0.149 % over the eight mismatch samples at tt, against the row's 0.3 % and the plan's aim of 0.2 %. At tt the best code is 67 (0.115 %, TC 0.3861 %/C).

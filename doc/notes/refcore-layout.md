@@ -16,7 +16,7 @@ LVS compares the two within 1 %.
 
 ## Floorplan
 
-The core is 349 by 179 um. A channel of met3 rails, one a net, runs across
+The core is 355 by 179 um. A channel of met3 rails, one a net, runs across
 its middle. Each pin reaches its net's rail on a straight stub, met2 from
 below and met4 from above, so no two wires of one layer cross. The script
 stops with an error when two stubs on one side come closer than 0.7 um. The
@@ -27,7 +27,7 @@ by itself when a block grows.
 |---|---|
 | lower | pnp array in its guard ring; follower island; M2, the X clamps and the inverter's nfet in one VSS guard ring; the lambda divider with the base lift |
 | channel | 35 met3 rails at a 0.9 um pitch |
-| upper | every pfet in one n-well with its VDD ring; the six degeneration resistors; the two Miller capacitors; the two emitter capacitors; the dummy load on VBEL |
+| upper | every pfet in one n-well with its VDD ring; the six degeneration resistors (res_high_po_1p41); the two Miller capacitors; the two emitter capacitors; the dummy load on VBEL |
 
 The rails of the two follower cells are ordered VBEH, XH, D3H, PDB, PD, D3L,
 XL, VBEL, so that the two X rails never run side by side.

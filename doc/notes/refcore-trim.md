@@ -23,17 +23,17 @@ A coarse step equals eight fine steps. The CTAT term falls by one fine step from
 
 ## Results
 
-From the clean-clone CI run on the drawn core with the halved divider (`signoff run signoff/ricochet.toml`, tc at every corner, 128 codes at -40 to 125 C in 15 C steps, slope over V_REF simulated at 25 C, capacitors read from the simulator as C_IN 1999.6 fF, C_C 350.1 fF and C_F 43.80 fF), with the eight mismatch samples at tt:
+From the clean-clone CI run on the drawn core with the 1.41 um degeneration resistors (`signoff run signoff/ricochet.toml`, tc at every corner, 128 codes at -40 to 125 C in 15 C steps, slope over V_REF simulated at 25 C, capacitors read from the simulator as C_IN 1999.6 fF, C_C 350.1 fF and C_F 43.80 fF), with the eight mismatch samples at tt:
 
 | Row | Limit | tt | Eight samples |
 |---|---|---|---|
-| tc_low (tc_min_pct) | at most 0.36 %/C | 0.3378 | 0.3247 to 0.3465 |
-| tc_high (tc_max_pct) | at least 0.42 %/C | 0.4494 | 0.4286 to 0.4602 |
+| tc_low (tc_min_pct) | at most 0.36 %/C | 0.3378 | 0.3309 to 0.3452 |
+| tc_high (tc_max_pct) | at least 0.42 %/C | 0.4493 | 0.4384 to 0.4612 |
 | tc_gap (gap_ppm) | at most 10 ppm/C | 9.50 | |
 | vref_27c_mv (mid code) | 90 to 110 mV | 104.48 | |
-| copper_tracking (copper_pct) | at most 0.3 % | 0.117 (code 67) | at most 0.205 |
+| copper_tracking (copper_pct) | at most 0.3 % | 0.115 (code 67) | at most 0.149 |
 
-The fine step gives 9.5 ppm/C at the top of the range, above the 8.6 ppm/C that the plan aims at and inside the 10 ppm/C of tc_gap. It was 8.9 ppm/C before the divider was halved, because each unit's contact heads now take a larger share of its resistance and the tap fractions moved. The high end has the least margin under mismatch (0.4286 %/C in sample 2). V_REF of every code at 25 C is in each run's tc_codes.txt.
+The fine step gives 9.5 ppm/C at the top of the range, above the 8.6 ppm/C that the plan aims at and inside the 10 ppm/C of tc_gap. It was 8.9 ppm/C before the divider was halved, because each unit's contact heads now take a larger share of its resistance and the tap fractions moved. The high end has the least margin under mismatch (0.4384 %/C in sample 2). V_REF of every code at 25 C is in each run's tc_codes.txt.
 
 ## Spread of the trim range under mismatch
 
@@ -69,4 +69,4 @@ tc_low_mismatch and 0.4384 to 0.4612 %/C for tc_high_mismatch.
 
 ## Batch code
 
-The tt run of tc on the drawn core gives 67 as the best copper code (TC 0.3862 %/C), and benches/tc.py holds it as BATCH_CODE. It was 64 before the divider was halved. On the schematic the best code moved from 53 to 87 over the eight mismatch samples, because the followers' V_GS mismatch moves the TC of a fixed code with a sigma of about 0.008 %/C, so one batch code is not expected to hold copper_batch (0.5 %) under mismatch. copper_batch is a stretch row and gates nothing. In the CI run it reads 0.117 to 0.461 % over the corners and up to 1.57 % in the samples.
+The tt run of tc on the drawn core gives 67 as the best copper code (TC 0.3861 %/C), and benches/tc.py holds it as BATCH_CODE. It was 64 before the divider was halved. On the schematic the best code moved from 53 to 87 over the eight mismatch samples, because the followers' V_GS mismatch moves the TC of a fixed code with a sigma of about 0.008 %/C, so one batch code is not expected to hold copper_batch (0.5 %) under mismatch. copper_batch is a stretch row and gates nothing. In the CI run it reads 0.115 to 0.460 % over the corners and up to 0.82 % in the samples.

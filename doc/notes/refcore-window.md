@@ -2,20 +2,20 @@
 
 ## The rebuilt core
 
-The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction at the crossed corners, from `signoff sim crossings/crossings.toml refop` (every lock corner and crossing, at -40 and 125 C), run on the core with the halved divider (doc/notes/refcore-dacstep.md, attempt 5). The same command on the core with 5.9 pF emitter capacitors gives the same figures. The sf_hot and fs_hot crossings repeat sf_cold and fs_cold, because refop sets its own temperatures.
+The rebuilt core keeps M1 at 140/0.25 (20 uA, moderate inversion) and lifts the pnp bases onto T0, about 0.1 V above VSS, because the emitters now run at 11 uA a side and give a lower V_EB. A 1200/0.25 M1 in weak inversion held the window without a lift, but its gate loaded the emitters and the DAC step failed by two orders of magnitude (doc/notes/refcore-dacstep.md). The figures below are refop on the drawn core's extraction, from the clean-clone CI run at the lock corners and from `signoff sim crossings/crossings.toml refop` at the crossings, at -40 and 125 C, on the core with 5.9 pF emitter capacitors and 1.41 um degeneration resistors. The sf_hot and fs_hot crossings repeat sf_cold and fs_cold, because refop sets its own temperatures.
 
 | Corner | low_v at 125 C (V) | high_v at -40 C (V) |
 |---|---|---|
-| tt | 0.225 | 0.435 |
+| tt | 0.224 | 0.435 |
 | ss_cold, ss_hot | 0.203 | 0.411 |
-| ff_cold, ff_hot | 0.245 | 0.458 |
-| ff_hot_lowv | 0.242 | 0.455 |
-| ss_cold_lowrc | 0.192 | 0.403 |
-| ff_hot_highrc | 0.257 | 0.465 |
+| ff_cold, ff_hot | 0.244 | 0.458 |
+| ff_hot_lowv | 0.242 | 0.456 |
+| ss_cold_lowrc | 0.191 | 0.404 |
+| ff_hot_highrc | 0.256 | 0.466 |
 | sf_cold, sf_hot | 0.269 | 0.479 |
 | fs_cold, fs_hot | 0.177 | 0.387 |
 
-The window holds at every lock corner. At two crossings VBEL falls below 0.2 V at 125 C: by 23 mV at fs and by 8 mV at ss with low resistors (ss_cold_lowrc). Both stand in signoff/pending as window_fs. The core before the divider was halved gave 0.187 V at fs and 0.203 V at ss_cold_lowrc, with 68 uA in the lift source against 56 uA now. A higher lift would cost either lift current or a larger lift resistor, and the resistor sets how fast T0 settles after a DAC edge (doc/notes/refcore-dacstep.md).
+The window holds at every lock corner. At two crossings VBEL falls below 0.2 V at 125 C: by 23 mV at fs and by 9 mV at ss with low resistors (ss_cold_lowrc). Both stand in signoff/pending as window_fs. The core before the divider was halved gave 0.187 V at fs and 0.203 V at ss_cold_lowrc, with 68 uA in the lift source against 56 uA now. A higher lift would cost either lift current or a larger lift resistor, and the resistor sets how fast T0 settles after a DAC edge (doc/notes/refcore-dacstep.md).
 
 ## The first build
 

@@ -105,28 +105,32 @@ measured again since this change.
 
 ## Where the time goes
 
-The clean-clone CI run of the core with the halved divider took 12,498 s of
-user time for signoff/ricochet.toml. Each bench's share below is the time
-from the first to the last file written in each of its run folders, summed
-over the folders. Every run is one ngspice thread, so wall time on a core of
-its own is close to its user time. The sum is 12,317 s, within 2 % of the
-user time. The planted faults (about 120 s of wall time) are not in it.
+The clean-clone CI run of the core with the 5.9 pF emitter capacitors and
+the 1.41 um degeneration resistors took 11,868 s of user time for
+signoff/ricochet.toml. Each bench's share below is the time from the first
+to the last file written in each of its run folders, summed over the
+folders. Every run is one ngspice thread, so wall time on a core of its own
+is close to its user time. The sum is 11,765 s, within 1 % of the user
+time. The planted faults (about 80 s of wall time) are not in it.
 
 | Bench | Run folders | Sum (s) | Longest (s) |
 |---|---:|---:|---:|
-| whole | 4 | 7,698 | 2,093 |
-| dacstep | 8 | 1,483 | 192 |
-| ipd | 4 | 946 | 350 |
-| powerup | 4 | 704 | 186 |
-| wake | 8 | 359 | 51 |
-| tc | 12 | 233 | 50 |
-| offset | 8 | 189 | 32 |
-| flow | 1 | 187 | 187 |
-| cmp | 4 | 142 | 45 |
-| model | 1 | 118 | 118 |
-| refop, leak and the stability, startup, noise and logic benches | 37 | 259 | 28 |
+| whole | 4 | 6,376 | 1,751 |
+| dacstep | 8 | 2,301 | 307 |
+| ipd | 4 | 877 | 307 |
+| wake | 8 | 638 | 99 |
+| powerup | 4 | 595 | 180 |
+| tc | 12 | 217 | 32 |
+| flow | 1 | 161 | 161 |
+| offset | 8 | 130 | 23 |
+| cmp | 4 | 125 | 40 |
+| refop | 12 | 113 | 13 |
+| leak | 4 | 101 | 32 |
+| model | 1 | 78 | 78 |
+| the stability, startup, noise and logic benches | 21 | 55 | 4 |
 
-The four whole decks take 62 % of the run, and the other benches 4,619 s.
-With those as they are, the plan's 120 minutes (7,200 s) needs the whole
-deck within its 10-minute aim at every corner (4 x 600 s + 4,619 s =
-7,019 s).
+The four whole decks take 54 % of the run, and the other benches 5,389 s.
+dacstep and wake, which carry ota1 and C_INT on the summing nodes, take
+2,939 s of it. With those as they are, the plan's 120 minutes
+(7,200 s) needs the whole deck within 450 s a corner (4 x 450 s + 5,389 s =
+7,189 s).
