@@ -17,8 +17,8 @@ xmnipd PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * The pfet_01v8 needs about 1.15 V of gate drive at 10 uA when cold, so
 * degeneration is held to 0.1 V to leave the bias sink its 0.3 V. Every
 * degeneration resistor is 1.41 um wide, because the mismatch of the
-* emitter and follower sources moves VBEH - VBEL, and 0.35 um strips added
-* about 0.7 mV of spread to it.
+* emitter and follower sources moves VBEH - VBEL, and 0.35 um strips add
+* about 0.8 mV of sigma to it.
 xrpd VDD SPD VSS sky130_fd_pr__res_high_po_1p41 l=45.09
 xmpd IBREF IBREF SPD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpoff IBREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
