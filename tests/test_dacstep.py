@@ -81,8 +81,9 @@ def test_worst_of_both_steps_and_nodes(tmp_path, order):
 
 
 def test_falling_step_is_timed_from_its_own_edge(tmp_path):
-    print("a 30 uV excursion 45 ns after the falling edge of dac, none after the rising step")
-    vctn = bump(0.127, 3.045e-6, 3.06e-6, 30e-6)
+    print("after the falling edge of dac: 50 uV from 20 to 38 ns, not judged, and 30 uV from 45 to 60 ns")
+    vctn = bump(0.127, 3.02e-6, 3.038e-6, 50e-6)
+    vctn = vctn + [(3.045e-6, 0.127), (3.0451e-6, 0.127 + 30e-6), (3.06e-6, 0.127 + 30e-6), (3.0601e-6, 0.127)]
     assert measure(tmp_path, {"vctn": vctn}) == pytest.approx(30, abs=0.2)
 
 

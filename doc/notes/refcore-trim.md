@@ -58,8 +58,8 @@ spread, that misses a TC row in about one 8-sample draw in nine.
 | the same with M1 140/0.5 | 0.83 | 123.4 |
 | the same with M1 140/0.5 and M3 300/0.25 | not run | 36.9 |
 
-M1's own threshold mismatch is the largest part. A longer M1 halves it but
-adds gate on the emitter and lowers V_GS by 21 mV, which starves M3, and the
+M1's own threshold mismatch is the largest part. A longer M1 cuts the spread
+by about a quarter more but adds gate on the emitter and lowers V_GS by 21 mV, which starves M3, and the
 DAC step fails. The degeneration resistors of the emitter and follower
 sources are now 1.41 um wide at the same resistance, and those of the bias
 diode and the lift source match them, so each mirror keeps one resistor
