@@ -528,10 +528,16 @@ def first_fall(time, wave, path, name):
 
 
 def plot_dacstep(pyplot, figures, folder):
-    """Error of each sampled node after both DAC steps, at the worst run."""
+    """Error of each sampled node after both DAC steps, at the worst run and its worse trim case."""
     figure = figures["dac_step"]
     run = run_folder(figures, "dac_step")
-    path = os.path.join(run, "dacstep.txt")
+
+    # the deck runs the mid code at V_S = 0, then code 0 at +50 mV
+    log = os.path.join(run, "run.log")
+    cases = [(log_figure(log, "err_uv_run0"), "dacstep_mid.txt", "mid code, V_S = 0"),
+             (log_figure(log, "err_uv_run1"), "dacstep_low.txt", "code 0, V_S = +50 mV")]
+    _, name, case = max(cases)
+    path = os.path.join(run, name)
     nodes = ["v(vbeh)", "v(vbel)", "v(vctp)", "v(vctn)"]
     wave = read_wave(path, ["time", "v(dacb)", "v(dac)", *nodes])
     time = wave["time"]
@@ -540,7 +546,7 @@ def plot_dacstep(pyplot, figures, folder):
     steps = [("rising step", first_fall(time, wave["v(dacb)"], path, "dacb"), 2.95e-6),
              ("falling step", first_fall(time, wave["v(dac)"], path, "dac"), 3.95e-6)]
     plot, panels = pyplot.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
-    plot.suptitle(f"Reference nodes after the DAC steps\n{label(figure)}", fontsize=9)
+    plot.suptitle(f"Reference nodes after the DAC steps, {case}\n{label(figure)}", fontsize=9)
     for axes, (title, start, settled) in zip(panels, steps):
         window = (time >= start) & (time <= start + 120e-9)
         for node in nodes:
@@ -634,7 +640,7 @@ PLOTS_DRAWN = [
     ("tc_code", "tc_low", None,
      "TC of V_REF (line fit from -40 to 125 C over V_REF at 25 C) against the code, with the trim range of 0.36 to 0.42 %/C."),
     ("dacstep", "dac_step", plot_dacstep,
-     "Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges."),
+     "Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run and trim case with the worst figure. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges."),
     ("wake", "wake", plot_wake,
      "V_REF after pd falls in the slowest run, with the 0.1 % band around its final value."),
     ("spectrum", "dynamic_range", plot_spectrum,

@@ -31,17 +31,28 @@ def bump(level, start, stop, offset):
             (stop, level + offset), (stop + 0.1e-9, level)]
 
 
-def deck(folder, nodes, edges=True):
-    """The bench's measurement on ideal sources: dacb falls at 2 us and dac at 3 us, 0.5 ns before the other edge."""
+def deck(folder, nodes, edges=True, low=None):
+    """The bench's measurement on ideal sources: dacb falls at 2 us and dac at 3 us, 0.5 ns before the other edge.
+
+    nodes holds the waveforms of the bench's first run (the mid code) and low those of its second (code 0),
+    which the bench selects by setting its trim and input sources; a node missing from low repeats its first run.
+    """
+    low = nodes if low is None else low
     lines = ["dac step measurement on known waveforms", "vdd vdd 0 1.8"]
+    # the bench's trim and input sources: vtc3 at 1 V selects the first run's waveforms, at 0 V the second's
+    lines += ["vtc3 sel 0 1", "rsel sel 0 1meg", "vtf2 tf2s 0 1.8", "vsp sp_src 0 0.1", "vsn sn_src 0 0.1",
+              "rtf2 tf2s 0 1meg", "rsp sp_src 0 1meg", "rsn sn_src 0 1meg"]
     if edges:
         lines.append("vdacb dacb 0 " + pwl([(0, 1.8), (2e-6, 1.8), (2.0001e-6, 0), (3.0005e-6, 0), (3.0006e-6, 1.8)]))
         lines.append("vdac dac 0 " + pwl([(0, 0), (2.0005e-6, 0), (2.0006e-6, 1.8), (3e-6, 1.8), (3.0001e-6, 0)]))
     else:
         lines += ["vdacb dacb 0 1.8", "vdac dac 0 0"]
     for node in NODES:
-        points = nodes.get(node, [(0, LEVELS[node])])
-        lines.append(f"v{node} {node} 0 " + pwl(points))
+        first = nodes.get(node, [(0, LEVELS[node])])
+        second = low.get(node, first)
+        lines.append(f"vm{node} m{node} 0 " + pwl(first))
+        lines.append(f"vl{node} l{node} 0 " + pwl(second))
+        lines.append(f"b{node} {node} 0 v = v(m{node}) * v(sel) + v(l{node}) * (1 - v(sel))")
         lines.append(f"r{node} {node} 0 1meg")
     lines += [control_block(), ".end"]
     path = os.path.join(folder, "dacstep_test.sp")
@@ -50,8 +61,8 @@ def deck(folder, nodes, edges=True):
     return path
 
 
-def measure(tmp_path, nodes, edges=True):
-    output = run_ngspice(deck(str(tmp_path), nodes, edges), str(tmp_path), "dacstep_test.log")
+def measure(tmp_path, nodes, edges=True, low=None):
+    output = run_ngspice(deck(str(tmp_path), nodes, edges, low), str(tmp_path), "dacstep_test.log")
     found = re.findall(r"err_40ns_uv = (\S+)", output)
     if len(found) != 1:
         raise ValueError("no err_40ns_uv in the output")
@@ -85,6 +96,14 @@ def test_falling_step_is_timed_from_its_own_edge(tmp_path):
     vctn = bump(0.127, 3.02e-6, 3.038e-6, 50e-6)
     vctn = vctn + [(3.045e-6, 0.127), (3.0451e-6, 0.127 + 30e-6), (3.06e-6, 0.127 + 30e-6), (3.0601e-6, 0.127)]
     assert measure(tmp_path, {"vctn": vctn}) == pytest.approx(30, abs=0.2)
+
+
+@pytest.mark.parametrize("order", ["mid code worse", "code 0 worse"])
+def test_worst_of_both_runs(tmp_path, order):
+    print(f"a 9 uV excursion in one run and a 23 uV one in the other, {order}")
+    small, large = bump(0.3, 2.1e-6, 2.2e-6, 9e-6), bump(0.3, 3.1e-6, 3.2e-6, -23e-6)
+    mid, low = (large, small) if order == "mid code worse" else (small, large)
+    assert measure(tmp_path, {"vbeh": mid}, low={"vbeh": low}) == pytest.approx(23, abs=0.2)
 
 
 def test_missing_edge_fails(tmp_path):
