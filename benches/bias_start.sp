@@ -14,7 +14,7 @@ xdut vdd 0 pd ibref ibota1 ibota2 bias
 vmref loadref ibref 0
 vmota1 loadota1 ibota1 0
 vmota2 loadota2 ibota2 0
-xloadref loadref loadref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadref loadref loadref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadota1 loadota1 loadota1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xloadota2 loadota2 loadota2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -12,7 +12,7 @@ xdut vddota1 0 pd ibota1 inp inn outp outn ch chb vcmi ota1
 vota1 vdd vddota1 0
 
 * other bias outputs into diode loads
-xloadref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadota2 ibota2 ibota2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * summing nodes, 6.25 pF a side, held at VCMI through 1 TOhm

@@ -14,13 +14,14 @@ xmpipd PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xmnipd PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias diode and degenerated mirror
-* The pfet_01v8 needs about 1.15 V of gate drive at 10 uA when cold, so
+* The diode takes 5 uA from bias at the current density of the sources.
+* The pfet_01v8 needs about 1.15 V of gate drive there when cold, so
 * degeneration is held to 0.1 V to leave the bias sink its 0.3 V. Every
 * degeneration resistor is 1.41 um wide, because the mismatch of the
 * emitter and follower sources moves VBEH - VBEL, and 0.35 um strips add
 * about 0.8 mV of sigma to it.
-xrpd VDD SPD VSS sky130_fd_pr__res_high_po_1p41 l=45.09
-xmpd IBREF IBREF SPD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrpd VDD SPD VSS sky130_fd_pr__res_high_po_1p41 l=93
+xmpd IBREF IBREF SPD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpoff IBREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * emitter sources, 11 uA each
@@ -173,83 +174,86 @@ xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * The lift raises VBEH and VBEL into their window without a wide M1, whose
 * gate would load the emitters, and it cancels in V_REF because every CTAT
 * plate toggles between two taps of the divider. T0 takes the two divider
-* currents (about 17 uA each, which the followers would otherwise sink to
-* VSS) and 56 uA from this source, into 1.1 kohm; the low resistance keeps
+* currents, which the followers would otherwise sink to VSS, and this
+* source's current, into 1.1 kohm. The low resistance keeps
 * T0 quick to settle after a DAC edge, which dac_step needs at ss 125 C.
-xrpb VDD SPB VSS sky130_fd_pr__res_high_po_1p41 l=8.6
-xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=300 l=1 ad=87 as=87 pd=600.6 ps=600.6
+xrpb VDD SPB VSS sky130_fd_pr__res_high_po_1p41 l=9.5
+xmpb T0 IBREF SPB VDD sky130_fd_pr__pfet_01v8 w=285 l=1 ad=82.65 as=82.65 pd=570.58 ps=570.58
 xrbl T0 VSS VSS sky130_fd_pr__res_high_po_5p73 l=19.5
 
-* follower sources, 20 uA each
-xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_1p41 l=24.04
-xmpfh XH IBREF SPFH VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xrpfl VDD SPFL VSS sky130_fd_pr__res_high_po_1p41 l=24.04
-xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* follower sources, 26 uA each
+* The source current recharges X after M1 has pulled it down on a DAC edge.
+* At 20 uA VBEH still rang 40 ns after the edge at code 0 and ss 125 C.
+xrpfh VDD SPFH VSS sky130_fd_pr__res_high_po_1p41 l=18.49
+xmpfh XH IBREF SPFH VDD sky130_fd_pr__pfet_01v8 w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
+xrpfl VDD SPFL VSS sky130_fd_pr__res_high_po_1p41 l=18.49
+xmpfl XL IBREF SPFL VDD sky130_fd_pr__pfet_01v8 w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
 
 * follower cells, identical
 * M1 and M3 sit in one deep n-well island with the body on the output.
-* M1 runs in moderate inversion at 0.14 uA/um. M3 pulls the output up after
+* M1 runs in moderate inversion at 0.14 uA/um, widened with its source so
+* that V_GS and the window stay. M3 pulls the output up after
 * a DAC edge. Power-down cuts M3 from the supply, because the wide lvt
 * device leaks at 125 C.
-xm1h XH EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
+xm1h XH EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=182 l=0.25 ad=52.78 as=52.78 pd=364.58 ps=364.58
 xm3h D3H EH VBEH VBEH sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 ad=58 as=58 pd=400.6 ps=400.6
 xmch D3H PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2h VBEH GH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxh XH PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcch VBEH XH sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xm1l XL EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 ad=40.6 as=40.6 pd=280.6 ps=280.6
+xm1l XL EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=182 l=0.25 ad=52.78 as=52.78 pd=364.58 ps=364.58
 xm3l D3L EL VBEL VBEL sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 ad=58 as=58 pd=400.6 ps=400.6
 xmcl D3L PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2l VBEL GL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmxl XL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccl VBEL XL sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* lambda divider, about 16 kohm from VBEH to T0
+* lambda divider, about 12 kohm from VBEH to T0
 * Fifteen equal steps of 1/55 of VBEH - T0, so the taps stay within 0.12 V
 * of T0 and the selects can be NMOS alone.
-xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd5 T5 T4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd6 T6 T5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd7 T7 T6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd8 T8 T7 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd9 T9 T8 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd10 T10 T9 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd11 T11 T10 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+xrd1 T1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd2 T2 T1 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd3 T3 T2 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd4 T4 T3 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd5 T5 T4 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd6 T6 T5 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd7 T7 T6 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd8 T8 T7 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd9 T9 T8 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd10 T10 T9 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd11 T11 T10 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd12 T12 T11 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd13 T13 T12 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd14 T14 T13 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrd15 T15 T14 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
 * top of the string as eight units in series, as drawn, because each
 * unit's contact heads add resistance that one long unit would not show
-xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrdt1 RT1 T15 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt2 RT2 RT1 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt3 RT3 RT2 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt4 RT4 RT3 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt5 RT5 RT4 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt6 RT6 RT5 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt7 RT7 RT6 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrdt8 VBEH RT7 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
 
 * dummy load on VBEL
 * It draws the divider's current from the low follower at 27 C, so both M2
 * carry nearly the same current.
-xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
-xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=22.72
+xrl1 RL1 T0 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl2 RL2 RL1 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl3 RL3 RL2 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl4 RL4 RL3 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl5 RL5 RL4 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl6 RL6 RL5 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl7 RL7 RL6 VSS sky130_fd_pr__res_high_po_5p73 l=3.41
+xrl8 RL8 RL7 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl9 RL9 RL8 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl10 RL10 RL9 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl11 RL11 RL10 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl12 RL12 RL11 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl13 RL13 RL12 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl14 RL14 RL13 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
+xrl15 VBEL RL14 VSS sky130_fd_pr__res_high_po_5p73 l=17.04
 
 .ends refcore_open

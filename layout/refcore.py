@@ -7,15 +7,15 @@ import klayout.db as db
 
 # fets as (W, L, fingers) in um, one entry for both devices of a matched pair
 FETS = {
-    "xm1": (140, 0.25, 2),
+    "xm1": (182, 0.25, 2),
     "xm3": (200, 0.25, 4),
     "xm2": (20, 0.5, 1),
     "xmx": (0.42, 0.15, 1),
     "xmc": (20, 0.35, 1),
-    "xmpd": (40, 1, 1),
-    "xmpb": (300, 1, 5),
+    "xmpd": (20, 1, 1),
+    "xmpb": (285, 1, 5),
     "xmpe": (45, 1, 1),
-    "xmpf": (80, 1, 2),
+    "xmpf": (104, 1, 2),
     "xmpoff": (0.84, 0.15, 1),
     "xmpipd": (0.84, 0.15, 1),
     "xmnipd": (0.42, 0.15, 1),
@@ -23,11 +23,11 @@ FETS = {
 
 # res_high_po_1p41 lengths of the source degeneration
 DEGENERATION_WIDTH = 1.41
-DEGENERATION = {"xrpd": 45.09, "xrpe": 40.42, "xrpb": 8.6, "xrpf": 24.04}
+DEGENERATION = {"xrpd": 93, "xrpe": 40.42, "xrpb": 9.5, "xrpf": 18.49}
 
 # res_high_po_5p73 lengths of the divider, the dummy load and the base lift
-TAP_UNIT = 4.55
-TOP_UNIT = 22.72
+TAP_UNIT = 3.41
+TOP_UNIT = 17.04
 TAP_UNITS = 15
 LOAD_TAP_UNITS = 7
 TOP_UNITS = 8

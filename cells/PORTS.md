@@ -13,7 +13,7 @@ unless noted.
 | Pin | Function |
 |---|---|
 | PD | 1 powers the block down: no output current, start-up idle |
-| IBREF, IBOTA1, IBOTA2 | NMOS mirror drains, each sinking 10 uA at tt from a diode-connected PMOS in the receiving block; compliance down to 0.3 V |
+| IBREF, IBOTA1, IBOTA2 | NMOS mirror drains, sinking 5 uA (IBREF) and 10 uA (IBOTA1, IBOTA2) at tt from a diode-connected PMOS in the receiving block; compliance down to 0.3 V |
 
 ## refcore
 
@@ -21,7 +21,7 @@ unless noted.
 
 | Pin | Function |
 |---|---|
-| IBREF | 10 uA bias sink from bias (refcore holds the PMOS diode) |
+| IBREF | 5 uA bias sink from bias (refcore holds the PMOS diode) |
 | VBEH, VBEL | follower outputs, V_EB1 - V_GS and V_EB8 - V_GS, 0.2 to 0.5 V |
 | T1..T15 | taps of the divider from VBEH, T15 highest, each 1/55 of VBEH above the one below |
 | EH, EL | emitters of the 1x and 8x sides, for probing only; the macro leaves them unconnected |
