@@ -364,13 +364,12 @@ core.
    * - 40
      - dac_step missed for lack of follower current at the slow corner.
      - blocks dac_step
-     - The follower sources carry 20 uA at tt (twice the first build). Five
-       attempts on the rebuilt stage are recorded. The base lift is
-       1.1 kohm, so that T0, on which every sampled node rides, settles
-       inside 40 ns. The divider and its dummy load carry about 17 uA each
-       into T0, so the lift's own source needs only about 56 uA and refcore
-       draws 218.1 uA at tt against the plan's 220 uA
-       (doc/notes/refcore-dacstep.md, attempt 5).
+     - The follower sources carry 26 uA at tt. Five attempts on the
+       rebuilt stage are recorded. The base lift is 1.1 kohm, so that T0,
+       on which every sampled node rides, settles inside 40 ns. The divider
+       and its dummy load carry their current into T0, which spares the
+       lift's own source, and refcore draws 218.3 uA at tt against the
+       plan's 220 uA (doc/notes/refcore-dacstep.md).
      - dacstep at the lock corners at -40 and 125 C, drawn core
    * - 41
      - The followers were not matched: their V_GS differed by 2.5 to 5.1 mV,
@@ -462,3 +461,10 @@ core.
      - 5.9 pF emitter capacitors hold the followers' gates
        (doc/notes/refcore-dacstep.md).
      - dacstep, drawn core
+   * - 57
+     - At code 0 with V_S = +50 mV, VCTP was 25 uV off 40 ns after a DAC
+       edge at ss 125 C.
+     - blocks dac_step
+     - 26 uA follower sources, a 12 kohm divider and 4 um coarse selects
+       (doc/notes/refcore-dacstep.md).
+     - dacstep at code 0 and mid code

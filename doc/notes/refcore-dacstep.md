@@ -1,5 +1,80 @@
 # refcore: DAC step recovery
 
+## Every trim code
+
+dacstep runs twice: the mid code (68) at V_S = 0, then code 0 at V_S = +50 mV.
+At code 0 VCTP sits on tap 15 and the coarse CTAT plates switch tap 15
+against tap 1 on the same edge as C_PTAT.
+
+### The failure
+
+On the core drawn with 54 um emitter capacitors, `signoff sim
+signoff/ricochet.toml dacstep --corner ss_hot` read 25.2 uV at 125 C at code
+0 (VCTP after the falling step, VBEH 22.4 uV) and 14.1 uV at the mid code.
+At -40 C it read 13.2 uV.
+
+### Cause
+
+Three tails met at 40 ns. VBEH still rang, because M1 pulls X down during the
+edge's dip and X recharges only from the 20 uA follower source. VCTP lagged
+tap 15 by about 2 ns, through the tap's 3.2 kohm and about 2 kohm of coarse
+select switches against the 350 fF coarse capacitor. At code 0 more of the
+DAC's charge reaches the summing nodes, so every tail started larger.
+
+### Attempts
+
+Each variant is a copy of the ss 125 C code 0 run (V_S = +50 mV) with the drawn
+core's extracted netlist edited in place and run by `ngspice -b` with the
+deck and start-up file that signoff wrote. The current is refcore's supply
+at the same corner (220.8 uA as drawn).
+
+| Variant | ss 125 C (uV) | ss -40 C (uV) | Note |
+|---|---|---|---|
+| as drawn | 25.2 | 13.2 | |
+| emitter capacitors 44, 62 or 70 um | 29.2, 26.0, 26.8 | | |
+| Miller capacitors 6.7 um | 23.1 | | VBEH 8.3 uV, VCTP unchanged |
+| coarse selects 4 um (8 um) | 21.8 (29.6) | | |
+| divider at half its resistance, selects 4 um | 18.4 | | VBEL below 0.2 V |
+| the same with 24 uA follower sources | 11.3 | 13.4 | VBEL 0.191 V, 12 uA more |
+| the same with a 1.47 kohm lift resistor to hold the window | 14.4 | 14.7 | VBEH 0.512 V at ff -40 C, 221.6 uA at tt |
+| divider at a third, lift source cut | 11.1 to 11.7 | 20.3 | M2 starved cold |
+| lift resistor 1.7 or 2.2 kohm for the current | 30.4, 42.9 | 19.6, 33.2 | T0 too slow |
+| M3 at 85 % for the current | 16.3 | 25.2 | |
+| divider at 3/4, 26 uA sources, M1 182 um, bias diode at 5 uA | 15.2 | 12.4 | drawn below, with a 285 um lift source |
+
+The half divider halves the taps' impedance and feeds T0 with current that the
+followers already carry, but its current rises when cold, so T0 lifts the
+window above 0.5 V at ff -40 C and starves M2 unless the follower current
+rises with it. More follower current fixes VBEH's ring but raises V_GS and
+M3's current, so M1 was widened with its source and refcore's bias diode now
+runs at 5 uA to keep the core within its 220 uA.
+
+### The fix
+
+The follower sources give 26 uA (104/1 with 18.49 um of degeneration) and M1
+is 182/0.25, the divider and its dummy load are units of 3.41 and 17.04 um,
+the coarse select switches are 4 um, the lift source is 285/1 with 9.5 um,
+and refcore's bias diode is 20/1 with 93 um, fed 5 uA by bias (IBREF output
+8/4). On the redrawn core `signoff run signoff/refcore.toml` passes with
+refcore_current 218.29 uA, ref_window_low 0.20306 V and ref_window_high
+0.46941 V. `signoff sim signoff/ricochet.toml dacstep --corner
+tt,ss_hot,ff_hot` reads 15.0 uV at ss 125 C (13.4 uV at the mid code),
+12.8 uV at ss -40 C, 11.7 and 6.9 uV at tt and 6.5 and 4.3 uV at ff, at 125
+and -40 C. `signoff sim signoff/ricochet.toml fvf_stab` reads 50.35 degrees
+at worst (ss_hot).
+
+Codes 0, 7, 8, 16, 64 and 127 at V_S = -50, 0 and +50 mV were run on the same
+extraction as edited copies of the ss run (trim and input sources altered):
+
+| Corner | Least | Worst | Where |
+|---|---|---|---|
+| ss 125 C | 13.4 | 18.7 | code 127 at +50 mV, VBEL after the falling step |
+| ss -40 C | 8.6 | 12.8 | code 0 at +50 mV |
+
+At code 127 VBEL carries EL's tail, which decays with the 8x emitter's
+resistance and capacitor (about 18 ns), and the row holds there with 1.3 uV
+to spare. Other corners were run at code 0 and the mid code only.
+
 ## ota1 on the summing nodes
 
 dacstep loads the summing nodes with ota1, the two C_INT halves and the

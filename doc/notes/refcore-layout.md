@@ -60,13 +60,13 @@ body ring that joins the sources of M1 and M3 along its lower side.
 
 | Device | W/L (um) | Fingers x width (um) |
 |---|---|---|
-| M1, both cells | 140/0.25 | 2 x 70, and two dummies |
+| M1, both cells | 182/0.25 | 2 x 91, and two dummies |
 | M3, both cells | 200/0.25 | 4 x 50, and two dummies |
 | M2, both cells | 20/0.5 | 1 x 20 |
 | emitter sources (xmpe1, xmpe8) | 45/1 | 1 x 45 |
-| follower sources (xmpfh, xmpfl) | 80/1 | 2 x 40 |
-| bias diode (xmpd) | 40/1 | 1 x 40 |
-| lift source (xmpb) | 300/1 | 5 x 60 |
+| follower sources (xmpfh, xmpfl) | 104/1 | 2 x 52 |
+| bias diode (xmpd) | 20/1 | 1 x 20 |
+| lift source (xmpb) | 285/1 | 5 x 57 |
 | M3 supply switches (xmch, xmcl) | 20/0.35 | 1 x 20 |
 | power-down switches and the inverter | 0.42 or 0.84/0.15 | 1 |
 
@@ -80,10 +80,10 @@ each fet row (LU.2.1 and LU.3).
 
 The divider is one row of res_high_po_5p73 units in a VSS guard ring, with a
 shorted dummy at each end: the lift resistor (l = 19.5 um) from VSS to T0, 15
-units of 4.55 um from T0 to T15, and 8 units of 22.72 um from T15 to VBEH.
+units of 3.41 um from T0 to T15, and 8 units of 17.04 um from T15 to VBEH.
 Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The
-dummy load (7 units of 4.55 um and 8 of 22.72 um from T0 to VBEL) is drawn the
+dummy load (7 units of 3.41 um and 8 of 17.04 um from T0 to VBEL) is drawn the
 same way in the upper row. The Miller capacitors (8 by 8 um) and the emitter
 capacitors (54 by 54 um, returned to T0) are drawn as pairs by one function.
 

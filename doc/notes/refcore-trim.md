@@ -12,7 +12,7 @@ The divider hangs from VBEH to T0, the base-lift node, so every tap sits on the 
 
 ## Taps and selects
 
-The divider is one res_high_po_5p73 string of about 16 kohm (nominal) from VBEH to T0, with fifteen equal taps of 1/55 of VBEH - T0 and the rest above them.
+The divider is one res_high_po_5p73 string of about 12 kohm (nominal) from VBEH to T0, with fifteen equal taps of 1/55 of VBEH - T0 and the rest above them.
 
 | Code | Tap | Weight on V_REF |
 |---|---|---|
