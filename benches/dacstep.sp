@@ -1,12 +1,13 @@
-reference recovery after a DAC step into the cdac
+reference recovery after a train of DAC steps into the cdac
 
 * supply
 vdd vdd 0 {vdd}
 
 * bias and reference core
 * The trim pins come from sources, so that the control block can run the mid
-* code (68: TRIMC = 8, TRIMF = 4) and then code 0, where VCTP sits on tap 15
-* and the coarse CTAT plates switch the widest step.
+* code (68: TRIMC = 8, TRIMF = 4), code 0, where VCTP sits on tap 15 and the
+* coarse CTAT plates switch the widest step, and code 127, where both
+* selects sit on tap 0, the foot of the divider that carries the pnp bases.
 vpd pd 0 0
 xbias vdd 0 pd ibref ibota1 vdd bias
 vtc3 tc3s 0 {vdd}
@@ -27,7 +28,7 @@ xref vdd 0 pd ibref vbeh vbel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 
 xsel vdd 0 tc3 tc2 tc1 tc0 tf2 tf1 tf0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vctp vctn refsel
 
 * shunt inputs at 0.1 V common mode through the sense lines, V_S = 0 for
-* the mid code and +50 mV (the top of the input range) for code 0
+* the mid code and +50 mV (the top of the input range) for codes 0 and 127
 vsp sp_src 0 0.1
 vsn sn_src 0 0.1
 rsp sp_src vsp 100
@@ -37,14 +38,19 @@ rsn sn_src vsn 100
 xota1 vdd 0 pd ibota1 sp sn x1p x1n ch chb vcm ota1
 xcinta x1p x1n sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcintb x1n x1p sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
-xmrstn x1p rst x1n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrstp x1p rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The C_INT reset switches stay on. With no loop around ota1, +50 mV would
+* drive x1 to the rail within a few DAC cycles, while in the modulator the
+* loop holds x1 near its common mode. The cdac's own reset follows rst.
+xmrstn x1p vdd x1n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrstp x1p 0 x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cdac controls from the drivers block, as in the macro
 * EN is high from the start and a few CLK periods let the synchroniser
 * release ARSTN, then CLK rests low. The logic-side inputs come from
-* sources at the logic rail's level: rst_n rises at 1 us, dac rises near
-* 2 us and falls at 3 us, ch stays 0.
+* sources at the logic rail's level: rst_n rises at 1 us and ch stays 0.
+* dac toggles twelve times one modulator cycle apart (5.12 MHz) from 2 us,
+* so that the error after each step grows to its steady size, then holds
+* 0.6 us low, rises and holds 0.6 us high.
 ven en_src 0 pwl(0 0 20n 0 22n {vdd})
 ren en_src en 1k
 vclk clk_src 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 149n 0 150n {vdd} 174n {vdd} 175n 0
@@ -52,7 +58,11 @@ vclk clk_src 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 149n 0 150n {vdd} 174
 rclk clk_src clk 50
 vlpdb lpdb_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vlrstb lrstb_src 0 pwl(0 0 1u 0 1.002u {vdd})
-vldac ldac_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
+vldac ldac_src 0 pwl(0 0 2000n 0 2002n {vdd} 2195.312n {vdd} 2197.312n 0
++ 2390.625n 0 2392.625n {vdd} 2585.938n {vdd} 2587.938n 0 2781.25n 0 2783.25n {vdd}
++ 2976.562n {vdd} 2978.562n 0 3171.875n 0 3173.875n {vdd} 3367.187n {vdd} 3369.187n 0
++ 3562.5n 0 3564.5n {vdd} 3757.812n {vdd} 3759.812n 0 3953.125n 0 3955.125n {vdd}
++ 4148.438n {vdd} 4150.438n 0 4748.438n 0 4750.438n {vdd})
 rlpdb lpdb_src lpdb 1k
 rlrstb lrstb_src lrstb 1k
 rldac ldac_src ldac 1k
@@ -76,54 +86,90 @@ xcdac vdd 0 vsp vsn vbeh vbel vctp vctn tap1 sp sn vcm rst rstb ch chb dac dacb 
 .control
 set num_threads=1
 save v(vdd) v(dac) v(dacb) v(vbeh) v(vbel) v(vctp) v(vctn) v(tap1)
-* Run 0 is the mid code at V_S = 0, run 1 code 0 at V_S = +50 mV. The
-* figure is the worse of the two.
+* the trim pins' high level, taken before the first run changes them
+let high = @vtc3[dc]
+* Run 0 is the mid code at V_S = 0, run 1 code 0 and run 2 code 127, both at
+* V_S = +50 mV. The figure is the worst of the three.
 set worst_all = 0
-foreach run 0 1
+foreach run 0 1 2
   if $run = 1
     alter vtc3 dc=0
     alter vtf2 dc=0
     alter vsp dc=0.125
     alter vsn dc=0.075
   end
-  * Cap the step at 0.2 ns. It read 0.1 to 0.5 uV above a 0.05 ns cap, in
-  * 55 to 66 % of the time of the 0.1 ns cap that the output step would set.
-  tran 0.1n 4u 1.5u 0.2n
+  if $run = 2
+    alter vtc3 dc=$&high
+    alter vtc2 dc=$&high
+    alter vtc1 dc=$&high
+    alter vtc0 dc=$&high
+    alter vtf2 dc=$&high
+    alter vtf1 dc=$&high
+    alter vtf0 dc=$&high
+  end
+  * Cap the step at 0.2 ns. It read within 0.1 uV of a 0.05 ns cap at code
+  * 127 and ss 125 C.
+  tran 0.1n 5.35u 1.7u 0.2n
   let half = v(vdd)[0] / 2
+  let tend = time[length(time) - 1]
 
-  * time both steps from their first edge
-  meas tran t_rise when v(dacb)=$&half fall=1
-  meas tran t_fall when v(dac)=$&half fall=1
-  let rise40 = t_rise + 40n
-  let fall40 = t_fall + 40n
-
-  * take each node's widest excursion from 40 ns after the edge until 50 ns
-  * before the next one, against its level at that point
+  * Each of the 13 steps is timed from its first driver edge: dacb falls
+  * first on a rising step, dac on a falling one. Each node's widest
+  * excursion from 40 ns after that edge until 50 ns before the next one,
+  * or before the end of the run, is taken against its level there.
+  meas tran t_edge when v(dacb)=$&half fall=1
+  let rises = 1
+  let falls = 0
+  let step = 0
   let worst = 0
-  foreach node vbeh vbel vctp vctn tap1
-    meas tran b_$node find v($node) at=2.95u
-    meas tran rmax_$node max v($node) from=$&rise40 to=2.95u
-    meas tran rmin_$node min v($node) from=$&rise40 to=2.95u
-    meas tran d_$node find v($node) at=3.95u
-    meas tran fmax_$node max v($node) from=$&fall40 to=3.95u
-    meas tran fmin_$node min v($node) from=$&fall40 to=3.95u
-    let err_r = max(rmax_$node - b_$node, b_$node - rmin_$node)
-    let err_f = max(fmax_$node - d_$node, d_$node - fmin_$node)
-    let worst = max(worst, max(err_r, err_f))
-    echo "run $run, $node: rise $&err_r V, fall $&err_f V"
+  let worst_step = -1
+  set worst_node = none
+  while step < 13
+    if step < 12
+      if step % 2 = 0
+        let falls = falls + 1
+        meas tran t_next when v(dac)=$&half fall=$&falls
+      else
+        let rises = rises + 1
+        meas tran t_next when v(dacb)=$&half fall=$&rises
+      end
+    else
+      let t_next = tend
+    end
+    let from = t_edge + 40n
+    let to = t_next - 50n
+    foreach node vbeh vbel vctp vctn tap1
+      meas tran level find v($node) at=$&to
+      meas tran top max v($node) from=$&from to=$&to
+      meas tran bottom min v($node) from=$&from to=$&to
+      let err = max(top - level, level - bottom)
+      if err > worst
+        let worst = err
+        let worst_step = step
+        set worst_node = $node
+      end
+    end
+    let t_edge = t_next
+    let step = step + 1
   end
   let run_uv = worst * 1e6
+  echo "run $run: worst $&run_uv uV on $worst_node after step $&worst_step"
   echo "err_uv_run$run = $&run_uv"
+  echo "step_run$run = $&worst_step"
   let worst = max(worst, $worst_all)
   set worst_all = "$&worst"
 
-  * keep the step waveforms for the datasheet
+  * keep the waveforms for the datasheet
   set wr_singlescale
   set wr_vecnames
   if $run = 0
     wrdata dacstep_mid.txt v(dacb) v(dac) v(vbeh) v(vbel) v(vctp) v(vctn)
-  else
+  end
+  if $run = 1
     wrdata dacstep_low.txt v(dacb) v(dac) v(vbeh) v(vbel) v(vctp) v(vctn)
+  end
+  if $run = 2
+    wrdata dacstep_top.txt v(dacb) v(dac) v(vbeh) v(vbel) v(vctp) v(vctn)
   end
 end
 let err_uv = $worst_all * 1e6

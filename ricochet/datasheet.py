@@ -519,58 +519,64 @@ def plot_tc(pyplot, figures, folder):
     save(pyplot, plot, os.path.join(folder, "tc_code.png"))
 
 
-def first_fall(time, wave, path, name):
+def falls(time, wave, path, name):
+    """The instants at which a logic waveform falls through its middle."""
     half = (wave.max() + wave.min()) / 2
     falling = np.flatnonzero((wave[:-1] > half) & (wave[1:] <= half))
     if falling.size == 0:
         raise DatasheetError(f"{path}: {name} never falls")
-    return time[falling[0]]
+    return time[falling]
 
 
 def plot_dacstep(pyplot, figures, folder):
-    """Error of each sampled node after both DAC steps, at the worst run and its worse trim case."""
+    """Error of each sampled node after the step with the worst figure, in the worst run and trim case."""
     figure = figures["dac_step"]
     run = run_folder(figures, "dac_step")
 
-    # the deck runs the mid code at V_S = 0, then code 0 at +50 mV
+    # the deck runs the mid code at V_S = 0, then codes 0 and 127 at +50 mV, and names the worst step of each
     log = os.path.join(run, "run.log")
-    cases = [(log_figure(log, "err_uv_run0"), "dacstep_mid.txt", "mid code, V_S = 0"),
-             (log_figure(log, "err_uv_run1"), "dacstep_low.txt", "code 0, V_S = +50 mV")]
-    _, name, case = max(cases)
+    cases = [(log_figure(log, f"err_uv_run{index}"), index, name, case) for index, (name, case) in
+             enumerate([("dacstep_mid.txt", "mid code, V_S = 0"), ("dacstep_low.txt", "code 0, V_S = +50 mV"),
+                        ("dacstep_top.txt", "code 127, V_S = +50 mV")])]
+    _, index, name, case = max(cases)
+    step = int(log_figure(log, f"step_run{index}"))
     path = os.path.join(run, name)
     nodes = ["v(vbeh)", "v(vbel)", "v(vctp)", "v(vctn)"]
     wave = read_wave(path, ["time", "v(dacb)", "v(dac)", *nodes])
     time = wave["time"]
 
-    # time each step from its first edge and take the level before the next, as the bench does
-    steps = [("rising step", first_fall(time, wave["v(dacb)"], path, "dacb"), 2.95e-6),
-             ("falling step", first_fall(time, wave["v(dac)"], path, "dac"), 3.95e-6)]
-    plot, panels = pyplot.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
-    plot.suptitle(f"Reference nodes after the DAC steps, {case}\n{label(figure)}", fontsize=9)
-    for axes, (title, start, settled) in zip(panels, steps):
-        window = (time >= start) & (time <= start + 120e-9)
-        for node in nodes:
-            final = np.interp(settled, time, wave[node])
-            error = np.abs(wave[node][window] - final) * 1e6
-            line, = axes.semilogy(1e9 * (time[window] - start), np.maximum(error, 1e-3), linewidth=0.8,
-                                  label=node[2:-1].upper())
-            judged = (time >= start + 40e-9) & (time <= settled)
-            if not judged.any():
-                raise DatasheetError(f"{path}: no samples from 40 ns after the {title} to its settled level")
-            excursion = np.abs(wave[node][judged] - final) * 1e6
-            widest = np.argmax(excursion)
+    # each step is timed from its first driver edge, dacb falling on a rising step and dac on a falling one,
+    # and judged against the level 50 ns before the next step or the end of the run, as the bench does
+    rising, falling = falls(time, wave["v(dacb)"], path, "dacb"), falls(time, wave["v(dac)"], path, "dac")
+    edges = np.sort(np.concatenate([rising, falling]))
+    if not 0 <= step < edges.size:
+        raise DatasheetError(f"{path}: step {step} of the log is not among its {edges.size} steps")
+    start = edges[step]
+    settled = (edges[step + 1] if step + 1 < edges.size else time[-1]) - 50e-9
+    direction = "rising" if np.isin(start, rising) else "falling"
+
+    plot, axes = new_axes(pyplot, f"Reference nodes after {direction} step {step}, {case}", label(figure))
+    window = (time >= start) & (time <= start + 150e-9)
+    for node in nodes:
+        final = np.interp(settled, time, wave[node])
+        error = np.abs(wave[node][window] - final) * 1e6
+        line, = axes.semilogy(1e9 * (time[window] - start), np.maximum(error, 1e-3), linewidth=0.8,
+                              label=node[2:-1].upper())
+        judged = (time >= start + 40e-9) & (time <= settled)
+        if not judged.any():
+            raise DatasheetError(f"{path}: no samples from 40 ns after step {step} to its settled level")
+        excursion = np.abs(wave[node][judged] - final) * 1e6
+        widest = np.argmax(excursion)
+        if time[judged][widest] <= start + 150e-9:
             axes.plot([1e9 * (time[judged][widest] - start)], [max(excursion[widest], 1e-3)],
                       marker="o", markersize=4, color=line.get_color())
-        axes.axvline(40, color="grey", linestyle="--", linewidth=0.8)
-        if figure.row.max is not None:
-            axes.axhline(figure.row.max, color="red", linestyle=":", linewidth=0.8, label="limit")
-        axes.set_title(title, fontsize=8)
-        axes.set_xlabel("time after the edge (ns)", fontsize=8)
-        axes.set_ylim(bottom=0.1)
-        axes.grid(True, alpha=0.3)
-        axes.tick_params(labelsize=8)
-    panels[0].set_ylabel("|error| (uV)", fontsize=8)
-    panels[1].legend(fontsize=7)
+    axes.axvline(40, color="grey", linestyle="--", linewidth=0.8)
+    if figure.row.max is not None:
+        axes.axhline(figure.row.max, color="red", linestyle=":", linewidth=0.8, label="limit")
+    axes.set_xlabel("time after the edge (ns)", fontsize=8)
+    axes.set_ylabel("|error| (uV)", fontsize=8)
+    axes.set_ylim(bottom=0.1)
+    axes.legend(fontsize=7)
     save(pyplot, plot, os.path.join(folder, "dacstep.png"))
 
 
@@ -640,7 +646,7 @@ PLOTS_DRAWN = [
     ("tc_code", "tc_low", None,
      "TC of V_REF (line fit from -40 to 125 C over V_REF at 25 C) against the code, with the trim range of 0.36 to 0.42 %/C."),
     ("dacstep", "dac_step", plot_dacstep,
-     "Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run and trim case with the worst figure. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges."),
+     "Error of each node that the cdac samples after the DAC step with the worst figure, in the run and trim case where it was found, against the node's level 50 ns before the next step (or before the end of the run after the last one). The step follows a train of steps one modulator cycle apart. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges."),
     ("wake", "wake", plot_wake,
      "V_REF after pd falls in the slowest run, with the 0.1 % band around its final value."),
     ("spectrum", "dynamic_range", plot_spectrum,

@@ -12,6 +12,13 @@ BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "dacstep.sp")
 NODES = ["vbeh", "vbel", "vctp", "vctn", "tap1"]
 LEVELS = {"vbeh": 0.3, "vbel": 0.24, "vctp": 0.14, "vctn": 0.127, "tap1": 0.119}
 
+# the bench's steps: twelve one modulator cycle apart from 2 us, then one after a 0.6 us hold
+CYCLE = 195.3125e-9
+STEPS = [2.0e-6 + k * CYCLE for k in range(12)]
+STEPS.append(STEPS[-1] + 0.6e-6)
+STOP = 5.35e-6
+RUNS = ["mid", "low", "top"]
+
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
 
@@ -22,7 +29,7 @@ def control_block():
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.7g} {value:.9g}" for time, value in points) + ")"
 
 
 def bump(level, start, stop, offset):
@@ -31,28 +38,39 @@ def bump(level, start, stop, offset):
             (stop, level + offset), (stop + 0.1e-9, level)]
 
 
-def deck(folder, nodes, edges=True, low=None):
-    """The bench's measurement on ideal sources: dacb falls at 2 us and dac at 3 us, 0.5 ns before the other edge.
+def drive(steps):
+    """dacb and dac for the given step times: the side that turns off moves first, the other 0.5 ns later."""
+    dacb, dac = [(0, 1.8)], [(0, 0)]
+    for index, time in enumerate(steps):
+        first, second = (dacb, dac) if index % 2 == 0 else (dac, dacb)
+        first += [(time, first[-1][1]), (time + 0.1e-9, 1.8 - first[-1][1])]
+        second += [(time + 0.5e-9, second[-1][1]), (time + 0.6e-9, 1.8 - second[-1][1])]
+    return dacb, dac
 
-    nodes holds the waveforms of the bench's first run (the mid code) and low those of its second (code 0),
-    which the bench selects by setting its trim and input sources; a node missing from low repeats its first run.
+
+def deck(folder, runs, steps=STEPS):
+    """The bench's measurement on ideal sources.
+
+    runs maps each run (mid, low, top) to its node waveforms; a node missing from a run sits on its level.
+    The bench selects its runs by its trim sources: vtc3 alone high is the mid code, all low code 0 and
+    all high code 127, so vtc3 and vtc0 pick the waveforms here.
     """
-    low = nodes if low is None else low
-    lines = ["dac step measurement on known waveforms", "vdd vdd 0 1.8"]
-    # the bench's trim and input sources: vtc3 at 1 V selects the first run's waveforms, at 0 V the second's
-    lines += ["vtc3 sel 0 1", "rsel sel 0 1meg", "vtf2 tf2s 0 1.8", "vsp sp_src 0 0.1", "vsn sn_src 0 0.1",
-              "rtf2 tf2s 0 1meg", "rsp sp_src 0 1meg", "rsn sn_src 0 1meg"]
-    if edges:
-        lines.append("vdacb dacb 0 " + pwl([(0, 1.8), (2e-6, 1.8), (2.0001e-6, 0), (3.0005e-6, 0), (3.0006e-6, 1.8)]))
-        lines.append("vdac dac 0 " + pwl([(0, 0), (2.0005e-6, 0), (2.0006e-6, 1.8), (3e-6, 1.8), (3.0001e-6, 0)]))
+    lines = ["dac step measurement on known waveforms", "vdd vdd 0 1.8",
+             "vtc3 a 0 1.8", "vtc0 b 0 0", "ra a 0 1meg", "rb b 0 1meg"]
+    # the bench's other trim and input sources, which its control block alters
+    for name in ["vtc2", "vtc1", "vtf2", "vtf1", "vtf0", "vsp", "vsn"]:
+        lines += [f"{name} {name}_n 0 0", f"r{name} {name}_n 0 1meg"]
+    if steps:
+        dacb, dac = drive(steps)
+        lines += ["vdacb dacb 0 " + pwl(dacb), "vdac dac 0 " + pwl(dac)]
     else:
         lines += ["vdacb dacb 0 1.8", "vdac dac 0 0"]
     for node in NODES:
-        first = nodes.get(node, [(0, LEVELS[node])])
-        second = low.get(node, first)
-        lines.append(f"vm{node} m{node} 0 " + pwl(first))
-        lines.append(f"vl{node} l{node} 0 " + pwl(second))
-        lines.append(f"b{node} {node} 0 v = v(m{node}) * v(sel) + v(l{node}) * (1 - v(sel))")
+        waves = [runs.get(run, {}).get(node, [(0, LEVELS[node])]) for run in RUNS]
+        for run, wave in zip(RUNS, waves):
+            lines.append(f"v{run}{node} {run}{node} 0 " + pwl(wave))
+        lines.append(f"b{node} {node} 0 v = v(mid{node}) * v(a) / 1.8 * (1 - v(b) / 1.8)"
+                     f" + v(low{node}) * (1 - v(a) / 1.8) * (1 - v(b) / 1.8) + v(top{node}) * v(b) / 1.8")
         lines.append(f"r{node} {node} 0 1meg")
     lines += [control_block(), ".end"]
     path = os.path.join(folder, "dacstep_test.sp")
@@ -61,52 +79,79 @@ def deck(folder, nodes, edges=True, low=None):
     return path
 
 
-def measure(tmp_path, nodes, edges=True, low=None):
-    output = run_ngspice(deck(str(tmp_path), nodes, edges, low), str(tmp_path), "dacstep_test.log")
+def measure(tmp_path, runs, steps=STEPS):
+    output = run_ngspice(deck(str(tmp_path), runs, steps), str(tmp_path), "dacstep_test.log")
     found = re.findall(r"err_40ns_uv = (\S+)", output)
     if len(found) != 1:
         raise ValueError("no err_40ns_uv in the output")
-    return float(found[0])
+    return float(found[0]), output
 
 
 def test_excursion_before_40_ns_is_not_judged(tmp_path):
-    print("a 50 uV excursion 20 to 30 ns after the rising edge, 12 uV from 100 to 200 ns")
-    vbeh = bump(0.3, 2.02e-6, 2.03e-6, 50e-6)
-    vbeh = vbeh + [(2.1e-6, 0.3), (2.1001e-6, 0.3 - 12e-6), (2.2e-6, 0.3 - 12e-6), (2.2001e-6, 0.3)]
-    assert measure(tmp_path, {"vbeh": vbeh}) == pytest.approx(12, abs=0.2)
+    print("after step 5: 50 uV from 20 to 30 ns, then 12 uV from 100 to 120 ns")
+    edge = STEPS[5]
+    vbeh = bump(0.3, edge + 20e-9, edge + 30e-9, 50e-6)[:-1] + [(edge + 30.1e-9, 0.3), (edge + 100e-9, 0.3),
+                                                              (edge + 100.1e-9, 0.3 - 12e-6),
+                                                              (edge + 120e-9, 0.3 - 12e-6),
+                                                              (edge + 120.1e-9, 0.3)]
+    assert measure(tmp_path, {"mid": {"vbeh": vbeh}})[0] == pytest.approx(12, abs=0.2)
 
 
-def test_level_is_taken_before_the_next_edge(tmp_path):
-    print("vbel moves by 15 uV at 2.5 us and holds there until the falling step")
-    vbel = [(0, 0.24), (2.5e-6, 0.24), (2.5001e-6, 0.24 + 15e-6), (3.5e-6, 0.24 + 15e-6)]
-    assert measure(tmp_path, {"vbel": vbel}) == pytest.approx(15, abs=0.2)
+def test_level_is_taken_before_the_next_step(tmp_path):
+    print("vbel moves by 15 uV 100 ns after step 3 and holds there until after step 4")
+    edge = STEPS[3]
+    vbel = bump(0.24, edge + 100e-9, STEPS[4] + 100e-9, 15e-6)
+    assert measure(tmp_path, {"low": {"vbel": vbel}})[0] == pytest.approx(15, abs=0.2)
 
 
-@pytest.mark.parametrize("order", ["rise first", "fall first"])
-def test_worst_of_both_steps_and_nodes(tmp_path, order):
-    print(f"a 10 uV and a 20 uV excursion on two nodes, {order}")
-    small, large = (2.1e-6, 3.1e-6) if order == "rise first" else (3.1e-6, 2.1e-6)
+@pytest.mark.parametrize("order", ["rising first", "falling first"])
+def test_worst_of_both_directions_and_nodes(tmp_path, order):
+    print(f"a 10 uV and a 20 uV excursion on two nodes after a rising and a falling step, {order}")
+    rising, falling = STEPS[6] + 60e-9, STEPS[7] + 60e-9
+    small, large = (rising, falling) if order == "rising first" else (falling, rising)
     nodes = {"vctp": bump(0.14, small, small + 50e-9, 10e-6),
              "tap1": bump(0.119, large, large + 50e-9, -20e-6)}
-    assert measure(tmp_path, nodes) == pytest.approx(20, abs=0.2)
+    value, output = measure(tmp_path, {"mid": nodes})
+    assert value == pytest.approx(20, abs=0.2)
+    assert re.search(r"worst \S+ uV on tap1 after step %d" % (7 if order == "rising first" else 6), output)
 
 
 def test_falling_step_is_timed_from_its_own_edge(tmp_path):
-    print("after the falling edge of dac: 50 uV from 20 to 38 ns, not judged, and 30 uV from 45 to 60 ns")
-    vctn = bump(0.127, 3.02e-6, 3.038e-6, 50e-6)
-    vctn = vctn + [(3.045e-6, 0.127), (3.0451e-6, 0.127 + 30e-6), (3.06e-6, 0.127 + 30e-6), (3.0601e-6, 0.127)]
-    assert measure(tmp_path, {"vctn": vctn}) == pytest.approx(30, abs=0.2)
+    print("after the falling step 9: 50 uV from 20 to 38 ns, not judged, and 30 uV from 45 to 60 ns")
+    edge = STEPS[9]
+    vctn = bump(0.127, edge + 20e-9, edge + 38e-9, 50e-6)[:-1] + [(edge + 38.1e-9, 0.127),
+                                                                (edge + 45e-9, 0.127),
+                                                                (edge + 45.1e-9, 0.127 + 30e-6),
+                                                                (edge + 60e-9, 0.127 + 30e-6),
+                                                                (edge + 60.1e-9, 0.127)]
+    assert measure(tmp_path, {"top": {"vctn": vctn}})[0] == pytest.approx(30, abs=0.2)
 
 
-@pytest.mark.parametrize("order", ["mid code worse", "code 0 worse"])
-def test_worst_of_both_runs(tmp_path, order):
-    print(f"a 9 uV excursion in one run and a 23 uV one in the other, {order}")
-    small, large = bump(0.3, 2.1e-6, 2.2e-6, 9e-6), bump(0.3, 3.1e-6, 3.2e-6, -23e-6)
-    mid, low = (large, small) if order == "mid code worse" else (small, large)
-    assert measure(tmp_path, {"vbeh": mid}, low={"vbeh": low}) == pytest.approx(23, abs=0.2)
+def test_last_step_is_judged_against_the_end_of_the_hold(tmp_path):
+    print("vbel sits 14 uV low from 60 ns after the last step until 100 ns before the end of the run")
+    vbel = bump(0.24, STEPS[12] + 60e-9, STOP - 100e-9, -14e-6)
+    value, output = measure(tmp_path, {"top": {"vbel": vbel}})
+    assert value == pytest.approx(14, abs=0.2)
+    assert re.search(r"step_run2 = 12\b", output)
+
+
+@pytest.mark.parametrize("worse", RUNS)
+def test_worst_of_the_three_runs(tmp_path, worse):
+    print(f"a 23 uV excursion in the {worse} run and 9 uV in the other two")
+    runs = {run: {"vbeh": bump(0.3, STEPS[2] + 60e-9, STEPS[2] + 90e-9, 9e-6)} for run in RUNS}
+    runs[worse] = {"vbeh": bump(0.3, STEPS[11] + 60e-9, STEPS[11] + 90e-9, -23e-6)}
+    value, output = measure(tmp_path, runs)
+    assert value == pytest.approx(23, abs=0.2)
+    assert re.search(r"err_uv_run%d = 23" % RUNS.index(worse), output)
 
 
 def test_missing_edge_fails(tmp_path):
     print("dac and dacb never move, so the steps cannot be timed")
     with pytest.raises(ValueError):
-        measure(tmp_path, {}, edges=False)
+        measure(tmp_path, {}, steps=[])
+
+
+def test_short_train_fails(tmp_path):
+    print("only eleven steps, so the twelfth edge cannot be found")
+    with pytest.raises(ValueError):
+        measure(tmp_path, {}, steps=STEPS[:11])

@@ -57,7 +57,7 @@ parts that are not built yet, stand in signoff/pending.
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
 | wake | 10 us (stretch 5 us) | 3.47 us (ss, -40 C) | extracted core | wake into ota1 and C_INT, every corner at -40 and 125 C |
-| dac_step | 20 uV | 25.2 uV (ss, 125 C, code 0 at V_S = +50 mV, not met; `signoff sim` at ss only) | extracted core | dacstep through the drivers into ota1 and C_INT at the mid code with V_S = 0 and at code 0 with +50 mV, every corner at -40 and 125 C |
+| dac_step | 20 uV | 20.3 uV (ss, 125 C, code 127 at V_S = +50 mV, VBEL after the falling step that ends the train; not met; `signoff sim` at ss only) | extracted core | dacstep through the drivers into ota1 and C_INT (held shorted): twelve DAC steps one modulator cycle apart and two 0.6 us holds, at the mid code with V_S = 0 and at codes 0 and 127 with +50 mV, every corner at -40 and 125 C |
 | tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3378 %/C, 0.4493 %/C, 9.50 ppm/C | extracted core | tc, tt |
 | tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3452 %/C, 0.4384 %/C | extracted core | tc, tt, 8 samples |
 | copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.059 to 0.199 % (worst ff_hot) | extracted core | tc, every corner |
