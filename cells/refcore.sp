@@ -161,13 +161,16 @@ xqd38 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd39 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd40 VSS T0 T0 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* emitter decoupling, about 6 pF on each emitter
+* emitter decoupling, about 3.6 pF on each emitter
 * The emitter sits on about 3 kohm, and M1 and M3 couple about 0.5 pF of
-* gate to it from the output. A smaller capacitor lets the emitter follow
-* the output's ring after a DAC edge, which then outlasts 40 ns at ss 125 C.
+* gate to it from the output, so each DAC edge kicks the emitter, which
+* recovers with that resistance and this capacitor. A larger capacitor
+* leaves EL's recovery unfinished 40 ns after the edge at code 127 and
+* ss 125 C; a smaller one lets the kick grow, and VBEH rings longer at
+* code 0 and ss -40 C.
 * Returned to T0, so that a move of T0 does not have to charge them.
-xceh EH T0 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xceh EH T0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcel EL T0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * base lift, about 0.1 V
 * The n-well bases of the whole array sit on T0, the foot of the divider.

@@ -458,8 +458,8 @@ core.
      - With ota1's 2.8 pF gate on each summing node, VBEH was 33 uV off
        40 ns after a DAC edge at ss 125 C.
      - blocks dac_step
-     - 5.9 pF emitter capacitors hold the followers' gates
-       (doc/notes/refcore-dacstep.md).
+     - Emitter capacitors returned to T0 hold the followers' gates; their
+       size is set by row 58 (doc/notes/refcore-dacstep.md).
      - dacstep, drawn core
    * - 57
      - At code 0 with V_S = +50 mV, VCTP was 25 uV off 40 ns after a DAC
@@ -467,4 +467,11 @@ core.
      - blocks dac_step
      - 26 uA follower sources, a 12 kohm divider and 4 um coarse selects
        (doc/notes/refcore-dacstep.md).
-     - dacstep at code 0 and mid code
+     - dacstep at codes 0, 68 and 127
+   * - 58
+     - At code 127 with V_S = +50 mV, after a train of DAC steps, VBEL was
+       20.3 uV off 40 ns after the edge at ss 125 C.
+     - blocks dac_step
+     - 3.6 pF emitter capacitors let the emitters recover within 40 ns
+       (doc/notes/refcore-dacstep.md).
+     - dacstep on a train at codes 0, 68 and 127

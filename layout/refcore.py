@@ -35,7 +35,7 @@ LIFT = 19.5
 
 # cap_mim_m3_1 sides
 MILLER_SIDE = 8
-EMITTER_SIDE = 54
+EMITTER_SIDE = 42
 
 # pnp array, in units
 ARRAY = 11

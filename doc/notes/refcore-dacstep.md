@@ -1,5 +1,64 @@
 # refcore: DAC step recovery
 
+## Steady conversion and code 127
+
+dacstep runs twelve DAC steps one modulator cycle apart, holds 0.6 us,
+steps once more and holds 0.6 us, at the mid code (V_S = 0), code 0 and
+code 127 (both at V_S = +50 mV), with C_INT's reset switches held on. Each
+step is judged against the node's level 50 ns before the next step or the
+end of the run.
+
+### The failure
+
+On the core with 54 um (5.9 pF) emitter capacitors `signoff sim
+signoff/ricochet.toml dacstep --corner ss_hot` read 20.3 uV at 125 C: VBEL
+after step 11, the falling step before the first hold, at code 127. Code 0
+read 18.0 uV (VCTP) and the mid code 13.4 uV; at -40 C 13.2 uV. The single
+rising and falling step that the bench ran before read about 18.7 uV at code
+127, because the falling step grows along the train.
+
+### Cause
+
+At 40 ns after the falling step, VBEL - T0 was 12.9 uV and EL - T0 14.3 uV
+(schematic core, copy of the ss 125 C run): the error was the emitter's own
+recovery, not the follower's. Each edge moves VBEL by about 9 mV; M1 and M3
+couple that onto EL (0.47 mV at 5 ns), which returns with the emitter's
+resistance and its capacitor, about 14 ns with 5.9 pF. The 54 um size was
+chosen when the follower sources gave 20 uA (section "ota1 on the summing
+nodes" below); with 26 uA sources a smaller capacitor read lower at every
+code in the schematic runs below.
+
+### Attempts
+
+Copies of the ss runs with the step train (twelve steps, 0.6 us holds),
+with the emitter capacitors edited in place in the netlist, run by
+`ngspice -b` with signoff's start-up file. Worst step of each run, in uV.
+
+| Emitter capacitors (both, um) | Core | code 127, 125 C | code 0, 125 C | code 0, -40 C |
+|---|---|---|---|---|
+| 54 | schematic | 18.6 | 17.9 | 9.6 |
+| 40 | schematic | 12.4 | 11.6 | |
+| 36 | schematic | 9.4 | 10.5 | |
+| 30 | schematic | 9.2 | 12.4 | 9.4 |
+| 25, 20 | schematic | 11.6, 13.9 | 15.3, 21.6 | |
+| 54 | extracted | 20.3 | 17.7 | 12.6 |
+| 47 | extracted, edited | 18.4 | 17.9 | 11.9 |
+| 42 | extracted, edited | 15.6 | 18.2 | 13.1 |
+| 36 | redrawn and extracted | 14.2 | 19.1 | 18.2 |
+
+The extraction turns the optimum: on the drawn core code 0 is set by VCTP
+after the falling step (17.7 to 19.2 uV whatever the capacitor), and below
+about 40 um VBEH rings longer at code 0 and -40 C. Smaller capacitors on
+EL alone would break the rule that every capacitor on one emitter has its
+twin on the other, so both stay equal. On the schematic, a lower lift
+resistor (16.5 uV at code 127) and the divider back at its old length
+(17.3 uV) helped too, but the first lowers VBEL below the 0.2 V window and
+the second undoes the code 0 fix.
+
+### The fix
+
+Both emitter capacitors are 42 by 42 um (about 3.6 pF), still returned to T0.
+
 ## Every trim code
 
 dacstep runs twice: the mid code (68) at V_S = 0, then code 0 at V_S = +50 mV.
@@ -72,8 +131,9 @@ extraction as edited copies of the ss run (trim and input sources altered):
 | ss -40 C | 8.6 | 12.8 | code 0 at +50 mV |
 
 At code 127 VBEL carries EL's tail, which decays with the 8x emitter's
-resistance and capacitor (about 18 ns), and the row holds there with 1.3 uV
-to spare. Other corners were run at code 0 and the mid code only.
+resistance and capacitor (about 18 ns). That grid ran one rising and one
+falling step; after a train of steps code 127 missed (next section). Other
+corners were run at code 0 and the mid code only.
 
 ## ota1 on the summing nodes
 

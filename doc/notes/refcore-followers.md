@@ -1,6 +1,6 @@
 # refcore: matching the two followers
 
-The two follower cells are identical in every device: M1 182/0.25 and M3 200/0.25 (nfet_01v8_lvt in isolated p-wells with the body on the output), M2 20/0.5, 26 uA PMOS sources, 8 by 8 um Miller capacitors and 5.9 pF emitter capacitors returned to T0. The divider draws its current from VBEH, and a dummy string of the same units draws the same current from VBEL at 27 C, so both M2 carry nearly the same current. refop prints vgs_offset_mv, the largest |(V(EH) - V(VBEH)) - (V(EL) - V(VBEL))| over its settled window, as the row follower_vgs (at most 0.3 mV at every corner at -40, 27 and 125 C).
+The two follower cells are identical in every device: M1 182/0.25 and M3 200/0.25 (nfet_01v8_lvt in isolated p-wells with the body on the output), M2 20/0.5, 26 uA PMOS sources, 8 by 8 um Miller capacitors and 3.6 pF emitter capacitors returned to T0. The divider draws its current from VBEH, and a dummy string of the same units draws the same current from VBEL at 27 C, so both M2 carry nearly the same current. refop prints vgs_offset_mv, the largest |(V(EH) - V(VBEH)) - (V(EL) - V(VBEL))| over its settled window, as the row follower_vgs (at most 0.3 mV at every corner at -40, 27 and 125 C).
 
 The row is not met. Three attempts were recorded, each from a DC sweep of the schematic core with the bias, -40 to 125 C in 5 C steps, at tt, ss (1.62 V, res and cap high), ff (1.98 V, res and cap low), sf and fs (1.8 V). The sweep decks were copies of the core's schematic and are not kept in the project.
 

@@ -85,7 +85,7 @@ Neighbours are flipped so that they join head to head on met1, and where two
 heads differ in height the join bends through the gap between them. The
 dummy load (7 units of 3.41 um and 8 of 17.04 um from T0 to VBEL) is drawn the
 same way in the upper row. The Miller capacitors (8 by 8 um) and the emitter
-capacitors (54 by 54 um, returned to T0) are drawn as pairs by one function.
+capacitors (42 by 42 um, returned to T0) are drawn as pairs by one function.
 
 ## Extraction
 
