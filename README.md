@@ -49,37 +49,37 @@ parts that are not built yet, stand in signoff/pending.
 
 | Row | Limit | Result | Source | Bench and corners |
 |---|---|---|---|---|
-| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0039 | extracted core | whole, tt |
-| main_corners | +-0.03 | +0.0015 to +0.0039 | extracted core | whole, every corner |
-| active_current | 650 uA | 559.7 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
-| pd_current, 125 C | 5 uA | 0.048 to 0.95 uA (worst at ff_hot) | extracted core | ipd, EN low, mid trim code (68), every corner (logic at transistor level) |
+| main_typical: bitstream mean minus V_S/V_REF, +20 mV, 256 cycles | +-0.03 | +0.0034 | extracted core | whole, tt |
+| main_corners | +-0.03 | -0.0064 to +0.0034 | extracted core | whole, every corner |
+| active_current | 650 uA | 559.3 uA | extracted core | whole, tt (the logic runs as event models and draws nothing) |
+| pd_current, 125 C | 5 uA | 0.050 to 0.95 uA (worst at ff_hot) | extracted core | ipd, EN low, mid trim code (68), every corner (logic at transistor level) |
 | wake_sequence: READY after EN (own row) | 11.0 to 11.3 us | 11.243 to 11.245 us | extracted core | whole, every corner (logic as event models of the gate netlist) |
 | powerup_reset: flops not in reset when ARSTN rises (own row) | 0 | 0 | schematic | powerup, every corner (gate netlist and drivers at transistor level) |
 | powerup_first_strobe, powerup_strobe_period (own rows) | 235 to 280 ns, 193 to 198 ns | 257.1 to 257.7 ns, 195.31 ns | schematic | powerup, every corner |
-| wake | 10 us (stretch 5 us) | 3.47 us (ss, -40 C) | extracted core | wake into ota1 and C_INT, every corner at -40 and 125 C |
-| dac_step | 20 uV | 20.3 uV (ss, 125 C, code 127 at V_S = +50 mV, VBEL after the falling step that ends the train; not met; `signoff sim` at ss only) | extracted core | dacstep through the drivers into ota1 and C_INT (held shorted): twelve DAC steps one modulator cycle apart and two 0.6 us holds, at the mid code with V_S = 0 and at codes 0 and 127 with +50 mV, every corner at -40 and 125 C |
-| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3378 %/C, 0.4493 %/C, 9.50 ppm/C | extracted core | tc, tt |
-| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3452 %/C, 0.4384 %/C | extracted core | tc, tt, 8 samples |
-| copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.059 to 0.199 % (worst ff_hot) | extracted core | tc, every corner |
-| copper_tracking_mismatch (own row) | 0.3 % | 0.149 % | extracted core | tc, tt, 8 samples |
-| copper_batch, copper_batch_mismatch (own stretch rows, batch code 67) | 0.5 % | 0.115 to 0.460 % (met); 0.82 % in the samples (not met) | extracted core | tc, every corner and 8 samples |
-| vref_27c_mv (own row): V_REF at 27 C, mid code | 90 to 110 mV | 104.5 mV | extracted core | tc, tt |
-| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.2027 V, 0.458 V | extracted core | refop, every corner at -40 and 125 C |
-| follower_vgs (own row): V_GS difference of the two followers | 0.3 mV | 2.34 mV (not met) | extracted core | refop, every corner at -40, 27 and 125 C |
-| refcore_current (own row, signoff/refcore.toml) | 220 uA | 218.1 uA | extracted core | refop, tt |
+| wake | 10 us (stretch 5 us) | 3.53 us (ss, -40 C) | extracted core | wake into ota1 and C_INT, every corner at -40 and 125 C |
+| dac_step | 20 uV | 18.1 uV (ss, 125 C, code 0 at V_S = +50 mV, VCTP after the falling step that ends the train); code 127 at +50 mV 15.2 uV, mid code 9.1 uV | extracted core | dacstep through the drivers into ota1 and C_INT (held shorted): twelve DAC steps one modulator cycle apart and two 0.6 us holds, at the mid code with V_S = 0 and at codes 0 and 127 with +50 mV, every corner at -40 and 125 C |
+| tc_low, tc_high, tc_gap | 0.36 %/C, 0.42 %/C, 10 ppm/C | 0.3375 %/C, 0.4538 %/C, 9.85 ppm/C | extracted core | tc, tt |
+| tc_low_mismatch, tc_high_mismatch | 0.36 %/C, 0.42 %/C | 0.3470 %/C, 0.4344 %/C | extracted core | tc, tt, 8 samples |
+| copper_tracking (own row): deviation from copper at the best code, -40 to 125 C | 0.3 % | 0.079 to 0.179 % (worst ff_hot; best code 69 at tt, 65 at ss, 73 at ff_hot) | extracted core | tc, every corner |
+| copper_tracking_mismatch (own row) | 0.3 % | 0.174 % | extracted core | tc, tt, 8 samples |
+| copper_batch, copper_batch_mismatch (own stretch rows, batch code 67) | 0.5 % | 0.225 to 0.590 % (not met at ff_hot); 1.26 % in the samples (not met) | extracted core | tc, every corner and 8 samples |
+| vref_27c_mv (own row): V_REF at 27 C, mid code | 90 to 110 mV | 104.2 mV | extracted core | tc, tt |
+| ref_window_low, ref_window_high (own rows) | 0.2 V, 0.5 V | 0.2031 V, 0.4694 V | extracted core | refop, every corner at -40 and 125 C |
+| follower_vgs (own row): V_GS difference of the two followers | 0.3 mV | 2.36 mV (not met) | extracted core | refop, every corner at -40, 27 and 125 C |
+| refcore_current (own row, signoff/refcore.toml) | 220 uA | 218.3 uA | extracted core | refop, tt |
 | refcore drc, lvs, pex | clean, match | no violation, match | layout | signoff/refcore.toml |
-| follower_loop | 45 deg | 50.7 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
+| follower_loop | 45 deg | 50.2 deg | schematic (the loop is broken inside the schematic's refcore_open) | fvf_stab, every corner |
 | ota1_cmfb | 45 deg | 61.6 deg | schematic | ota1_stab, every corner |
 | ota2_loop, ota2_cmfb | 60 deg, 45 deg | 71.0 deg, 80.6 deg | schematic | ota2_stab, every corner |
 | bias_startup | 5 us | 2.63 us | schematic | bias_start, every corner |
 | burst_drift_cm, burst_drift_dm over 50 ms at 125 C (own rows) | 40 mV, 2 mV | 32.5 mV, 0.43 mV | extracted core | leak, every corner |
 | ota_noise_stretch | 40 nV/rtHz (stretch) | 11.9 nV/rtHz, an estimate from .noise | schematic | noise, every corner |
 | ota_offset, ota_offset_chopped | reported | -343 to 365 uV, -6.8 to 8.0 uV | schematic | offset, tt, 8 samples |
-| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.45 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
+| dynamic_range: 10 kHz, +-50 mV full scale | 74 dB at ss_hot | 75.40 dB, an estimate from .noise | model, fitted from schematic blocks and the extracted core | model, judged at ss_hot |
 | model_match: model minus transistor bitstream mean, +20 mV, 256 cycles | +-0.01 | 0 at every corner (one step of the 256-cycle mean is 0.0078) | model against the whole deck on the extracted core | whole, every corner |
-| weighted_gain (own row): sinc3-weighted mean of the 256 cycles over V_S/V_REF | 0.995 to 1.005 | 0.9820 (worst ss_hot, not met) | extracted core | whole, every corner |
+| weighted_gain (own row): sinc3-weighted mean of the 256 cycles over V_S/V_REF | 0.995 to 1.005 | 0.9817 (worst ss_hot, not met) | extracted core | whole, every corner |
 | model_gain_pct (own row): transistors' input over DAC weight against the model's, from the replay | +-1 % | -1.53 % (worst ss_cold, not met) | model against the whole deck on the extracted core | whole, every corner |
-| model_offset_uv (own row): ota1 offset fitted in the replay less the model's, at V_S | +-100 uV | -153 uV (worst ff_hot, not met) | model against the whole deck on the extracted core | whole, every corner |
+| model_offset_uv (own row): ota1 offset fitted in the replay less the model's, at V_S | +-100 uV | -157 uV (worst ff_hot, not met) | model against the whole deck on the extracted core | whole, every corner |
 | inverted_mv (own row): widest input beyond +-1 mV decided against its sign | 0 mV | 0 mV | schematic | cmp, every corner |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and model | logic, tt (Icarus) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 21.15 ns, 0.150 ns | routed gate netlist | flow, slow and fast corners in one ORFS run |
@@ -95,17 +95,18 @@ doc/crossings.md and doc/notes/refcore-window.md.
 ## Run time
 
 `make test` prints the CPU time of each `signoff run`. In the clean-clone CI
-run on 8 cores, signoff/ricochet.toml took 11,868 s of user time (198 minutes
-of one thread) and 37 minutes of wall time, and signoff/refcore.toml 116 s,
+run on 8 cores, signoff/ricochet.toml took 17,804 s of user time (297 minutes
+of one thread) and 51 minutes of wall time, and signoff/refcore.toml 120 s,
 against the plan's 120 minutes of one thread with the model. The budget is not
-met and stands in signoff/pending. Split over two cores, 198 minutes of user
-time is about 100 minutes of wall time.
+met and stands in signoff/pending. Split over two cores, 297 minutes of user
+time is about 150 minutes of wall time.
 
-The whole deck now runs once a corner, in the whole bench, which also fits the
-model at that corner and prints mean_gap, so neither the model bench nor its
-planted fault runs the whole deck. It is still the largest part: 1,430 to
-1,751 s of wall time a corner in that run, each deck on a core of its own,
-against the 15-minute bound of the plan. doc/notes/whole_runtime.md and
+dacstep is now the largest part: its eight run folders took 9,098 s of wall
+time in that run (at most 1,210 s each), because each runs three trim cases
+on a train of thirteen DAC steps at a 0.2 ns time step. The whole deck runs
+once a corner, in the whole bench, which also fits the model at that corner
+and prints mean_gap; its four runs took 5,903 s (at most 1,621 s, against
+the 15-minute bound of the plan). doc/notes/whole_runtime.md and
 doc/notes/signoff_runtime.md give the history.
 
 ## Ports

@@ -136,8 +136,8 @@ these codes but from the spectrum of the undecimated bitstream
 
 The figures below were read from these runs:
 
-- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-22 01:41 UTC, benches bias_start, cmp, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
-- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF PASS, dated 2026-12-22 01:41 UTC, benches refop
+- signoff/ricochet.toml: `signoff run signoff/ricochet.toml` in build/signoff/ricochet, SIGNOFF OPEN, dated 2026-12-22 22:21 UTC, benches bias_start, cmp, dacstep, flow, fvf_stab, ipd, leak, logic, model, noise, offset, ota1_stab, ota2_stab, powerup, refop, tc, wake, whole
+- signoff/refcore.toml: `signoff run signoff/refcore.toml` in build/signoff/refcore, SIGNOFF PASS, dated 2026-12-22 22:21 UTC, benches refop
 
 Each result is the worst over the corners, temperatures and mismatch samples
 that the run holds for the row, and Where names the run that gave it. A
@@ -157,25 +157,25 @@ its result is the range over the runs. The source says what was simulated:
 
 | Row | Limit | Result | Where | Status | Source |
 |---|---|---|---|---|---|
-| wake | at most 10 us | 3.4712 us | ss_cold temp=-40 | met | extracted layout |
-| wake_stretch | at most 5 us | 3.4712 us | ss_cold temp=-40 | met (stretch) | extracted layout |
-| dac_step | at most 20 uV | 14.1 uV | ss_cold temp=125 | met | extracted layout |
-| tc_low | at most 0.36 %/C | 0.33782 %/C | tt | met | extracted layout |
-| tc_high | at least 0.42 %/C | 0.44934 %/C | tt | met | extracted layout |
-| tc_gap | at most 10 ppm/C | 9.498 ppm/C | tt | met | extracted layout |
-| tc_low_mismatch | at most 0.36 %/C | 0.34515 %/C | tt sample 4 | met | extracted layout |
-| tc_high_mismatch | at least 0.42 %/C | 0.43838 %/C | tt sample 2 | met | extracted layout |
-| main_typical | +-0.03 | 0.0038916 | tt | met | extracted layout |
-| main_corners | +-0.03 | 0.0038916 | tt | met | extracted layout |
-| active_current | at most 650 uA | 559.66 uA | tt | met | extracted layout |
-| pd_current | at most 5 uA | 0.94851 uA | ff_hot temp=125 | met | extracted layout |
+| wake | at most 10 us | 3.533 us | ss_cold temp=-40 | met | extracted layout |
+| wake_stretch | at most 5 us | 3.533 us | ss_cold temp=-40 | met (stretch) | extracted layout |
+| dac_step | at most 20 uV | 18.1 uV | ss_cold temp=125 | met | extracted layout |
+| tc_low | at most 0.36 %/C | 0.33752 %/C | tt | met | extracted layout |
+| tc_high | at least 0.42 %/C | 0.4538 %/C | tt | met | extracted layout |
+| tc_gap | at most 10 ppm/C | 9.853 ppm/C | tt | met | extracted layout |
+| tc_low_mismatch | at most 0.36 %/C | 0.34702 %/C | tt sample 6 | met | extracted layout |
+| tc_high_mismatch | at least 0.42 %/C | 0.43437 %/C | tt sample 4 | met | extracted layout |
+| main_typical | +-0.03 | 0.0033652 | tt | met | extracted layout |
+| main_corners | +-0.03 | -0.0063863 | ss_cold | met | extracted layout |
+| active_current | at most 650 uA | 559.25 uA | tt | met | extracted layout |
+| pd_current | at most 5 uA | 0.94832 uA | ff_hot temp=125 | met | extracted layout |
 | ota1_cmfb | at least 45 deg | 61.55 deg | ff_hot | met | schematic |
 | ota2_loop | at least 60 deg | 71 deg | ff_hot | met | schematic |
 | ota2_cmfb | at least 45 deg | 80.57 deg | ss_cold | met | schematic |
-| follower_loop | at least 45 deg | 50.71 deg | ss_hot | met | schematic |
+| follower_loop | at least 45 deg | 50.21 deg | ss_hot | met | schematic |
 | bias_startup | at most 5 us | 2.6256 us | ss_cold | met | schematic |
-| dynamic_range | at least 74 dB | 75.447 dB | ss_hot | met | model |
-| model_match | +-0.01 | 0 | tt | met | extracted layout |
+| dynamic_range | at least 74 dB | 75.397 dB | ss_hot | met | model |
+| model_match | +-0.01 | 0.0078125 | ss_cold | met | extracted layout |
 | ota_noise_stretch | at most 40 nV/rtHz | 11.915 nV/rtHz | ss_hot | met (stretch) | schematic |
 | ota_offset | reported | -342.85 to 364.83 uV | 8 runs at tt | reported | schematic |
 | ota_offset_chopped | reported | -6.8373 to 7.9595 uV | 8 runs at tt | reported | schematic |
@@ -184,32 +184,32 @@ its result is the range over the runs. The source says what was simulated:
 | flow_violations | at most 0 | 0 | tt | met | routed gate netlist |
 | flow_setup | at least 0 ns | 21.15 ns | tt | met | routed gate netlist |
 | flow_hold | at least 0 ns | 0.1496 ns | tt | met | routed gate netlist |
-| copper_tracking | at most 0.3 % | 0.1988 % | ff_hot | met | extracted layout |
-| copper_tracking_mismatch | at most 0.3 % | 0.1493 % | tt sample 5 | met | extracted layout |
-| copper_batch | at most 0.5 % | 0.4595 % | ff_hot | met (stretch) | extracted layout |
-| copper_batch_mismatch | at most 0.5 % | 0.8239 % | tt sample 2 | not met (stretch) | extracted layout |
-| vref_27c_mv | 90 to 110 mV | 104.48 mV | tt | met | extracted layout |
+| copper_tracking | at most 0.3 % | 0.1785 % | ff_hot | met | extracted layout |
+| copper_tracking_mismatch | at most 0.3 % | 0.1744 % | tt sample 4 | met | extracted layout |
+| copper_batch | at most 0.5 % | 0.5899 % | ff_hot | not met (stretch) | extracted layout |
+| copper_batch_mismatch | at most 0.5 % | 1.2617 % | tt sample 4 | not met (stretch) | extracted layout |
+| vref_27c_mv | 90 to 110 mV | 104.2 mV | tt | met | extracted layout |
 | inverted_mv | at most 0 mV | 0 mV | tt | met | schematic |
 | wake_sequence | 11 to 11.3 us | 11.245 us | ss_cold | met | extracted layout |
-| weighted_gain | 0.995 to 1.005 | 0.98197 | ss_hot | not met | extracted layout |
-| model_gain_pct | +-1 % | -1.534 % | ss_cold | not met | extracted layout |
-| model_offset_uv | +-100 uV | -152.87 uV | ff_hot | not met | extracted layout |
+| weighted_gain | 0.995 to 1.005 | 0.98171 | ss_hot | not met | extracted layout |
+| model_gain_pct | +-1 % | -1.5271 % | ss_cold | not met | extracted layout |
+| model_offset_uv | +-100 uV | -157.11 uV | ff_hot | not met | extracted layout |
 | powerup_reset | at most 0 | 0 | tt | met | schematic |
 | powerup_first_strobe | 235 to 280 ns | 257.1 ns | ff_hot | met | schematic |
 | powerup_strobe_period | 193 to 198 ns | 195.31 ns | ss_hot | met | schematic |
-| ref_window_low | at least 0.2 V | 0.20268 V | ss_cold temp=125 | met | extracted layout |
-| ref_window_high | at most 0.5 V | 0.45795 V | ff_hot temp=-40 | met | extracted layout |
-| follower_vgs | at most 0.3 mV | 2.3376 mV | ff_hot temp=125 | not met | extracted layout |
-| burst_drift_cm | +-40 mV | 32.494 mV | ff_hot temp=125 | met | extracted layout |
-| burst_drift_dm | +-2 mV | 0.4323 mV | ff_hot temp=125 | met | extracted layout |
+| ref_window_low | at least 0.2 V | 0.20306 V | ss_cold temp=125 | met | extracted layout |
+| ref_window_high | at most 0.5 V | 0.46941 V | ff_hot temp=-40 | met | extracted layout |
+| follower_vgs | at most 0.3 mV | 2.3598 mV | ff_hot temp=125 | not met | extracted layout |
+| burst_drift_cm | +-40 mV | 32.557 mV | ff_hot temp=125 | met | extracted layout |
+| burst_drift_dm | +-2 mV | 0.4529 mV | ff_hot temp=125 | met | extracted layout |
 
 ### Drawn reference core (signoff/refcore.toml)
 
 | Row | Limit | Result | Where | Status | Source |
 |---|---|---|---|---|---|
-| ref_window_low | at least 0.2 V | 0.20268 V | ss_cold temp=125 | met | extracted layout |
-| ref_window_high | at most 0.5 V | 0.45795 V | ff_hot temp=-40 | met | extracted layout |
-| refcore_current | at most 220 uA | 218.12 uA | tt | met | extracted layout |
+| ref_window_low | at least 0.2 V | 0.20306 V | ss_cold temp=125 | met | extracted layout |
+| ref_window_high | at most 0.5 V | 0.46941 V | ff_hot temp=-40 | met | extracted layout |
+| refcore_current | at most 220 uA | 218.29 uA | tt | met | extracted layout |
 
 Every row was run at all of its corners.
 
@@ -221,10 +221,10 @@ items of the design are listed in the same file.
 
 | Row | Limit | Result in this run | Reason |
 |---|---|---|---|
-| follower_vgs | at most 0.3 mV | 2.3376 mV at ff_hot temp=125, not met | unmet: the two followers' V_GS differ by 1.00 to 2.34 mV (limit 0.3 mV, refop on the extracted core, worst ff_hot at 125 C), because M1's drain-source voltage differs by VBEH - VBEL between the cells; a cascode with its gate on the emitter reached 0.10 to 0.23 mV but let dac_step rise to 470 uV; three recorded attempts (doc/notes/refcore-followers.md) |
-| weighted_gain | 0.995 to 1.005 | 0.98197 at ss_hot, not met | unmet: the sinc3-weighted mean of the whole run reads 0.9820 to 0.9907 of V_S/V_REF (tt 0.9893, ss_cold 0.9872, ss_hot 0.9820, ff_hot 0.9907; the clean-clone CI run's whole bench at each corner, extracted core) against 0.995 to 1.005, while the model reads 0.9990 to 0.9995, because ota1 integrates the DAC's swing on a compressing Gm (design review, finding 55) |
-| model_gain_pct | +-1 % | -1.534 % at ss_cold, not met | unmet: the whole run's DOUT replayed through the model puts the transistors' input weight over their DAC weight 0.95 to 1.53 % below the model's (tt -1.20, ss_cold -1.53, ss_hot -1.35, ff_hot -0.95, met only at ff_hot), because the model's ota1 is linear and the transistors' Gm compresses on the DAC's swing (finding 55) |
-| model_offset_uv | +-100 uV | -152.87 uV at ff_hot, not met | unmet: the same replay finds a chopped offset on the transistors' x1 of -106 to -153 uV referred to V_S (tt -122, ss_cold -106, ss_hot -118, ff_hot -153), which the model, fitted with no ota1 offset, lacks; the cause is not found (doc/notes/model.md) |
+| follower_vgs | at most 0.3 mV | 2.3598 mV at ff_hot temp=125, not met | unmet: the two followers' V_GS differ by 1.00 to 2.36 mV (limit 0.3 mV, refop on the extracted core, worst ff_hot at 125 C), because M1's drain-source voltage differs by VBEH - VBEL between the cells; a cascode with its gate on the emitter reached 0.10 to 0.23 mV but let dac_step rise to 470 uV; three recorded attempts (doc/notes/refcore-followers.md) |
+| weighted_gain | 0.995 to 1.005 | 0.98171 at ss_hot, not met | unmet: the sinc3-weighted mean of the whole run reads 0.9817 to 0.9906 of V_S/V_REF (worst ss_hot; the clean-clone CI run's whole bench at each corner, extracted core) against 0.995 to 1.005, while the model reads 0.9990 to 0.9995, because ota1 integrates the DAC's swing on a compressing Gm (design review, finding 55) |
+| model_gain_pct | +-1 % | -1.5271 % at ss_cold, not met | unmet: the whole run's DOUT replayed through the model puts the transistors' input weight over their DAC weight 0.95 to 1.53 % below the model's (worst ss_cold -1.53, met only at ff_hot -0.95), because the model's ota1 is linear and the transistors' Gm compresses on the DAC's swing (finding 55) |
+| model_offset_uv | +-100 uV | -157.11 uV at ff_hot, not met | unmet: the same replay finds a chopped offset on the transistors' x1 of -105 to -157 uV referred to V_S (worst ff_hot), which the model, fitted with no ota1 offset, lacks; the cause is not found (doc/notes/model.md) |
 
 ## Curves
 
@@ -242,7 +242,7 @@ items of the design are listed in the same file.
 
 ![dacstep](plots/dacstep.png)
 
-*Error of each node that the cdac samples after the rising and the falling DAC step, against its level just before the next edge, in the run with the worst figure. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges. Run: dacstep bench, ss_cold temp=125, extracted layout, run of 2026-12-22, in build/signoff/ricochet.*
+*Error of each node that the cdac samples after the DAC step with the worst figure, in the run and trim case where it was found, against the node's level 50 ns before the next step (or before the end of the run after the last one). The step follows a train of steps one modulator cycle apart. The dots mark the largest error from 40 ns after the edge until the level is taken, which the row judges. Run: dacstep bench, ss_cold temp=125, extracted layout, run of 2026-12-22, in build/signoff/ricochet.*
 
 ### Wake-up
 

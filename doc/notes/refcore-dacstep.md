@@ -58,6 +58,12 @@ the second undoes the code 0 fix.
 ### The fix
 
 Both emitter capacitors are 42 by 42 um (about 3.6 pF), still returned to T0.
+On the redrawn core the clean-clone CI run's dacstep (extracted core) reads
+18.1 uV at worst, at ss 125 C at code 0 with V_S = +50 mV (VCTP after step
+11); code 127 reads 15.2 uV and the mid code 9.1 uV there. At ss -40 C it
+reads 13.4 uV (code 0, VBEH), at tt 7.8 and 4.2 uV and at ff 3.9 and
+2.2 uV, at 125 and -40 C. Codes other than 0, 68 and 127, and V_S = -50 mV,
+were not run on the train with the 42 um capacitors.
 
 ## Every trim code
 

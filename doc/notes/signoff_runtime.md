@@ -134,3 +134,16 @@ dacstep and wake, which carry ota1 and C_INT on the summing nodes, take
 2,939 s of it. With those as they are, the plan's 120 minutes
 (7,200 s) needs the whole deck within 450 s a corner (4 x 450 s + 5,389 s =
 7,189 s).
+
+## With the step train in dacstep
+
+dacstep now runs the mid code, code 0 and code 127, each on a train of
+thirteen DAC steps (5.35 us at a 0.2 ns cap), in place of two single-step
+runs of 4 us. The clean-clone CI run on the core with 3.6 pF emitter
+capacitors took 17,804 s of user time for signoff/ricochet.toml (297
+minutes of one thread, 51 minutes of wall time on 8 cores) and 120 s for
+signoff/refcore.toml. Taken as above from the first to the last file of each
+run folder, dacstep's eight folders took 9,098 s (at most 1,210 s) and the
+four whole decks 5,903 s (at most 1,621 s). The other benches were not
+timed one by one in this run. The budget is not met and stands in
+signoff/pending.
