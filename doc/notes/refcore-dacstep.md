@@ -33,6 +33,10 @@ code in the schematic runs below.
 Copies of the ss runs with the step train (twelve steps, 0.6 us holds),
 with the emitter capacitors edited in place in the netlist, run by
 `ngspice -b` with signoff's start-up file. Worst step of each run, in uV.
+The 36 um row is `signoff sim signoff/ricochet.toml dacstep --corner
+ss_hot` on a redrawn core, with an earlier cut of the bench whose train
+started 0.4 us after the reset release and held 0.5 us; copies of its
+code 0 runs with the train at 2 us read 19.2 and 18.2 uV.
 
 | Emitter capacitors (both, um) | Core | code 127, 125 C | code 0, 125 C | code 0, -40 C |
 |---|---|---|---|---|
